@@ -1,0 +1,39 @@
+# Apurel build
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= sky130A
+PYTHON ?= python3
+
+SC_HD := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd
+LIBERTY := $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
+
+LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
+LOGIC_BUILD := build/logic
+
+.PHONY: logic logic-bench logic-bench-gates
+
+logic: $(LOGIC_BUILD)/apurel_logic.spice $(LOGIC_BUILD)/bench_cells.spice
+
+# Synthesise the logic onto sky130_fd_sc_hd
+# abc hangs when TERM is unset or dumb and TMPDIR is a long path.
+$(LOGIC_BUILD)/apurel_logic.json: $(LOGIC_SOURCES) scripts/synth.tcl
+	@mkdir -p $(LOGIC_BUILD)
+	TMPDIR=/tmp TERM=xterm LIBERTY=$(LIBERTY) SOURCES="$(LOGIC_SOURCES)" BUILD=$(LOGIC_BUILD) \
+		yosys -q -l $(LOGIC_BUILD)/yosys.log -c scripts/synth.tcl
+
+# Write the gate netlist as SPICE of kit cells
+$(LOGIC_BUILD)/apurel_logic.spice: $(LOGIC_BUILD)/apurel_logic.json scripts/logic_netlist.py
+	$(PYTHON) scripts/logic_netlist.py --json $< --kit $(KIT_SPICE) --output $@.tmp
+	mv $@.tmp $@
+
+logic-bench:
+	scripts/logic_bench.sh
+
+logic-bench-gates: logic
+	scripts/logic_bench.sh --gates
+
+# Copy the kit cells that drive and load the macro in the benches
+$(LOGIC_BUILD)/bench_cells.spice: $(LOGIC_BUILD)/apurel_logic.spice scripts/bench_cells.py
+	$(PYTHON) scripts/bench_cells.py --kit $(KIT_SPICE) --exclude $< --output $@ \
+		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2

@@ -1,0 +1,181 @@
+Apurel bit cell noise margins and write margin
+
+* Build one cell from two instances, so that each loop input can be cut: half A
+* of XA drives Q (xa.q) and half B of XB drives QB (xb.qb). The idle halves only
+* load the nodes as the real ones would, and their outputs are overdriven.
+XA bl bldum wl en vvdd vss apurel_bit
+XB bldum blb wl en vvdd vss apurel_bit
+
+* supplies
+Vvdd vvdd 0 {vdd}
+Vvss vss 0 0
+
+* bitlines at VVDD through a small resistance
+Vbl bl_src 0 dc {vdd}
+Rbl bl_src bl 100
+Vblb blb_src 0 dc {vdd}
+Rblb blb_src blb 100
+Vbld bld_src 0 dc {vdd}
+Rbld bld_src bldum 100
+
+* one read: EN falls, WL rises, WL falls, EN rises
+Ven en_src 0 pwl(0 {vdd} 2n {vdd} 2.2n 0 8n 0 8.2n {vdd})
+Ren en_src en 100
+Vwlh wl_base 0 dc 0
+Vwl wl_src wl_base pwl(0 0 3n 0 3.2n {vdd} 7n {vdd} 7.2n 0)
+Rwl wl_src wl 100
+
+* Seevinck's noise sources, amp times dir (-1 pushes a stored 1 down, +1 a stored
+* 0 up). They are on from the start, so that no noise edge couples into Q, and
+* stay on for 50 ns after EN rises because a cell near its margin flips slowly.
+Vamp amp 0 dc 0
+Vdir dir 0 dc -1
+Vshape shape 0 pwl(0 1 58.2n 1 59n 0)
+
+* Loop inputs are driven from fq and fqb while loop is 0. The transient starts
+* that way, with the stored state and the noise on fq and fqb, and closes the
+* loop within 1 ns. The DC sweeps keep it open and sweep both from sweep.
+Vloopdc loopdc 0 dc 0
+Vloop loop loopdc pwl(0 0 0.5n 0 1n 1)
+Vsweep sweep 0 dc 0
+Vfq fq sweep dc 0
+Vfqb fqb sweep dc 0
+Bqb xa.qb 0 V = v(loop)*v(xb.qb) + (1 - v(loop))*v(fqb) - v(amp)*v(dir)*v(shape)
+Bq xb.q 0 V = v(loop)*v(xa.q) + (1 - v(loop))*v(fq) + v(amp)*v(dir)*v(shape)
+
+.nodeset v(xa.q)={vdd} v(xb.qb)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+save v(vvdd) v(xa.q) v(xb.qb) v(bl) i(vbl)
+
+* supply from the deck
+op
+let vd = v(vvdd)
+let half = vd/2
+set vd = "$&vd"
+set half = "$&half"
+
+* hold butterfly with the loop cut
+alter vloop dc = 0
+dc vsweep 0 $vd 1m
+wrdata hold.txt v(xa.q) v(xb.qb)
+
+* butterfly with WL and EN both high
+alter vwlh dc = $vd
+dc vsweep 0 $vd 1m
+wrdata read6t.txt v(xa.q) v(xb.qb)
+
+* Write margin is the BL voltage at which Q falls through VVDD/2 as BL is swept
+* down with WL and EN high. The sweep goes below 0 V so that a cell that does
+* not write gives a negative figure.
+alter vloopdc dc = 1
+let bottom = -$vd/2
+set bottom = "$&bottom"
+dc vbl $vd $bottom -1m
+wrdata write.txt v(xa.q) v(bl)
+alter vloopdc dc = 0
+alter vwlh dc = 0
+alter vbl dc = $vd
+destroy all
+
+* no reads at the retention supply
+if $vd lt 0.7
+  echo "note: read SNM is not run below 0.7 V"
+  quit 0
+end
+
+* bounds: no noise must hold both states, VVDD/2 must flip one
+set lo = 0
+set hi = $half
+set failed = 0
+foreach amp $lo $hi
+  alter vamp dc = $amp
+  set held = 1
+  foreach state 1 0
+    if $state eq 1
+      alter vdir dc = -1
+      alter vfq dc = $vd
+      alter vfqb dc = 0
+    else
+      alter vdir dc = 1
+      alter vfq dc = 0
+      alter vfqb dc = $vd
+    end
+    tran 20p 62n 0 50p
+    meas tran qend find v(xa.q) at=62n
+    if $state eq 1
+      if qend lt $half
+        set held = 0
+      end
+    else
+      if qend gt $half
+        set held = 0
+      end
+      if $amp eq 0
+        meas tran iread avg i(vbl) from=5n to=7n
+        let iread_ua = -iread*1e6
+        echo "i_read_ua = $&iread_ua"
+      end
+    end
+    destroy all
+  end
+  if $amp eq 0
+    if $held eq 0
+      echo "ERROR: read SNM bisection at its lower bound: the cell flips with no noise"
+      quit 1
+    end
+  else
+    if $held eq 1
+      echo "ERROR: read SNM bisection at its upper bound: no flip at VVDD/2"
+      quit 1
+    end
+  end
+end
+
+* bisection to 1 mV
+let gap = $hi - $lo
+while gap gt 1m
+  let mid = ($lo + $hi)/2
+  set mid = "$&mid"
+  alter vamp dc = $mid
+  set held = 1
+  foreach state 1 0
+    if $state eq 1
+      alter vdir dc = -1
+      alter vfq dc = $vd
+      alter vfqb dc = 0
+    else
+      alter vdir dc = 1
+      alter vfq dc = 0
+      alter vfqb dc = $vd
+    end
+    tran 20p 62n 0 50p
+    meas tran qend find v(xa.q) at=62n
+    if $state eq 1
+      if qend lt $half
+        set held = 0
+      end
+    else
+      if qend gt $half
+        set held = 0
+      end
+    end
+    destroy all
+  end
+  if $held eq 1
+    set lo = $mid
+  else
+    set hi = $mid
+  end
+  let gap = $hi - $lo
+end
+let snm = $lo*1000
+echo "read_snm_mv = $&snm"
+quit 0
+.endc
+
+.end

@@ -1,0 +1,92 @@
+Design review
+=============
+
+Reviewers who had no part in the plan read the specification and the plan and reported only
+faults that they could show with a failing case. The plan was fixed before design work began.
+The second table holds later cases found by reading the plan. Each case names the test or run
+that covers it. Where that run has no figure yet, the table says so, and the row stands on
+``signoff/pending``.
+
+Severity is *blocks* (the macro fails a binding row), *margin* (a row passes with too little
+margin or for the wrong reason) or *minor* (a documented behaviour was wrong).
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At ss and sf, 0 C, 0.85 V, pfet_01v8 rising edges are 5 to 25 times slower than falling
+       ones, and the 18-stage VVDD path of the first plan exceeds 30 ns.
+     - blocks
+     - Predecode is in the VDDL logic. The row select, the WL gate, the access control and the
+       sense enable also run at VDDL, so only WL, EN, the bitlines and the sense amplifiers
+       switch at VVDD. WL is raised by an nfet with a 1.8 V gate. The row driver bench showed
+       a 0.85 V pfet pair taking 6 to 9 ns for WL at ss, against 0.7 ns now.
+     - edge: ``t_access_ns`` at every corner; ``benches/blocks/rowdec.sp`` stage delays
+   * - R2
+     - SAE from a gate chain at fs leaves about 40 mV of split, 2.3 offset sigmas.
+     - margin
+     - SAE comes from a replica bitline discharged by three cell-sized stacks, sensed at VVDD.
+     - ``benches/blocks/sa_offset.sp`` (30 seeds) against the split; func and march at fs
+   * - R3
+     - The follower cannot sink current, so VVDD would take 1 to 20 ms to fall to the clamp
+       level at 0 C.
+     - blocks
+     - A long diode-connected nfet, switched in by CLAMP_EN, discharges VVDD. Its current
+       falls by decades near 0.6 V, and with the follower it sets VVDD near VREF/2.
+     - clamp: ``v_ret_min_v`` and ``t_settle_us`` at 0 C and 70 C; wake at ss
+   * - R4
+     - Inputs clocked in retention toggle about 90 fF in the VVDD domain and pull VVDD below
+       0.6 V.
+     - blocks
+     - A and WE are clocked by the access clock gate, D by a gate on CS, WE and RDY.
+     - logic bench (no VVDD-side output changes while RDY is low); retention
+       ``i_ret_clocked_ua`` and ``v_ret_min_clocked_v``
+   * - R5
+     - One wake wait cycle is too short to refill VVDD at ss, 0 C.
+     - margin
+     - Two wait cycles, so the wake takes four periods plus the access time.
+     - wake: ``t_wake_ns`` and ``errors`` at ss
+   * - R6
+     - A retention current read while VVDD still settles reads about 20% low.
+     - margin
+     - The figure is taken only once C dV/dt on VVDD is under 2% of it, and the ratio is
+       printed beside it.
+     - retention at ff
+   * - R7
+     - Q after reset and at the retention entry edge did not match the documented behaviour.
+     - minor
+     - Q is 0 while ISO is high and undefined from the fall of ISO until the first read. The
+       read accepted at the entry edge drives Q until ISO rises.
+     - logic bench reference model; wake reads all rows
+   * - R8
+     - Read SNM found with the noise removed at the end of the read reads high.
+     - minor
+     - The noise stays on for 50 ns after EN rises. The bisection is bounded to 0 to VVDD/2
+       and fails at a bound.
+     - snm bench; the extractor tests on synthetic butterfly curves
+   * - R9
+     - Registers on the free clock cost 1.26 pJ a cycle, above the budget line.
+     - margin
+     - D registers are clocked on writes only.
+     - power: ``p_active_uw`` at tt
+   * - R10
+     - The march run and the whole sign-off exceed the CPU budget.
+     - margin
+     - Benches save only the nodes that they measure and set a maximum time step. Circuit
+       faults aim at func. The CPU time per transistor and step is measured on the whole macro.
+     - the CI log
+   * - R11
+     - The kit's ngspice sections sf and fs are the reverse of its library comment.
+     - blocks (coverage)
+     - Corners are labelled by measurement. fs at 0 C with VDDL 1.89 V is the contention and
+       weak-cell corner, sf at 0 C with VDDL 1.71 V the slow-PMOS corner.
+     - the locked corners

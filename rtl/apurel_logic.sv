@@ -1,0 +1,114 @@
+// Apurel logic top
+
+module apurel_clock_gate (
+    input  logic CLK,
+    input  logic RST_N,
+    input  logic EN,
+    output logic GCLK
+);
+
+    logic enable_latched;
+
+`ifdef SYNTHESIS
+    // Instantiate the latch and the AND as kit cells
+    // The latch needs a reset so that GCLK is known when reset is asserted
+    // with CLK high, which rules out dlclkp. Fixed cells also keep abc from
+    // restructuring the gate.
+    sky130_fd_sc_hd__dlrtn_1 u_latch (
+        .D(EN),
+        .GATE_N(CLK),
+        .RESET_B(RST_N),
+        .Q(enable_latched)
+    );
+
+    sky130_fd_sc_hd__and2_4 u_and (
+        .A(CLK),
+        .B(enable_latched),
+        .X(GCLK)
+    );
+`else
+    // Hold the enable while CLK is high
+    always_latch begin
+        if (!RST_N)
+            enable_latched = 1'b0;
+        else if (!CLK)
+            enable_latched = EN;
+    end
+
+    assign GCLK = CLK & enable_latched;
+`endif
+
+endmodule
+
+module apurel_logic (
+    input  logic        CLK,
+    input  logic        RST_N,
+    input  logic        CS,
+    input  logic        WE,
+    input  logic [3:0]  A,
+    input  logic [15:0] D,
+    input  logic        RET,
+    output logic        ACC,
+    output logic        WEL,
+    output logic [3:0]  PA,
+    output logic [3:0]  PB,
+    output logic [15:0] DL,
+    output logic        RDY,
+    output logic        ISO,
+    output logic        CLAMP_EN,
+    output logic        HDR_OFF
+);
+
+    logic       write_clock;
+    logic [3:0] address;
+
+    // Sequence the power modes
+    apurel_seq u_seq (
+        .CLK(CLK),
+        .RST_N(RST_N),
+        .RET(RET),
+        .RDY(RDY),
+        .ISO(ISO),
+        .CLAMP_EN(CLAMP_EN),
+        .HDR_OFF(HDR_OFF)
+    );
+
+    // Gate the clock for accesses and for writes
+    apurel_clock_gate u_access_gate (
+        .CLK(CLK),
+        .RST_N(RST_N),
+        .EN(CS & RDY),
+        .GCLK(ACC)
+    );
+
+    apurel_clock_gate u_write_gate (
+        .CLK(CLK),
+        .RST_N(RST_N),
+        .EN(CS & WE & RDY),
+        .GCLK(write_clock)
+    );
+
+    // Register address and write enable
+    always_ff @(posedge ACC or negedge RST_N) begin
+        if (!RST_N) begin
+            address <= 4'd0;
+            WEL     <= 1'b0;
+        end else begin
+            address <= A;
+            WEL     <= WE;
+        end
+    end
+
+    // Register write data
+    always_ff @(posedge write_clock or negedge RST_N) begin
+        if (!RST_N)
+            DL <= 16'd0;
+        else
+            DL <= D;
+    end
+
+    // Predecode the row address
+    assign PA = 4'd1 << address[1:0];
+    assign PB = 4'd1 << address[3:2];
+
+endmodule

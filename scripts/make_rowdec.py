@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""Row decoder netlist writer."""
+import sys
+from pathlib import Path
+
+ROWS = 16
+
+# Device sizes (um) of one row, with the reason for each
+SIZES = {
+    # select gates at VDDL: NAND4 of ACT, RD or WR, PA and PB
+    "nand_n": 1.0,      # 1.8 V gate drive, so a 4-high stack is fast
+    "nand_p": 0.42,
+    "srd_n": 0.42,      # SRD inverter drives the EN pull-down and one EN pull-up
+    "srd_p": 1.0,
+    # EN at VVDD: EN = not(SRD or (RD and WL))
+    "en_n_srd": 2.0,    # 1.8 V gate, EN falls in about 0.2 ns
+    "en_n_hold": 1.0,   # RD and WL in series keep EN low while WL is still high
+    "en_p_rd": 1.0,     # holds EN high through a write
+    "en_p_srd": 2.0,    # completes the EN rise to VVDD after a read
+    "en_p_wl": 2.0,
+    "en_n_up": 3.0,     # 1.8 V gates lift EN after a read, where two 0.85 V pfets took 30 ns
+    # WL-low sense at VDDL, ratioed while WL is high, static only inside an access
+    "wll_p": 0.42,
+    "wll_n": 2.0,
+    # WL gate at VDDL: WLG = SWR or (SRD and not EN)
+    "wlg_p_wr": 1.0,
+    "wlg_p_srd": 1.0,
+    "wlg_p_en": 0.42,   # |VGS| is only 0.86 to 1.04 V while EN is high, so the NMOS below wins
+    "wlg_n_wr": 2.0,
+    "wlg_n_srd": 1.0,
+    "wlg_n_en": 2.0,    # holds WLG near 0 against the EN pfet until EN falls
+    "wlgb_n": 1.0,
+    "wlgb_p": 1.0,
+    # WL driver at VVDD
+    "wl_n_up": 6.0,     # an nfet with a 1.8 V gate lifts WL far faster than a 0.85 V pfet
+    "wl_p_up": 4.0,     # completes the swing to VVDD
+    "wl_n_down": 3.0,
+}
+
+
+def mos(name, drain, gate, source, bulk, kind, width, length=0.15):
+    """One kit MOS line with junction areas and perimeters of a single finger."""
+    model = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}[kind]
+    area = width * 0.29
+    perimeter = 2 * (width + 0.29)
+    return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} "
+            f"as={area:.4g} ad={area:.4g} ps={perimeter:.4g} pd={perimeter:.4g} nf=1")
+
+
+def nand4(prefix, out, inputs, s):
+    """NAND4 at VDDL; the first input sits next to the output."""
+    lines, node = [], out
+    for i, name in enumerate(inputs):
+        below = "VSS" if i == len(inputs) - 1 else f"{prefix}_x{i}"
+        lines.append(mos(f"{prefix}_n{i}", node, name, below, "VSS", "n", s["nand_n"]))
+        node = below
+    for i, name in enumerate(inputs):
+        lines.append(mos(f"{prefix}_p{i}", out, name, "VDDL", "VDDL", "p", s["nand_p"]))
+    return lines
+
+
+def row_lines(r):
+    a, b = r % 4, r // 4
+    pa, pb = f"PA{a}", f"PB{b}"
+    srd_b, srd, swr_b = f"srd_b{r}", f"srd{r}", f"swr_b{r}"
+    wlg, wlg_b, en, wl, wll = f"wlg{r}", f"wlg_b{r}", f"EN{r}", f"WL{r}", f"wll{r}"
+    s = SIZES
+    lines = [f"* row {r}: PA{a} and PB{b}"]
+
+    # select the row for a read or a write
+    lines += nand4(f"srd{r}", srd_b, ["ACT", "RD", pa, pb], s)
+    lines += nand4(f"swr{r}", swr_b, ["ACT", "WR", pa, pb], s)
+    lines += [
+        mos(f"srd_n{r}", srd, srd_b, "VSS", "VSS", "n", s["srd_n"]),
+        mos(f"srd_p{r}", srd, srd_b, "VDDL", "VDDL", "p", s["srd_p"]),
+    ]
+
+    # pull EN low in a read of this row and hold it low until WL is low
+    lines += [
+        mos(f"en_n_srd{r}", en, srd, "VSS", "VSS", "n", s["en_n_srd"]),
+        mos(f"en_n_rd{r}", en, "RD", f"en_m{r}", "VSS", "n", s["en_n_hold"]),
+        mos(f"en_n_wl{r}", f"en_m{r}", wl, "VSS", "VSS", "n", s["en_n_hold"]),
+        mos(f"en_p_rd{r}", en, "RD", "VVDD", "VVDD", "p", s["en_p_rd"]),
+        mos(f"en_p_srd{r}", f"en_k{r}", srd, "VVDD", "VVDD", "p", s["en_p_srd"]),
+        mos(f"en_p_wl{r}", en, wl, f"en_k{r}", "VVDD", "p", s["en_p_wl"]),
+        mos(f"en_n_up_srd{r}", "VVDD", srd_b, f"en_u{r}", "VSS", "n", s["en_n_up"]),
+        mos(f"en_n_up_wl{r}", f"en_u{r}", wll, en, "VSS", "n", s["en_n_up"]),
+    ]
+
+    # sense WL low for the EN restore
+    lines += [
+        mos(f"wll_p{r}", wll, wl, "VDDL", "VDDL", "p", s["wll_p"]),
+        mos(f"wll_n{r}", wll, wl, "VSS", "VSS", "n", s["wll_n"]),
+    ]
+
+    # open WL in a write, or in a read only through the pfet that a low EN turns on
+    lines += [
+        mos(f"wlg_p_wr{r}", wlg, swr_b, "VDDL", "VDDL", "p", s["wlg_p_wr"]),
+        mos(f"wlg_p_srd{r}", f"wlg_k{r}", srd_b, "VDDL", "VDDL", "p", s["wlg_p_srd"]),
+        mos(f"wlg_p_en{r}", wlg, en, f"wlg_k{r}", "VDDL", "p", s["wlg_p_en"]),
+        mos(f"wlg_n_wr{r}", wlg, swr_b, f"wlg_m{r}", "VSS", "n", s["wlg_n_wr"]),
+        mos(f"wlg_n_srd{r}", f"wlg_m{r}", srd_b, "VSS", "VSS", "n", s["wlg_n_srd"]),
+        mos(f"wlg_n_en{r}", f"wlg_m{r}", en, "VSS", "VSS", "n", s["wlg_n_en"]),
+        mos(f"wlgb_n{r}", wlg_b, wlg, "VSS", "VSS", "n", s["wlgb_n"]),
+        mos(f"wlgb_p{r}", wlg_b, wlg, "VDDL", "VDDL", "p", s["wlgb_p"]),
+    ]
+
+    # drive WL
+    lines += [
+        mos(f"wl_n_up{r}", "VVDD", wlg, wl, "VSS", "n", s["wl_n_up"]),
+        mos(f"wl_p_up{r}", wl, wlg_b, "VVDD", "VVDD", "p", s["wl_p_up"]),
+        mos(f"wl_n_down{r}", wl, wlg_b, "VSS", "VSS", "n", s["wl_n_down"]),
+    ]
+    return lines
+
+
+def main():
+    out = Path(sys.argv[1] if len(sys.argv) > 1 else "cells/apurel_rowdec.spice")
+    ports = ([f"PA{i}" for i in range(4)] + [f"PB{i}" for i in range(4)] + ["ACT", "RD", "WR"]
+             + [f"WL{r}" for r in range(ROWS)] + [f"EN{r}" for r in range(ROWS)] + ["VVDD", "VDDL", "VSS"])
+    text = ["* Apurel row decoder",
+            "* Generated by scripts/make_rowdec.py; edit the script, not this file.",
+            "* The select logic runs at VDDL and only WL and EN swing at VVDD, because a 0.85 V pfet is too weak at 0 C.",
+            "* ACT, RD, WR, PA and PB are 1.8 V signals from the logic and the control block.",
+            f".subckt apurel_rowdec {' '.join(ports)}"]
+    for r in range(ROWS):
+        print(f"make_rowdec: row {r}")
+        text += row_lines(r)
+    text += [".ends apurel_rowdec", ""]
+    out.write_text("\n".join(text))
+    print(f"make_rowdec: wrote {out} ({ROWS} rows)")
+
+
+if __name__ == "__main__":
+    main()
