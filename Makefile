@@ -11,7 +11,9 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: logic logic-bench logic-bench-gates
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test logic-bench-gates
+
+all: logic netlists
 
 logic: $(LOGIC_BUILD)/apurel_logic.spice $(LOGIC_BUILD)/bench_cells.spice
 
@@ -37,3 +39,26 @@ logic-bench-gates: logic
 $(LOGIC_BUILD)/bench_cells.spice: $(LOGIC_BUILD)/apurel_logic.spice scripts/bench_cells.py
 	$(PYTHON) scripts/bench_cells.py --kit $(KIT_SPICE) --exclude $< --output $@ \
 		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+
+# Install the Python packages that the scripts and tests import
+setup:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+# Type out the regular netlists and decks again into build/netlists
+# signoff's rebuilt check compares them with the committed copies.
+netlists:
+	@mkdir -p build/netlists/cells build/netlists/benches
+	$(PYTHON) scripts/make_array.py --output build/netlists/cells/apurel_array.spice
+	$(PYTHON) scripts/make_rowdec.py build/netlists/cells/apurel_rowdec.spice
+	$(PYTHON) scripts/make_top.py build/netlists/cells
+	$(PYTHON) scripts/make_benches.py build/netlists/benches
+
+# Write and read the macro at the typical corner, and plot it
+demo: setup all
+	signoff sim signoff/apurel.toml func --corner tt
+	$(PYTHON) scripts/plot_func.py build/signoff/apurel.sim.func/spec/func/tt build/func_tt.png
+
+# Unit tests, then the whole sign-off run
+test: setup all
+	$(PYTHON) -m pytest -v tests
+	signoff run signoff/apurel.toml

@@ -32,9 +32,9 @@ Vamp amp 0 dc 0
 Vdir dir 0 dc -1
 Vshape shape 0 pwl(0 1 58.2n 1 59n 0)
 
-* Loop inputs are driven from fq and fqb while loop is 0. The transient starts
-* that way, with the stored state and the noise on fq and fqb, and closes the
-* loop within 1 ns. The DC sweeps keep it open and sweep both from sweep.
+* The loop inputs follow fq and fqb while loop is 0. A transient starts that way,
+* from the stored state with the noise already on, and closes the loop within
+* 1 ns. The butterflies keep the loop open and take both inputs from sweep.
 Vloopdc loopdc 0 dc 0
 Vloop loop loopdc pwl(0 0 0.5n 0 1n 1)
 Vsweep sweep 0 dc 0
@@ -60,7 +60,6 @@ set vd = "$&vd"
 set half = "$&half"
 
 * hold butterfly with the loop cut
-alter vloop dc = 0
 dc vsweep 0 $vd 1m
 wrdata hold.txt v(xa.q) v(xb.qb)
 
@@ -91,7 +90,6 @@ end
 * bounds: no noise must hold both states, VVDD/2 must flip one
 set lo = 0
 set hi = $half
-set failed = 0
 foreach amp $lo $hi
   alter vamp dc = $amp
   set held = 1

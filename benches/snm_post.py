@@ -1,11 +1,12 @@
 """Apurel bit cell butterflies and write margin"""
 
 import os
+import pathlib
 import sys
 
 import numpy as np
 
-sys.path.insert(0, os.getcwd())
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1]))
 from model.snm import CurveError, butterfly_snm, curves_from_files, read_wrdata  # noqa: E402
 
 

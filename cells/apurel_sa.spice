@@ -6,25 +6,26 @@
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
 
 * input pair, lvt for overdrive at 0.85 V and long for offset
-XMI1 xp BL tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.4 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
-XMI2 xn BLB tail VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.4 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
+XMI1 xp BL tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+XMI2 xn BLB tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 
 * cross-coupled latch, lvt NMOS because three devices stack under 0.85 V
-XML1 op on xp VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XML2 on op xn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XML1 op on xp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
+XML2 on op xn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 XMP1 op on VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 XMP2 on op VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 
-* reset of outputs and inner nodes while SAE is low
+* Reset while SAE is low. The inner nodes get wide devices because op and on also charge
+* into them through the latch NMOS, and a slow xp or xn leaves the pair unbalanced at sf.
 XMR1 op SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 XMR2 on SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
-XMR3 xp SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XMR4 xn SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XMR3 xp SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
+XMR4 xn SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 
 * Equalise both sides while SAE is low. At sf the reset PMOS leaves op and on short of VVDD
 * after a short gap, and the pair must still start level.
-XME1 op SAE on VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XME2 xp SAE xn VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XME1 op SAE on VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
+XME2 xp SAE xn VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 
 * inverted SA outputs, lightly loaded so that their rising edge is short
 XIP1 opb op VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4

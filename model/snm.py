@@ -7,6 +7,7 @@ import numpy as np
 
 GRID_POINTS = 20001
 ZERO_TOLERANCE = 1e-9
+END_TOLERANCE = 1e-3
 
 
 class CurveError(ValueError):
@@ -72,16 +73,23 @@ def butterfly_snm(curve_a, curve_b):
     grid = np.linspace(low, high, GRID_POINTS)
     side = np.interp(grid, offset_a, q_a) - np.interp(grid, offset_b, q_b)
 
-    # Lobes are runs of one sign that end on both sides at a crossing. Runs that
-    # reach the end of the grid lie beyond a stable point and are not lobes.
+    # Lobes are runs of one sign bounded by a crossing on each side. The end of
+    # the grid counts as a crossing only where the curves meet there, as they do
+    # when a stable point lies at the end of the sweep (a read butterfly). Other
+    # runs that reach an end lie beyond a stable point, or in a lobe that does not
+    # close, and are not lobes.
     sign = np.where(np.abs(side) > ZERO_TOLERANCE, np.sign(side), 0.0)
     edges = np.flatnonzero(np.diff(sign)) + 1
     starts = np.concatenate(([0], edges))
     stops = np.concatenate((edges, [side.size]))
+    closed_first = abs(side[0]) < END_TOLERANCE
+    closed_last = abs(side[-1]) < END_TOLERANCE
     lobe_q0 = 0.0
     lobe_q1 = 0.0
     for start, stop in zip(starts, stops):
-        if start == 0 or stop == side.size or sign[start] == 0:
+        if sign[start] == 0:
+            continue
+        if (start == 0 and not closed_first) or (stop == side.size and not closed_last):
             continue
         part = side[start:stop]
         if sign[start] > 0:

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-macro bench writer: func, march, edge, wake and power decks."""
 from dataclasses import dataclass, field
+import sys
 from pathlib import Path
 
 PERIOD_NS = 50.0
@@ -114,7 +115,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
               "run",
               "let halfl = v(VDDL)[0]/2"]
     lines += tail_lines
-    lines += [".endc", ".end", ""]
+    lines += ["rusage time tranpoints traniter", ".endc", ".end", ""]
     return lines
 
 
@@ -131,6 +132,22 @@ def check_lines(seq):
             wrong = f"(q_{k}_{i} gt halfl)" if bit == 0 else f"(1 - (q_{k}_{i} gt halfl))"
             lines.append(f"let errors = errors + {wrong}")
     lines.append('echo "errors = $&errors"')
+    return lines
+
+
+def split_lines(seq):
+    """Smallest bitline split at the rise of SAE over every bit of every read."""
+    lines = ["* bitline split when SAE crosses half VDDL", "let split_min = 10"]
+    for k, c in enumerate(seq.cycles):
+        if c.expect is None:
+            continue
+        lines.append(f"meas tran tsae_{k} when v(xmacro.SAE)=halfl rise=1 "
+                     f"from={edge_time(k):g}n to={edge_time(k + 1):g}n")
+        for i in range(BITS):
+            lines.append(f"meas tran bl_{k}_{i} find v(xmacro.BL{i}) at=tsae_{k}")
+            lines.append(f"meas tran blb_{k}_{i} find v(xmacro.BLB{i}) at=tsae_{k}")
+            lines.append(f"let split_min = min(split_min, abs(bl_{k}_{i} - blb_{k}_{i}))")
+    lines += ["let split_min_mv = split_min*1000", 'echo "split_min_mv = $&split_min_mv"']
     return lines
 
 
@@ -151,7 +168,10 @@ def func():
         seq.write(address, word)
     for address, word in words.items():
         seq.read(address, word)
-    return deck(seq, check_lines(seq))
+    lines = check_lines(seq) + split_lines(seq) + ["* waveforms for the plot of the typical run",
+                                "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"]
+    return deck(seq, lines, extra_save=["v(xmacro.SAE)"] + [f"v(xmacro.BL{i})" for i in range(BITS)]
+                + [f"v(xmacro.BLB{i})" for i in range(BITS)])
 
 
 def checkerboard(row, inverse=False):
@@ -352,7 +372,7 @@ def wake():
 
 
 def main():
-    folder = Path("benches")
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
     for name, build in [("func", func), ("march", march), ("edge", edge), ("power", power),
                         ("retention", retention), ("clamp", clamp), ("wake", wake)]:
         text = build()

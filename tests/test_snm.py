@@ -39,6 +39,7 @@ KNOWN = [
     ("pwl_unequal.txt", 0.45, 0.30),
     ("tanh_symmetric.txt", 0.212666, 0.212666),
     ("tanh_shifted.txt", 0.234142, 0.184142),
+    ("pwl_read.txt", 0.275, 0.325),
 ]
 
 ORDERS = ["as_written", "a_reversed", "b_reversed", "both_reversed"]

@@ -38,7 +38,7 @@ Xcell bl blb wl vvdd vvdd vss bench_bit
 Xdut bl blb pch_b wde dl vvdd vss apurel_col
 
 .save v(bl) v(blb) v(wde) v(pch_b) v(xcell.q) v(vvdd)
-.tran 5p 48n
+.tran 5p 48n 0 20p
 
 .control
 set num_threads=1

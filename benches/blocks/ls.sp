@@ -23,7 +23,7 @@ Xload q vss vss vddl vddl qb sky130_fd_sc_hd__inv_2
 Cq q 0 5f
 
 .save v(do) v(q) v(iso) v(vvdd) v(vddl)
-.tran 2p 22n
+.tran 2p 22n 0 10p
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ Cq q 0 5f
 .save i(vvddl) v(q)
 * Gear integration, because the trapezoidal rule rings on the idle nodes at the nA scale
 .option method=gear
-.tran 0.1n 1000n
+.tran 0.1n 1000n 0 1n
 
 .control
 set num_threads=1

@@ -26,7 +26,7 @@ Xload q vss vss vddl vddl qb sky130_fd_sc_hd__inv_2
 Cq q 0 5f
 
 .save v(sae) v(do) v(dob) v(q) v(vvdd) v(vddl)
-.tran 5p 40n
+.tran 5p 40n 0 20p
 
 .control
 set num_threads=1

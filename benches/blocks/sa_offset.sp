@@ -19,7 +19,7 @@ Rsae saesrc sae 200
 Xdut bl blb sae do dob vvdd vss apurel_sa
 
 .save v(xdut.op) v(xdut.on)
-.tran 5p 7n
+.tran 5p 7n 0 20p
 
 .control
 set num_threads=1
@@ -31,7 +31,7 @@ let step = 0
 while step < 10
   let middle = ($low + $high)/2
   alter vsplit dc = $&middle
-  tran 5p 7n
+  tran 5p 7n 0 20p
   let decision = v(xdut.on)[length(v(xdut.on))-1] - v(xdut.op)[length(v(xdut.op))-1]
   if decision > 0
     set high = "$&middle"
