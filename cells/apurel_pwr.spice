@@ -31,8 +31,9 @@ XVSW_P VREF clamp_en_b clamp_gate VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=
 XCLAMP_OFF clamp_gate clamp_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * follower clamp
-* Sources the array leakage at VVDD = VREF - VGS; it cannot sink current.
-XCLAMP VDDA clamp_gate VVDD VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* Sources the array leakage at VVDD = VREF - VGS; it cannot sink current. 10 um keeps VVDD
+* above 0.6 V at ff and 70 C, where 4 um left it at 0.584 V.
+XCLAMP VDDA clamp_gate VVDD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 
 * entry discharge
 * A long diode-connected nfet whose current falls by decades as VVDD nears 0.6 V, so the

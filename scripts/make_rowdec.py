@@ -38,13 +38,24 @@ SIZES = {
 }
 
 
-def mos(name, drain, gate, source, bulk, kind, width, length=0.15):
+# VDDL-side devices are 0.25 um long: at ff, 70 C and 1.89 V an off pfet_01v8 of 0.15 um
+# leaks about 27 nA/um, and the 16 rows leaked 0.8 uA in retention
+VDDL_LENGTH = 0.25
+
+
+def mos(name, drain, gate, source, bulk, kind, width, length=None):
     """One kit MOS line with junction areas and perimeters of a single finger."""
     model = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}[kind]
+    if length is None:
+        length = VDDL_LENGTH if "VDDL" in (drain, source, bulk) or name.startswith(VDDL_GROUPS) else 0.15
     area = width * 0.29
     perimeter = 2 * (width + 0.29)
     return (f"X{name} {drain} {gate} {source} {bulk} {model} w={width:g} l={length:g} "
             f"as={area:.4g} ad={area:.4g} ps={perimeter:.4g} pd={perimeter:.4g} nf=1")
+
+
+# groups whose every device sits at VDDL, NMOS included
+VDDL_GROUPS = ("srd", "swr", "wlg", "wll")
 
 
 def nand4(prefix, out, inputs, s):

@@ -1,0 +1,63 @@
+Design failures
+===============
+
+Each note gives what failed, in which run, the cause and the fix. Open failures stay on
+``signoff/pending`` with their figure.
+
+WL rise through VVDD pfets
+--------------------------
+
+The first row driver raised WL through two pfet_01v8 in series at VVDD, one opened by the row
+select and one by a low EN. In ``benches/blocks/rowdec.sp`` at ss (0 C, 0.85 V) WL took 6 to 9 ns
+to reach half of VVDD, and more than 10 ns with 8 um devices. A wide pfet_01v8 at 0.85 V and
+0 C gives only about 0.5 uA per um at ss, against about 8 uA per um for an nfet. The row select
+and the WL gate were moved to VDDL, and WL is now raised by an nfet whose gate swings to 1.8 V.
+In a read that gate is lifted through a pfet whose gate is EN itself, so the order of EN and WL
+still holds by construction. The same bench gives a WL rise of 0.70 ns at ss and 0.68 ns at sf.
+
+EN restore after a read
+-----------------------
+
+With EN lifted by two 0.85 V pfets in series, EN took 19 ns at ss and 32 ns at sf to rise after
+a read, so the row was still half open for the next access. An nfet pair with 1.8 V gates now
+lifts EN once the row is deselected and a VDDL sense of WL reports WL low. The pfet pair stays to
+finish the swing. EN rises in 0.23 ns at ss.
+
+Replica bitline load
+--------------------
+
+The replica bitline was first loaded with cell junctions and the wire estimate only. The sense
+amplifier's input pair (10/0.5 um) and the 16 um precharge devices add about as much again on a
+real bitline, so the replica would have fired early and left less split than planned. The
+replica now carries the same precharge, equaliser, write driver and sense amplifier gate loads.
+
+Sense amplifier delay at ss and sf
+----------------------------------
+
+``benches/blocks/sa.sp`` gives 2.35 ns at ss and 2.69 ns at sf from SAE to both outputs within
+10% of their rails, against a budget of 2.0 ns. The last tenth of the rise on DO and DOB is
+carried by a pfet barely above threshold at 0 C, and a wider pfet made it slower. The sum of
+the sense amplifier and the level shifter (3.04 ns at ss, 2.75 ns at sf) is inside their joint
+budget of 3.5 ns. This stays open.
+
+Write at fs with a stand-in cell
+--------------------------------
+
+A write in ``benches/blocks/col.sp`` at fs failed with a stand-in cell whose pull-up was
+0.42/0.15 um: the write driver held BL at 3 mV, but Q stopped near 0.5 V. The cause is the cell
+ratio at slow NMOS and fast PMOS. The cell's pull-up is 0.42/0.40 um, which gives a write
+margin of 169 mV at fs and 0 C, and 101 mV mean minus 3 sigma at fs and 70 C over 30 seeds.
+
+Active power
+------------
+
+``power`` at tt gives 156.8 uW against 80 uW. Of that, 117 uW is drawn from VDDL (5.9 pJ a
+cycle) and 39 uW from VDDA. The VDDL share is the logic, the clock gates, the VDDL control and
+row select, and the 16 level shifters and their loads. This stays open.
+
+Noise sources in the SNM bench
+------------------------------
+
+Ramping the series noise sources in at the start of the SNM run coupled charge that lifted Q
+above VVDD, and the cell then never flipped. The sources are now on from the start, and the
+stored state is set by driving the cut inputs for the first nanosecond.
