@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test logic-bench-gates
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test logic-bench-gates flow
 
 all: logic netlists
 
@@ -59,6 +59,13 @@ demo: setup all
 	$(PYTHON) scripts/plot_func.py build/signoff/apurel.sim.func/spec/func/tt build/func_tt.png
 
 # Unit tests, then the whole sign-off run
+# A whole-macro ngspice run holds about 3.7 GB, so the run count follows the free memory.
+JOBS ?= $(shell $(PYTHON) scripts/jobs.py)
+
 test: setup all
 	$(PYTHON) -m pytest -v tests
-	signoff run signoff/apurel.toml
+	signoff run -j $(JOBS) signoff/apurel.toml
+
+# Place and route the logic with the stock flow
+flow:
+	scripts/flow.sh

@@ -1,9 +1,10 @@
 * Apurel access control
-* The control logic runs at VDDL, and only the replica bitline sits at VVDD. ACT, RD, WR,
-* WDE, SAE and PCH_B are 1.8 V signals: into VVDD blocks they drive NMOS gates hard and cut
-* PMOS off, because a 0.85 V pfet at 0 C is too weak to carry any timed edge. The VDDL pfets
-* are 0.25 um long, because at 0.15 um they leak about 27 nA/um at ff, 70 C and 1.89 V.
 .subckt apurel_ctrl ACC WEL ACT RD WR WDE SAE PCH_B VVDD VDDL VSS
+* The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
+* edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
+* into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load nearly
+* 1.5 pF, so they swing only to VVDD, lifted by nfets with 1.8 V gates. The VDDL pfets are
+* 0.25 um long, because at 0.15 um they leak about 27 nA/um at ff, 70 C and 1.89 V.
 
 * mode drivers
 * RD loads 16 rows with about 55 um of gate, WR about 25 um
@@ -104,7 +105,7 @@ XRWL_LOAD VSS rwl VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=0.15 as=8.41 ad=8.41 ps
 * replica bitline
 * Three cell-sized access and pull-down stacks discharge RBL three times faster than one
 * cell discharges its bitline, so the detector trips near a third of its swing on the real one.
-XRPCH RBL PCH_B VVDD VVDD sky130_fd_pr__pfet_01v8 w=16 l=0.15 as=2.61 ad=2.32 ps=23.22 pd=20.64 nf=16
+XRPCH RBL PCH_B VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
 XRAC0 RBL rwl rbl_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRPD0 rbl_s0 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 XRAC1 RBL rwl rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
@@ -114,7 +115,7 @@ XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2
 * a real bitline's loads: 13 more access junctions, the equaliser and write driver
 * junctions, and the sense amplifier's input gate, which is the largest of them
 XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 as=3.77 ad=3.77 ps=26.58 pd=26.58 nf=1
-XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
+XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.435 ad=0.29 ps=3.87 pd=2.58 nf=2
 XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
 XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 * bitline wire, the estimate of apurel_wires
@@ -137,8 +138,12 @@ XSAEB_N1 sae_b rdet saeb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 XSAEB_N2 saeb_x RD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XSAEB_P1 sae_b rdet VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XSAEB_P2 sae_b RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XSAE_N SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XSAE_P SAE sae_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=6 l=0.25 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
+XSAET_N sae_t sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XSAET_P sae_t sae_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
+* VVDD-swing SAE driver, about 580 fF of tails and resets
+XSAE_NU VVDD sae_t SAE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
+XSAE_PK SAE sae_b VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XSAE_ND SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 
 * end of access, after the sense amplifiers have resolved
 XDS1_N ds1 rdet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
@@ -151,9 +156,15 @@ XDS4_N dset ds3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218
 XDS4_P dset ds3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
 * precharge, held off from ACT until the replica WL is low again
-* PCH_B = nand(rwll, act_b); 16 columns of precharge and equaliser gates
-XPCH_N1 PCH_B rwll pch_x VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-XPCH_N2 pch_x act_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-XPCH_P1 PCH_B rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XPCH_P2 PCH_B act_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* pch_off = nand(rwll, act_b)
+XPCH_N1 pch_off rwll pch_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_N2 pch_x act_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_P1 pch_off rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_P2 pch_off act_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCHB_N pch_on pch_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCHB_P pch_on pch_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
+* VVDD-swing PCH_B driver, about 450 fF of precharge and equaliser gates
+XPCH_NU VVDD pch_off PCH_B VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
+XPCH_PK PCH_B pch_on VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XPCH_ND PCH_B pch_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 .ends apurel_ctrl

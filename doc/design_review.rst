@@ -90,3 +90,58 @@ First review
      - Corners are labelled by measurement. fs at 0 C with VDDL 1.89 V is the contention and
        weak-cell corner, sf at 0 C with VDDL 1.71 V the slow-PMOS corner.
      - the locked corners
+
+Second review
+-------------
+
+These cases were found by reading the plan and the specification. Each was run as the shortest
+bench that shows it, or built into the bench that it concerns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Writing is never held to a limit at its worst point, fs at 70 C, nor with mismatch. A
+       cell that only just writes at fs and 0 C meets every row.
+     - blocks
+     - The cell's pull-up is 0.42/0.40 um. The snm bench prints the write margin in every run,
+       and a project row holds it at fs, 70 C and 0.85 V over 30 seeds. A func run at fs and
+       70 C is a row too.
+     - ``write_margin_fs_hot`` (at least 50 mV, mean minus 3 sigma); ``function_fs_hot``
+   * - S2
+     - The wake rows can pass without VVDD ever having fallen to 0.6 V, because a short stay in
+       retention leaves VVDD near its active level.
+     - margin
+     - The wake bench stays 100 us in retention and prints how far VVDD still was above its
+       settled level when RET fell. The settled level is extrapolated from three equally spaced
+       samples of the settle.
+     - ``wake_from_settled_retention`` (at most 10 mV) at ss
+   * - S3
+     - The clamp rows can pass while VVDD still drifts towards a level below 0.6 V, and a
+       clamp that leaves VVDD at 0.8 V passes too.
+     - margin
+     - The clamp bench extrapolates the final level and reports the lower of it and the
+       transient minimum. Settling is measured to 10 mV above the final level, and a project
+       row caps the final level.
+     - ``clamp_startup_level``, ``clamp_startup_settled``, ``clamp_level_max`` (at most 0.7 V)
+   * - S4
+     - No bench checks the bitline split against the sense amplifier's offset, so an early
+       strobe passes every row.
+     - margin
+     - ``sa_offset`` finds the offset of one amplifier by bisection, over 30 seeds (sigma
+       6.5 mV at fs, 7.3 mV at tt). func measures the smallest split over every bit of every
+       read at the rise of SAE and holds it to six sigmas.
+     - ``sa_offset_sigma``; ``sense_split`` (at least 39 mV) at every corner
+   * - S5
+     - A row decoder that opens two rows at once passes every memory bench, because the rows
+       that alias hold the same word.
+     - blocks
+     - The wake bench writes 16 different words, one a row, and reads all of them after the
+       wake. func uses rows 3, 6, 9 and 12, which differ in both predecode groups.
+     - ``wake_data_intact`` at ss

@@ -107,7 +107,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     lines.append("Xload_rdy RDY 0 0 vbench vbench rdy_load sky130_fd_sc_hd__inv_1")
     lines += ["", f"Xmacro {' '.join(pins)} apurel", "",
               ".param vref=1.2",
-              f".tran 0.1n {stop:g}n 0 {max_step_ns:g}n",
+              f".tran {min(0.1, max_step_ns):g}n {stop:g}n 0 {max_step_ns:g}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),
               ".control",
@@ -137,11 +137,12 @@ def check_lines(seq):
 
 def split_lines(seq):
     """Smallest bitline split at the rise of SAE over every bit of every read."""
-    lines = ["* bitline split when SAE crosses half VDDL", "let split_min = 10"]
+    lines = ["* bitline split when SAE, a VVDD-swing signal, crosses half VDDA",
+             "let halfa = v(vdda_source)[0]/2", "let split_min = 10"]
     for k, c in enumerate(seq.cycles):
         if c.expect is None:
             continue
-        lines.append(f"meas tran tsae_{k} when v(xmacro.SAE)=halfl rise=1 "
+        lines.append(f"meas tran tsae_{k} when v(xmacro.SAE)=halfa rise=1 "
                      f"from={edge_time(k):g}n to={edge_time(k + 1):g}n")
         for i in range(BITS):
             lines.append(f"meas tran bl_{k}_{i} find v(xmacro.BL{i}) at=tsae_{k}")
@@ -160,7 +161,7 @@ def startup(seq):
     seq.idle(seq.reset_cycles + 3)
 
 
-def func():
+def four_words():
     seq = Sequence("Apurel four distinct words")
     startup(seq)
     words = {3: 0xA5C3, 6: 0x0FF0, 9: 0x3C96, 12: 0xF00F}
@@ -168,9 +169,22 @@ def func():
         seq.write(address, word)
     for address, word in words.items():
         seq.read(address, word)
-    lines = check_lines(seq) + split_lines(seq) + ["* waveforms for the plot of the typical run",
+    return seq
+
+
+def func():
+    seq = four_words()
+    lines = check_lines(seq) + ["* waveforms for the plot of the typical run",
                                 "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"]
-    return deck(seq, lines, extra_save=["v(xmacro.SAE)"] + [f"v(xmacro.BL{i})" for i in range(BITS)]
+    return deck(seq, lines)
+
+
+def split():
+    # The split has a bench of its own, because a read without SAE must fail func, not void it.
+    seq = four_words()
+    seq.title = "Apurel bitline split at the sense enable"
+    return deck(seq, split_lines(seq), extra_save=["v(vdda_source)", "v(xmacro.SAE)"]
+                + [f"v(xmacro.BL{i})" for i in range(BITS)]
                 + [f"v(xmacro.BLB{i})" for i in range(BITS)])
 
 
@@ -243,7 +257,7 @@ def power():
 VVDD_CAPACITANCE_PF = 8.0
 RETENTION_US = 20.0
 CLOCKED_CYCLES = 40
-CLAMP_US = 200.0
+CLAMP_US = 100.0
 WAKE_HOLD_US = 100.0
 
 
@@ -308,7 +322,7 @@ def settled_level_lines(t1, t2, t3, name):
 
 def clamp():
     seq = Sequence("Apurel clamp start-up and retention level")
-    retention_entry(seq, {0: 0x5555, 15: 0xAAAA})
+    retention_entry(seq, {})
     entry = edge_time(len(seq.cycles) - 5 + 2)
     hold = int(CLAMP_US * 1000 / PERIOD_NS)
     seq.idle(hold, ret=1, clock=0)
@@ -373,7 +387,7 @@ def wake():
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
-    for name, build in [("func", func), ("march", march), ("edge", edge), ("power", power),
+    for name, build in [("func", func), ("split", split), ("march", march), ("edge", edge), ("power", power),
                         ("retention", retention), ("clamp", clamp), ("wake", wake)]:
         text = build()
         (folder / f"{name}.sp").write_text("\n".join(text))
