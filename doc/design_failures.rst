@@ -51,9 +51,11 @@ margin of 169 mV at fs and 0 C, and 101 mV mean minus 3 sigma at fs and 70 C ove
 Active power
 ------------
 
-``power`` at tt gives 156.8 uW against 80 uW. Of that, 117 uW is drawn from VDDL (5.9 pJ a
-cycle) and 39 uW from VDDA. The VDDL share is the logic, the clock gates, the VDDL control and
-row select, and the 16 level shifters and their loads. This stays open.
+``power`` at tt first gave 156.8 uW against 80 uW, 117 uW of it from VDDL. By count, PCH_B
+(about 900 fF of precharge gates) and SAE (about 580 fF of sense amplifier tails and resets)
+switched at 1.8 V cost about 58 uW and 19 uW. Both now swing to VVDD only, lifted by nfets
+with 1.8 V gates, and the precharge devices went from 16 um to 8 um a side. ``signoff sim``
+of ``power`` at tt then gave 105.9 uW on the schematic. This stays open.
 
 Noise sources in the SNM bench
 ------------------------------
@@ -61,3 +63,12 @@ Noise sources in the SNM bench
 Ramping the series noise sources in at the start of the SNM run coupled charge that lifted Q
 above VVDD, and the cell then never flipped. The sources are now on from the start, and the
 stored state is set by driving the cut inputs for the first nanosecond.
+
+Sign-off run out of memory
+--------------------------
+
+The first whole ``signoff run`` on 8 cores lost runs to the kernel's out-of-memory killer. A
+whole-macro ngspice run holds about 3.7 GB, because the kit's continuous models give every
+transistor its own copy of the model cards, and eight such runs do not fit in 24 GB.
+``make test`` now passes ``-j`` from ``scripts/jobs.py``, which allows one run for every
+4.6 GB of free memory, and never more runs than cores.
