@@ -74,7 +74,7 @@ def input_waves(seq):
     return waves
 
 
-def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=2):
+def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=0.5):
     stop = stop or edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
