@@ -72,3 +72,14 @@ whole-macro ngspice run holds about 3.7 GB, because the kit's continuous models 
 transistor its own copy of the model cards, and eight such runs do not fit in 24 GB.
 ``make test`` now passes ``-j`` from ``scripts/jobs.py``, which allows one run for every
 4.6 GB of free memory, and never more runs than cores.
+
+Maximum time step of the access decks
+-------------------------------------
+
+To shorten the sign-off run, the maximum time step of the whole-macro access decks was raised
+from 0.5 ns to 2 ns. func then read 0 on every bit of every read at tt, ss, sf and fs (32 wrong
+bits each), and read correctly at ff. At 0.5 ns the same circuit reads back all four words at
+tt and at tt, 70 C. The cause was not found, so it is not known whether the coarse step hides
+a real race in the self-timed control or only breaks the integration. The access decks are
+back at 0.5 ns. The retention, clamp and wake decks keep 20 to 50 ns for their long quiet
+phases, so their active cycles may be affected in the same way.
