@@ -83,3 +83,16 @@ tt and at tt, 70 C. The cause was not found, so it is not known whether the coar
 a real race in the self-timed control or only breaks the integration. The access decks are
 back at 0.5 ns. The retention, clamp and wake decks keep 20 to 50 ns for their long quiet
 phases, so their active cycles may be affected in the same way.
+
+Header too small for the access current
+---------------------------------------
+
+In ``func`` of the sign-off run, every read returned 0 at ss, sf and fs (32 wrong bits each),
+and all four words read back at tt and ff. The func waveforms show VVDD sagging from 0.90 V to
+0.71 V at tt and from 0.85 V to 0.65 V at ss while accesses run, and recovering once they stop.
+A one-column slice (``benches/blocks/slice_scratch.sp``, ideal VVDD) writes and reads correctly
+at ss and draws about 50 nA outside accesses, so no static path is to blame. The 40 um header
+is. A wide pfet_01v8 at 0.85 V and 0 C gives only about 0.6 uA/um, so the header has a few
+kilohms of on-resistance against the 50 to 100 uA that an access cycle draws on average. The
+droop grew when SAE and PCH_B moved from VDDL to VVDD. The fix is a header sized from that
+current with the measured 0 C conductance, several hundred um wide. This stays open.
