@@ -90,7 +90,7 @@ Header too small for the access current
 In ``func`` of the sign-off run, every read returned 0 at ss, sf and fs (32 wrong bits each),
 and all four words read back at tt and ff. The func waveforms show VVDD sagging from 0.90 V to
 0.71 V at tt and from 0.85 V to 0.65 V at ss while accesses run, and recovering once they stop.
-A one-column slice (``benches/blocks/slice_scratch.sp``, ideal VVDD) writes and reads correctly
+A one-column slice (``benches/blocks/slice.sp``, ideal VVDD) writes and reads correctly
 at ss and draws about 50 nA outside accesses, so no static path is to blame. The 40 um header
 is. A wide pfet_01v8 at 0.85 V and 0 C gives only about 0.6 uA/um, so the header has a few
 kilohms of on-resistance against the 50 to 100 uA that an access cycle draws on average. The

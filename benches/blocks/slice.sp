@@ -84,6 +84,6 @@ echo "q6_after_write_v = $&q6_w"
 echo "q_read3_v = $&q_r3"
 echo "q_read6_v = $&q_r6"
 echo "wl3_max_v = $&wl3_max"
-wrdata /tmp/slice_waves.txt v(ACC) v(ACT) v(SAE) v(PCH_B) v(WDE) v(WL3) v(EN3) v(BL) v(BLB) v(DO) v(DOB) v(Q) v(xc3.q) v(xc3.qb) v(xctrl.RBL) v(xctrl.done)
+wrdata slice_waves.txt v(ACC) v(ACT) v(SAE) v(PCH_B) v(WDE) v(WL3) v(EN3) v(BL) v(BLB) v(DO) v(DOB) v(Q) v(xc3.q) v(xc3.qb) v(xctrl.RBL) v(xctrl.done)
 .endc
 .end
