@@ -136,8 +136,8 @@ bench that shows it, or built into the bench that it concerns.
      - margin
      - ``sa_offset`` finds the offset of one amplifier by bisection, over 30 seeds (sigma
        6.5 mV at fs, 7.3 mV at tt). func measures the smallest split over every bit of every
-       read at the rise of SAE and holds it to six sigmas.
-     - ``sa_offset_sigma``; ``sense_split`` (at least 39 mV) at every corner
+       read at the rise of SAE, in a bench of its own, and holds it to six sigmas.
+     - ``sa_offset_sigma``; ``sense_split`` (at least 39 mV) at fs
    * - S5
      - A row decoder that opens two rows at once passes every memory bench, because the rows
        that alias hold the same word.

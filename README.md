@@ -58,12 +58,56 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 
 ## Results
 
-The results below are from `signoff run signoff/apurel.toml` and `signoff sim` on the
-schematic netlist, with estimated wire loads in place of an extracted array. The array is not
-drawn yet, so no figure comes from an extracted layout. `signoff/pending` lists every row that
-is not met, with its figure.
+The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
+(`bash .ci/run` on a clean clone of 9f21687, `signoff run -j 5`). Every figure comes from the
+schematic netlist with estimated wire loads. The array is not drawn yet, so the rows named
+"extracted" are judged on the schematic too, and no figure comes from an extracted layout.
+Open rows stand on `signoff/pending` with their figure.
 
-RESULTS_TABLE
+At tt and ff the macro writes and reads every pattern. At the three 0 C corners every read
+returns 0, because VVDD sags by up to 240 mV during accesses behind a header that is too small
+at 0 C (see `doc/design_failures.rst`).
+
+| Row | Limit | Figure | Corners | Status |
+|---|---|---|---|---|
+| function_tt | 0 errors | 0 | tt | met |
+| function | 0 errors | 0 at tt and ff, 32 at ss, sf and fs | all | open |
+| function_fs_hot | 0 errors | 32 | fs, 70 C | open |
+| march_all_rows | 0 errors | 0 at tt and ff, 256 at ss, sf and fs | all | open |
+| march_rows_0_15_extracted | 0 errors | 0 at tt and ff, 64 at ss, sf and fs (schematic) | all | open |
+| access_extracted | at most 20 ns | 11.95 ns at tt, 4.48 ns at ff, no value at ss, sf and fs (schematic) | all | open |
+| access_extracted_stretch | at most 12 ns | as above | all | stretch, printed |
+| read_snm | at least 100 mV, mean minus 3 sigma | 221.9 mV worst (sf) | all, 0.85 V | met |
+| hold_snm_retention | at least 50 mV, mean minus 3 sigma | 95.1 mV worst (sf, 0 C) | all, 0.6 V, 0 and 70 C | met |
+| write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 100.7 mV (mean 151.1, sigma 16.8) | fs, 70 C, 0.85 V | met |
+| retention_current | at most 1.5 uA | 0.091 uA (VDDL share reads -0.45 uA, see below) | ff, 70 C | met |
+| retention_current_stretch | at most 0.6 uA | 0.091 uA | ff, 70 C | stretch, printed |
+| wake_time | at most 300 ns | no value, the first read after the wake never switches Q | ss | open |
+| wake_data_intact | 0 errors | no value (the run reads 128 wrong bits) | ss | open |
+| wake_from_settled_retention | at most 10 mV | no value, the wake run fails | ss | open |
+| active_power | at most 80 uW | 105.9 uW | tt | open |
+| clamp_startup_level | at least 0.6 V | 0.588 V at fs, 70 C; 0.614 V or more elsewhere | all, 0 and 70 C | open |
+| clamp_startup_settled | at most 1000 us | 21.8 us worst (fs, 0 C) | all, 0 and 70 C | met |
+| clamp_level_max | at most 0.7 V | 0.660 V worst (sf, 70 C) | all, 0 and 70 C | met |
+| sa_offset_sigma | at most 10 mV sigma | 7.3 mV at tt, 6.5 mV at fs | tt and fs | met |
+| sense_split | at least 39 mV | 413.9 mV, the smallest over every bit of every read (a late SAE at fs) | fs | met |
+| model_access_agreement | at most 15 % | no bench in the configuration | all | open |
+| logic_bench | 0 failures | 0 | RTL | met |
+| logic_reset_unknowns | 0 | 0 unknown outputs | RTL | met |
+| flow_route_violations | 0 | 0 | slow and fast Liberty | met |
+| flow setup and hold slack | at least 0 ns | setup 14.35 ns slow, 14.85 ns fast; hold 0.395 ns slow, 0.286 ns fast (5% derate) | slow and fast Liberty | met |
+
+
+The retention figure is met, but its VDDL share integrates to -0.45 uA over the window, a
+current into VDDL, which is not physical. It is not trusted until that path is found.
+
+Single-cell SNM over 30 fixed seeds (schematic, same run):
+
+| Figure | Worst corner | Mean | Sigma | Mean minus 3 sigma | Limit |
+|---|---|---|---|---|---|
+| read SNM at 0.85 V | sf, 0 C | 259.1 mV | 12.4 mV | 221.9 mV | 100 mV |
+| hold SNM at 0.6 V | sf, 0 C | 127.5 mV | 10.8 mV | 95.1 mV | 50 mV |
+| 6T read SNM at 0.85 V (WL and EN high) | sf, 0 C | 100.4 mV | 10.1 mV | 70.1 mV | none, for comparison |
 
 ## Use
 
@@ -77,7 +121,8 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make demo` | installs the Python packages, builds the logic netlist, writes and reads four words at the typical corner, and plots the run to `build/func_tt.png` |
 | `make test` | installs the Python packages, builds everything, runs the unit tests and then `signoff run signoff/apurel.toml` |
 
-A whole `signoff run` takes about an hour on 8 cores. While you work, run one bench at one corner,
+A whole `signoff run` takes about 100 minutes on 8 cores with 24 GB, where five whole-macro
+runs fit in memory at once. While you work, run one bench at one corner,
 for example `signoff sim signoff/apurel.toml func --corner ss`.
 
 ## Layout of the project
