@@ -64,9 +64,15 @@ schematic netlist with estimated wire loads. The array is not drawn yet, so the 
 "extracted" are judged on the schematic too, and no figure comes from an extracted layout.
 Open rows stand on `signoff/pending` with their figure.
 
-At tt and ff the macro writes and reads every pattern. At the three 0 C corners every read
-returns 0, because VVDD sags by up to 240 mV during accesses behind a header that is too small
-at 0 C (see `doc/design_failures.rst`).
+At tt and ff the macro writes and reads every pattern. At the three 0 C corners, and at fs and
+70 C, every read returns 0. VVDD dips by up to 240 mV at every access behind a header that is
+too small at 0 C (see `doc/design_failures.rst`).
+
+![func at tt](doc/func_tt.png)
+
+The plot is `func` at tt from the same run (schematic): four words are written to rows 3, 6,
+9 and 12 and read back, and Q0 to Q3 show the low nibble of each word (3, 0, 6 and F). VVDD
+dips at every access and recovers within about 20 ns.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
