@@ -88,8 +88,9 @@ Header too small for the access current
 ---------------------------------------
 
 In ``func`` of the sign-off run, every read returned 0 at ss, sf and fs (32 wrong bits each),
-and all four words read back at tt and ff. The func waveforms show VVDD sagging from 0.90 V to
-0.71 V at tt and from 0.85 V to 0.65 V at ss while accesses run, and recovering once they stop.
+and all four words read back at tt and ff. The func waveforms show VVDD dipping at every
+access, from 0.90 V to 0.71 V at tt and from 0.85 V to 0.61 V at sf, and taking 10 to 20 ns to
+recover, which is the header's on-resistance against the decap.
 A one-column slice (``benches/blocks/slice.sp``, ideal VVDD) writes and reads correctly
 at ss and draws about 50 nA outside accesses, so no static path is to blame. The 40 um header
 is. A wide pfet_01v8 at 0.85 V and 0 C gives only about 0.6 uA/um, so the header has a few
