@@ -30,37 +30,40 @@ First review
        sense enable also run at VDDL, so only WL, EN, the bitlines and the sense amplifiers
        switch at VVDD. WL is raised by an nfet with a 1.8 V gate. The row driver bench showed
        a 0.85 V pfet pair taking 6 to 9 ns for WL at ss, against 0.7 ns now.
-     - edge: ``t_access_ns`` at every corner; ``benches/blocks/rowdec.sp`` stage delays
+     - edge: ``t_access_ns`` at every corner (11.95 ns at tt, 4.48 ns at ff, no value at ss,
+       sf and fs, where reads fail); ``benches/blocks/rowdec.sp`` stage delays
    * - R2
      - SAE from a gate chain at fs leaves about 40 mV of split, 2.3 offset sigmas.
      - margin
      - SAE comes from a replica bitline discharged by three cell-sized stacks, sensed at VVDD.
-     - ``benches/blocks/sa_offset.sp`` (30 seeds) against the split; func and march at fs
+     - ``sa_offset_sigma`` (6.5 mV at fs over 30 seeds) against ``sense_split`` (413.9 mV at
+       fs); func and march at fs (reads fail there)
    * - R3
      - The follower cannot sink current, so VVDD would take 1 to 20 ms to fall to the clamp
        level at 0 C.
      - blocks
      - A long diode-connected nfet, switched in by CLAMP_EN, discharges VVDD. Its current
        falls by decades near 0.6 V, and with the follower it sets VVDD near VREF/2.
-     - clamp: ``v_ret_min_v`` and ``t_settle_us`` at 0 C and 70 C; wake at ss
+     - clamp: ``v_ret_min_v`` (0.588 V at fs and 70 C, 0.614 V or more elsewhere) and
+       ``t_settle_us`` (21.8 us worst) at 0 C and 70 C; wake at ss
    * - R4
      - Inputs clocked in retention toggle about 90 fF in the VVDD domain and pull VVDD below
        0.6 V.
      - blocks
      - A and WE are clocked by the access clock gate, D by a gate on CS, WE and RDY.
-     - logic bench (no VVDD-side output changes while RDY is low); retention
-       ``i_ret_clocked_ua`` and ``v_ret_min_clocked_v``
+     - logic bench (no VVDD-side output changes while RDY is low, 0 failures); retention
+       ``i_ret_clocked_ua`` 4.88 uA and ``v_ret_min_clocked_v`` 0.617 V at ff
    * - R5
      - One wake wait cycle is too short to refill VVDD at ss, 0 C.
      - margin
      - Two wait cycles, so the wake takes four periods plus the access time.
-     - wake: ``t_wake_ns`` and ``errors`` at ss
+     - wake: ``t_wake_ns`` and ``errors`` at ss (no value yet: reads fail at ss)
    * - R6
      - A retention current read while VVDD still settles reads about 20% low.
      - margin
      - The figure is taken only once C dV/dt on VVDD is under 2% of it, and the ratio is
        printed beside it.
-     - retention at ff
+     - retention at ff (ratio 0.003%)
    * - R7
      - Q after reset and at the retention entry edge did not match the documented behaviour.
      - minor
@@ -77,13 +80,14 @@ First review
      - Registers on the free clock cost 1.26 pJ a cycle, above the budget line.
      - margin
      - D registers are clocked on writes only.
-     - power: ``p_active_uw`` at tt
+     - power: ``p_active_uw`` at tt (105.9 uW, open)
    * - R10
      - The march run and the whole sign-off exceed the CPU budget.
      - margin
      - Benches save only the nodes that they measure and set a maximum time step. Circuit
        faults aim at func. The CPU time per transistor and step is measured on the whole macro.
-     - the CI log
+     - the sign-off log: func 555 s of ngspice at tt, march 34 to 45 minutes a corner, the
+       whole run about 100 minutes with five runs at once
    * - R11
      - The kit's ngspice sections sf and fs are the reverse of its library comment.
      - blocks (coverage)
