@@ -95,5 +95,11 @@ A one-column slice (``benches/blocks/slice.sp``, ideal VVDD) writes and reads co
 at ss and draws about 50 nA outside accesses, so no static path is to blame. The 40 um header
 is. A wide pfet_01v8 at 0.85 V and 0 C gives only about 0.6 uA/um, so the header has a few
 kilohms of on-resistance against the 50 to 100 uA that an access cycle draws on average. The
-droop grew when SAE and PCH_B moved from VDDL to VVDD. The fix is a header sized from that
-current with the measured 0 C conductance, several hundred um wide. This stays open.
+droop grew when SAE and PCH_B moved from VDDL to VVDD.
+
+The header is not the only cause. A scratch copy with a 400 um header (``signoff sim`` of func,
+not committed) kept VVDD above 0.75 V at ss. It read every word at ss and 70 C, but still gave
+24 wrong bits at ss and 0 C. There, the first two reads left Q at 0, and later reads set some
+bits while they kept stale ones. That points to an SAE pulse shorter than the 2.35 ns that the
+sense amplifier needs to resolve at 0 C. The access ends four 0.5 um inverters after the
+replica fires. Both the header and the end of the access stay open.
