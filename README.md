@@ -62,11 +62,14 @@ The table gives every row of `signoff/apurel.toml` as the whole sign-off run pri
 (`bash .ci/run` on a clean clone of 9f21687, `signoff run -j 5`). Every figure comes from the
 schematic netlist with estimated wire loads. The array is not drawn yet, so the rows named
 "extracted" are judged on the schematic too, and no figure comes from an extracted layout.
-Open rows stand on `signoff/pending` with their figure.
+Open rows stand on `signoff/pending` with their figure. That run ended SIGNOFF FAIL, because
+its pending list had been written before it. The list now holds exactly the 11 rows that failed
+in it, and no circuit, deck or configuration has changed since.
 
 At tt and ff the macro writes and reads every pattern. At the three 0 C corners, and at fs and
 70 C, every read returns 0. VVDD dips by up to 240 mV at every access behind a header that is
-too small at 0 C (see `doc/design_failures.rst`).
+too small at 0 C, and the sense enable pulse is shorter than the sense amplifier needs when
+cold (see `doc/design_failures.rst`).
 
 ![func at tt](doc/func_tt.png)
 
