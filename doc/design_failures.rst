@@ -102,4 +102,8 @@ not committed) kept VVDD above 0.75 V at ss. It read every word at ss and 70 C, 
 24 wrong bits at ss and 0 C. There, the first two reads left Q at 0, and later reads set some
 bits while they kept stale ones. That points to an SAE pulse shorter than the 2.35 ns that the
 sense amplifier needs to resolve at 0 C. The access ends four 0.5 um inverters after the
-replica fires. Both the header and the end of the access stay open.
+replica fires. With eight more 0.5 um stages before the end-of-access latch added to the same
+copy, func read every word at tt, ss and fs, and at tt, ss and fs at 70 C. At sf and 0 C it
+still gave 32 wrong bits (and none at sf and 70 C), so the slowest-PMOS corner has a further
+cause. These scratch changes are not in the committed netlists, and the header, the end of the
+access and the sf failure all stay open.
