@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test logic-bench-gates flow
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow
 
 all: logic netlists
 

@@ -107,7 +107,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     lines.append("Xload_rdy RDY 0 0 vbench vbench rdy_load sky130_fd_sc_hd__inv_1")
     lines += ["", f"Xmacro {' '.join(pins)} apurel", "",
               ".param vref=1.2",
-              f".tran {min(0.1, max_step_ns):g}n {stop:g}n 0 {max_step_ns:g}n",
+              f".tran 0.1n {stop:g}n 0 {max_step_ns:g}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),
               ".control",
@@ -150,10 +150,6 @@ def split_lines(seq):
             lines.append(f"let split_min = min(split_min, abs(bl_{k}_{i} - blb_{k}_{i}))")
     lines += ["let split_min_mv = split_min*1000", 'echo "split_min_mv = $&split_min_mv"']
     return lines
-
-
-def reads_count(seq):
-    return sum(1 for c in seq.cycles if c.expect is not None)
 
 
 def startup(seq):
