@@ -1,5 +1,5 @@
 * Apurel access control
-.subckt apurel_ctrl ACC WEL ACT RD WR WDE SAE PCH_B VVDD VDDL VSS
+.subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 WDONE ACT RD WR WDE SAE PCH_B RWL VVDD VDDL VSS
 * The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
 * edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
 * into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load nearly
@@ -7,16 +7,14 @@
 * 0.25 um long, because at 0.15 um they leak about 27 nA/um at ff, 70 C and 1.89 V.
 
 * mode drivers
-* RD loads 16 rows with about 55 um of gate, WR about 25 um
+* RD loads 16 rows with about 55 um of gate
 XWELB_N welb WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XWELB_P welb WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRD_N RD WEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRD_P RD WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XWR_N WR welb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWR_P WR welb VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * access clock and its delayed copy
-* Four long-channel stages hold ACT back until the registered and predecoded address,
+* Four long-channel stages hold the access back until the registered and predecoded address,
 * launched by the same ACC edge, has settled.
 XACCB_N accb ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XACCB_P accb ACC VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
@@ -29,33 +27,82 @@ XD3_P acc3 acc2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2
 XD4_N accd acc3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XD4_P accd acc3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
-* done latch, cleared while ACC is low
-* done = nor(accb, done_b), done_b = nor(dset, done)
-XDQ_N1 done accb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDQ_N2 done done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDQ_P1 dq_k accb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XDQ_P2 done done_b dq_k VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XDQB_N1 done_b dset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDQB_N2 done_b done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDQB_P1 dqb_k dset VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XDQB_P2 done_b done dqb_k VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* start pulse, clr = ACC and not accd
+* Both latches clear only in the window between the ACC edge and its delayed copy, so the
+* fall of ACC can never restart an access that has ended.
+XCLR_N1 clr accb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XCLR_N2 clr accd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XCLR_P1 clr_k accb VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCLR_P2 clr accd clr_k VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
-* ACT = accd and not done
-XACTB_N1 act_b accd actb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XACTB_N2 actb_x done_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XACTB_P1 act_b accd VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XACTB_P2 act_b done_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* Force both sides of each latch while clr is high, because the pulse is only four short
+* stages wide and a NOR latch alone did not always flip inside it.
+XCLRB_N clr_b clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XCLRB_P clr_b clr VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDQB_PC done_b clr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_PC fired_b clr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+
+* done latch, done = nor(clr, done_b), done_b = nor(rdone, wset, done)
+XDQ_N1 done clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDQ_N2 done done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDQ_P1 dq_k clr VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDQ_P2 done done_b dq_k VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDQB_N1 done_b rdone VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDQB_N2 done_b wset VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDQB_N3 done_b done VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDQB_P1 dqb_k1 rdone VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XDQB_P2 dqb_k2 wset dqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XDQB_P3 done_b done dqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+
+* fired latch, set by the read replica in a read and the write replica in a write
+* fired = nor(clr, fired_b), fired_b = not(fired or RD and rdet or WEL and WDONE)
+XFQ_N1 fired clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XFQ_N2 fired fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XFQ_P1 fq_k clr VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQ_P2 fired fired_b fq_k VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_N1 fired_b fired VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XFQB_N2 fired_b RD fqb_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_N3 fqb_r rdet VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_N4 fired_b WEL fqb_w VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_N5 fqb_w WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_P1 fqb_k1 fired VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XFQB_P2 fqb_k2 RD fqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XFQB_P3 fqb_k2 rdet fqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XFQB_P4 fired_b WEL fqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XFQB_P5 fired_b WDONE fqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+
+* access in progress, busy = accd and not done
+XBSB_N1 busy_b accd bsb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBSB_N2 bsb_x done_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBSB_P1 busy_b accd VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBSB_P2 busy_b done_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBS_N busy busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBS_P busy busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+
+* ACT = busy and not fired
 * ACT loads 16 rows with about 50 um of gate
+XACTB_N1 act_b busy actb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XACTB_N2 actb_x fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XACTB_P1 act_b busy VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XACTB_P2 act_b fired_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XACT_N ACT act_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XACT_P ACT act_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=6 l=0.25 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
 
-* write driver enable
-XWDEB_N1 wde_b ACT wdeb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWDEB_N2 wdeb_x WR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWDEB_P1 wde_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWDEB_P2 wde_b WR VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* write driver enable, busy and WEL, held until done
+XWDEB_N1 wde_b busy wdeb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWDEB_N2 wdeb_x WEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWDEB_P1 wde_b busy VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWDEB_P2 wde_b WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDE_N WDE wde_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XWDE_P WDE wde_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+
+* row write enable, taken from the WDE wire itself
+* A write row opens only once WDE is up, so the drivers hold both bitlines before WL rises.
+* WR loads 16 rows with about 25 um of gate.
+XWRS_N wrs_b WDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XWRS_P wrs_b WDE VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWR_N WR wrs_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWR_P WR wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * replica row, built as a row of apurel_rowdec with PA and PB held high
 XRSRD_N0 rsrd_b ACT rsrd_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
@@ -76,16 +123,17 @@ XRSRDI_P rsrd rsrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.2
 * replica EN
 XREN_N1 ren rsrd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XREN_N2 ren RD ren_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XREN_N3 ren_m rwl VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XREN_N3 ren_m RWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XREN_P1 ren RD VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XREN_P2 ren_k rsrd VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XREN_P3 ren rwl ren_k VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XREN_P3 ren RWL ren_k VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XREN_N4 VVDD rsrd_b ren_u VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 XREN_N5 ren_u rwll ren VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-XRWLL_P rwll rwl VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRWLL_N rwll rwl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-* 32 EN switches of 0.84 um as one gate load
+XRWLL_P rwll RWL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRWLL_N rwll RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+* 32 EN switches of 0.84 um as one gate load, and a real row's wire
 XREN_LOAD VSS ren VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 as=7.7952 ad=7.7952 ps=54.34 pd=54.34 nf=1
+CREN_WIRE ren VSS 11f
 
 * replica WL gate and driver
 XRWLG_P1 rwlg rswr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
@@ -96,21 +144,23 @@ XRWLG_N2 rwlg_m rsrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 XRWLG_N3 rwlg_m ren VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRWLGB_N rwlg_b rwlg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRWLGB_P rwlg_b rwlg VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRWL_NU VVDD rwlg rwl VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
-XRWL_PU rwl rwlg_b VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XRWL_ND rwl rwlg_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-* 32 access gates of 1 um as one gate load, less the three replica cells below
-XRWL_LOAD VSS rwl VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=0.15 as=8.41 ad=8.41 ps=58.58 pd=58.58 nf=1
+XRWL_NU VVDD rwlg RWL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
+XRWL_PU RWL rwlg_b VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XRWL_ND RWL rwlg_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
+* 32 access gates of 1 um as one gate load, less the three read replica stacks below and the
+* write replica's own gates, and a real row's wire
+XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=0.15 as=8.41 ad=8.41 ps=58.58 pd=58.58 nf=1
+CRWL_WIRE RWL VSS 11f
 
 * replica bitline
 * Three cell-sized access and pull-down stacks discharge RBL three times faster than one
-* cell discharges its bitline, so the detector trips near a third of its swing on the real one.
+* cell discharges its bitline, so the real split is about a third of RBL's swing at the trip.
 XRPCH RBL PCH_B VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
-XRAC0 RBL rwl rbl_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRAC0 RBL RWL rbl_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRPD0 rbl_s0 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XRAC1 RBL rwl rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRAC1 RBL RWL rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRPD1 rbl_s1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XRAC2 RBL rwl rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 * a real bitline's loads: 13 more access junctions, the equaliser and write driver
 * junctions, and the sense amplifier's input gate, which is the largest of them
@@ -122,22 +172,23 @@ XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=
 CRBL RBL VSS 9f
 
 * replica detector
-* The VVDD inverter senses RBL, and a ratioed NAND at VDDL turns its 0.85 V output into
-* a 1.8 V edge. The weak long pfet only conducts while the replica has fired.
-XRINV_N rinv RBL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRINV_P rinv RBL VVDD VVDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
-XRDB_N1 rdet_b rinv rdb_x VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XRDB_N2 rdb_x ACT VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XRDB_P1 rdet_b rinv VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRDB_P2 rdet_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* RBL turns off an nfet that holds rdn low against a weak VDDL pfet, so the fired edge
+* rises at VDDL with a 1.8 V gate drive and no 0.85 V pfet in its path. The pfet is on only
+* while busy, and the nfet's trip near 0.4 V sets how far RBL falls.
+XRDN_N rdn RBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XRDN_P rdn busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDB_P rdet_b rdn VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDET_N rdet rdet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
 XRDET_P rdet rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
-* sense enable, reads only; 16 sense amplifier tails
-XSAEB_N1 sae_b rdet saeb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XSAEB_N2 saeb_x RD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XSAEB_P1 sae_b rdet VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XSAEB_P2 sae_b RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* sense enable, busy and fired and RD; 16 sense amplifier tails
+XSAEB_N1 sae_b busy saeb_x VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XSAEB_N2 saeb_x fired saeb_y VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XSAEB_N3 saeb_y RD VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XSAEB_P1 sae_b busy VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XSAEB_P2 sae_b fired VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XSAEB_P3 sae_b RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XSAET_N sae_t sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XSAET_P sae_t sae_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 * VVDD-swing SAE driver, about 580 fF of tails and resets
@@ -145,22 +196,59 @@ XSAE_NU VVDD sae_t SAE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps
 XSAE_PK SAE sae_b VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XSAE_ND SAE sae_b VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 
-* end of access, after the sense amplifiers have resolved
-XDS1_N ds1 rdet VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDS1_P ds1 rdet VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XDS2_N ds2 ds1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDS2_P ds2 ds1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XDS3_N ds3 ds2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDS3_P ds3 ds2 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XDS4_N dset ds3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDS4_P dset ds3 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.5 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* completion of a read
+* Each pair of sense amplifiers discharges its DONE node once both have resolved and their
+* outputs have split. The nodes are precharged to VDDL while SAE is low and evaluate only
+* while SAE is up, because the amplifier outputs are dual-rail and return to zero between reads.
+XDONE_P0 DONE0 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P1 DONE1 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P2 DONE2 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P3 DONE3 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P4 DONE4 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P5 DONE5 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P6 DONE6 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDONE_P7 DONE7 sae_t VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+* rdone = nor4(DONE0..3) and nor4(DONE4..7)
+XDNOR0_N0 dnor0 DONE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR0_N1 dnor0 DONE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR0_N2 dnor0 DONE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR0_N3 dnor0 DONE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR0_P0 dnor0_k0 DONE0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR0_P1 dnor0_k1 DONE1 dnor0_k0 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR0_P2 dnor0_k2 DONE2 dnor0_k1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR0_P3 dnor0 DONE3 dnor0_k2 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR1_N0 dnor1 DONE4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR1_N1 dnor1 DONE5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR1_N2 dnor1 DONE6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR1_N3 dnor1 DONE7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDNOR1_P0 dnor1_k0 DONE4 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR1_P1 dnor1_k1 DONE5 dnor1_k0 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR1_P2 dnor1_k2 DONE6 dnor1_k1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR1_P3 dnor1 DONE7 dnor1_k2 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XRDB_N1 rdone_b dnor0 rdb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDB_N2 rdb_x dnor1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDB_P1 rdone_b dnor0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDB_P2 rdone_b dnor1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDONE_N rdone rdone_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDONE_P rdone rdone_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
-* precharge, held off from ACT until the replica WL is low again
-* pch_off = nand(rwll, act_b)
+* completion of a write, once the write replica has flipped and the replica WL is low
+* wset = nor(fired_b, welb, rwll_b)
+XRWLLB_N rwll_b rwll VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRWLLB_P rwll_b rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWSET_N1 wset fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XWSET_N2 wset welb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XWSET_N3 wset rwll_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XWSET_P1 wset_k1 fired_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XWSET_P2 wset_k2 welb wset_k1 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+XWSET_P3 wset rwll_b wset_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
+
+* precharge, held off while busy and until the replica WL is low again
+* pch_off = nand(rwll, busy_b)
 XPCH_N1 pch_off rwll pch_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPCH_N2 pch_x act_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_N2 pch_x busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_P1 pch_off rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPCH_P2 pch_off act_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_P2 pch_off busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCHB_N pch_on pch_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCHB_P pch_on pch_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 * VVDD-swing PCH_B driver, about 450 fF of precharge and equaliser gates

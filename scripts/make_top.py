@@ -17,6 +17,14 @@ def bus(name, count):
     return [f"{name}{i}" for i in range(count)]
 
 
+def completion_nodes(c):
+    """Top and bottom of a column's completion stack: two columns in series on each DONE node."""
+    pair = c // 2
+    if c % 2 == 0:
+        return f"DONE{pair}", f"done_mid{pair}"
+    return f"done_mid{pair}", "VSS"
+
+
 def wires():
     ports = bus("BL", BITS) + bus("BLB", BITS) + bus("WL", ROWS) + bus("EN", ROWS) + ["VSS"]
     lines = ["* Apurel estimated wire loads",
@@ -49,7 +57,9 @@ def top():
                    + ["RDY", "ISO", "CLAMP_EN", "HDR_OFF", "VDDL", "VSS"])
     lines.append(f"Xlogic {' '.join(logic_ports)} apurel_logic")
     lines.append("Xpwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS apurel_pwr")
-    lines.append("Xctrl ACC WEL ACT RD WR WDE SAE PCH_B VVDD VDDL VSS apurel_ctrl")
+    lines.append(f"Xctrl ACC WEL {' '.join(bus('DONE', BITS // 2))} WDONE ACT RD WR WDE SAE PCH_B RWL "
+                 "VVDD VDDL VSS apurel_ctrl")
+    lines.append("Xwrite_replica RWL WDE PCH_B WDONE VVDD VDDL VSS apurel_write_replica")
     lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR "
                  f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} VVDD VDDL VSS apurel_rowdec")
 
@@ -60,7 +70,7 @@ def top():
     print(f"make_top: {BITS} columns, sense amplifiers and level shifters")
     for c in range(BITS):
         lines.append(f"Xcol{c} BL{c} BLB{c} PCH_B WDE DL{c} VVDD VSS apurel_col")
-        lines.append(f"Xsa{c} BL{c} BLB{c} SAE DO{c} DOB{c} VVDD VSS apurel_sa")
+        lines.append(f"Xsa{c} BL{c} BLB{c} SAE DO{c} DOB{c} {' '.join(completion_nodes(c))} VVDD VSS apurel_sa")
         lines.append(f"Xls{c} DO{c} DOB{c} ISO Q{c} VDDL VSS apurel_ls")
     lines += [".ends apurel", ""]
     return lines
