@@ -107,3 +107,52 @@ copy, func read every word at tt, ss and fs, and at tt, ss and fs at 70 C. At sf
 still gave 32 wrong bits (and none at sf and 70 C), so the slowest-PMOS corner has a further
 cause. These scratch changes are not in the committed netlists, and the header, the end of the
 access and the sf failure all stay open.
+
+Second ACT pulse at the end of an access
+----------------------------------------
+
+In the first control block the done latch was cleared while ACC was low, and ACT was built from
+the delayed copy of ACC. When ACC fell, done cleared about 1 ns before the delayed copy did, so
+ACT rose again for about 0.5 ns (1.68 V at sf, 1.77 V at tt). In a write this re-opened WL to
+0.77 V at sf with WDE on, and in a read EN fell and PCH_B rose. Both latches of the control
+block (done and fired) are now cleared only by a start pulse, ACC and not its delayed copy, so
+the fall of ACC cannot start anything. ``func`` counts the WL pulses of every access.
+
+Fixed end of access
+-------------------
+
+The first read ended four 0.5 um inverters after the replica fired, which is shorter than the
+2.35 ns that the sense amplifier needs at ss, and the read WL stayed high until then, so at tt
+the split at SAE was already 0.53 V. WL now falls as soon as the replica fires, and the access
+ends once every sense amplifier pair has split its outputs. A one-column slice at sf
+(``signoff sim`` of a scratch copy of ``benches/blocks/slice.sp``) then read both words with
+the read ending 9.4 ns after ACC.
+
+Replica detector at VVDD
+------------------------
+
+The replica bitline was sensed by a VVDD inverter, whose rising output at sf took until 6.8 ns
+after the clock edge for a bitline that had fallen at 3.9 ns. The detector is now an nfet on
+the replica bitline against a weak VDDL pfet that conducts only while the access runs. Its
+first sizing (1 um nfet, 0.42/1 pfet) fired at fs and 0 C before the replica bitline had moved,
+because the VDDL pfet at 1.89 V outran an nfet with an 0.85 V gate. With a 4 um nfet the slice
+read correctly at tt, ss, sf and fs, and the replica bitline stood at 0.66 V when it fired at
+fs.
+
+False completion from the latch's common mode
+---------------------------------------------
+
+The first completion wire was pulled low while both latch nodes of an amplifier were high.
+Both nodes fall together before the latch splits, so at fs the wire was released 0.25 ns after
+SAE rose, before the amplifier had decided, and the read ended with the old data on DO. The
+completion now uses the amplifier's inverted outputs, which are both low until the latch has
+decided, in series with the output that must rise: each pair of amplifiers discharges a node
+that was precharged to VDDL, once both have split their outputs.
+
+Start pulse too short for a NOR latch
+-------------------------------------
+
+The first access after power-up in the slice at tt found done and fired both set. The start
+pulse, four short stages wide, pulled done low, but done_b had not risen through its three
+series pfets before the pulse ended, and done came back. The start pulse now also pulls done_b
+and fired_b high directly.
