@@ -27,10 +27,10 @@ Rwl wl_src wl 100
 
 * Seevinck's noise sources, amp times dir (-1 pushes a stored 1 down, +1 a stored
 * 0 up). They are on from the start, so that no noise edge couples into Q, and
-* stay on for 50 ns after EN rises because a cell near its margin flips slowly.
+* stay on to the end of the run, because a cell near its margin flips slowly.
 Vamp amp 0 dc 0
 Vdir dir 0 dc -1
-Vshape shape 0 pwl(0 1 58.2n 1 59n 0)
+Vshape shape 0 dc 1
 
 * The loop inputs follow fq and fqb while loop is 0. A transient starts that way,
 * from the stored state with the noise already on, and closes the loop within
@@ -103,16 +103,47 @@ foreach amp $lo $hi
       alter vfq dc = 0
       alter vfqb dc = $vd
     end
-    tran 20p 62n 0 50p
-    meas tran qend find v(xa.q) at=62n
-    if $state eq 1
-      if qend lt $half
-        set held = 0
+    set decided = 0
+    foreach stoptxt 58.2n 232.8n 931.2n
+      if $decided eq 0
+        destroy all
+        tran 20p $stoptxt 0 50p
+        let last = length(time) - 1
+        let qend = v(xa.q)[last]
+        let qbend = v(xb.qb)[last]
+        let past = time[last] - 20n
+        set pasttxt = "$&past"
+        meas tran qpast find v(xa.q) at=$pasttxt
+        meas tran qbpast find v(xb.qb) at=$pasttxt
+        let still = abs(qend - qpast) + abs(qbend - qbpast)
+        let rail = 0.03*$vd
+        let top = $vd - rail
+        if $state eq 1
+          if qend lt rail and qbend gt top
+            set held = 0
+            set decided = 1
+          else
+            if still lt 1m and qend gt qbend
+              set decided = 1
+            end
+          end
+        else
+          if qend gt top and qbend lt rail
+            set held = 0
+            set decided = 1
+          else
+            if still lt 1m and qend lt qbend
+              set decided = 1
+            end
+          end
+        end
       end
-    else
-      if qend gt $half
-        set held = 0
-      end
+    end
+    if $decided eq 0
+      echo "ERROR: the read at noise $amp V neither reached the rails nor settled within 923 ns of EN rising"
+      quit 1
+    end
+    if $state eq 0
       if $amp eq 0
         meas tran iread avg i(vbl) from=5n to=7n
         let iread_ua = -iread*1e6
@@ -151,16 +182,45 @@ while gap gt 1m
       alter vfq dc = 0
       alter vfqb dc = $vd
     end
-    tran 20p 62n 0 50p
-    meas tran qend find v(xa.q) at=62n
-    if $state eq 1
-      if qend lt $half
-        set held = 0
+    set decided = 0
+    foreach stoptxt 58.2n 232.8n 931.2n
+      if $decided eq 0
+        destroy all
+        tran 20p $stoptxt 0 50p
+        let last = length(time) - 1
+        let qend = v(xa.q)[last]
+        let qbend = v(xb.qb)[last]
+        let past = time[last] - 20n
+        set pasttxt = "$&past"
+        meas tran qpast find v(xa.q) at=$pasttxt
+        meas tran qbpast find v(xb.qb) at=$pasttxt
+        let still = abs(qend - qpast) + abs(qbend - qbpast)
+        let rail = 0.03*$vd
+        let top = $vd - rail
+        if $state eq 1
+          if qend lt rail and qbend gt top
+            set held = 0
+            set decided = 1
+          else
+            if still lt 1m and qend gt qbend
+              set decided = 1
+            end
+          end
+        else
+          if qend gt top and qbend lt rail
+            set held = 0
+            set decided = 1
+          else
+            if still lt 1m and qend lt qbend
+              set decided = 1
+            end
+          end
+        end
       end
-    else
-      if qend gt $half
-        set held = 0
-      end
+    end
+    if $decided eq 0
+      echo "ERROR: the read at noise $mid V neither reached the rails nor settled within 923 ns of EN rising"
+      quit 1
     end
     destroy all
   end

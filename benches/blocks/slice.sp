@@ -48,7 +48,7 @@ Cwl3 WL3 0 40f
 Cwl6 WL6 0 40f
 Cen3 EN3 0 40f
 Cen6 EN6 0 40f
-Xcol BL BLB PCH_B WDE DL0 VVDD 0 apurel_col
+Xcol BL BLB PCH_B WDE DL0 VVDD VDDL 0 apurel_col
 Xsa BL BLB SAE DO DOB VVDD 0 apurel_sa
 Xls DO DOB 0 Q VDDL 0 apurel_ls
 Xq Q 0 0 VDDL VDDL qb sky130_fd_sc_hd__inv_1
