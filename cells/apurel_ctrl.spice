@@ -131,8 +131,8 @@ XREN_N4 VVDD rsrd_b ren_u VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87
 XREN_N5 ren_u rwll ren VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 XRWLL_P rwll RWL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRWLL_N rwll RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-* 32 EN switches of 0.84 um as one gate load, and a real row's wire
-XREN_LOAD VSS ren VSS VSS sky130_fd_pr__nfet_01v8 w=26.88 l=0.15 as=7.7952 ad=7.7952 ps=54.34 pd=54.34 nf=1
+* 32 EN switches of 1.68 um as one gate load, and a real row's wire
+XREN_LOAD VSS ren VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 as=15.59 ad=15.59 ps=108.1 pd=108.1 nf=1
 CREN_WIRE ren VSS 11f
 
 * replica WL gate and driver
@@ -147,24 +147,24 @@ XRWLGB_P rwlg_b rwlg VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.2
 XRWL_NU VVDD rwlg RWL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
 XRWL_PU RWL rwlg_b VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 XRWL_ND RWL rwlg_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-* 32 access gates of 1 um as one gate load, less the three read replica stacks below and the
-* write replica's own gates, and a real row's wire
-XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=29 l=0.15 as=8.41 ad=8.41 ps=58.58 pd=58.58 nf=1
+* 32 access gates of 2 um as one gate load, less the three read replica stacks below and the
+* write replica's eight access gates, and a real row's wire
+XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.15 as=12.18 ad=12.18 ps=84.58 pd=84.58 nf=1
 CRWL_WIRE RWL VSS 11f
 
 * replica bitline
 * Three cell-sized access and pull-down stacks discharge RBL three times faster than one
 * cell discharges its bitline, so the real split is about a third of RBL's swing at the trip.
 XRPCH RBL PCH_B VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
-XRAC0 RBL RWL rbl_s0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRAC0 RBL RWL rbl_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD0 rbl_s0 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XRAC1 RBL RWL rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRAC1 RBL RWL rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD1 rbl_s1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
-XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
 * a real bitline's loads: 13 more access junctions, the equaliser and write driver
 * junctions, and the sense amplifier's input gate, which is the largest of them
-XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=13 l=0.15 as=3.77 ad=3.77 ps=26.58 pd=26.58 nf=1
+XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 as=7.54 ad=7.54 ps=52.58 pd=52.58 nf=1
 XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.435 ad=0.29 ps=3.87 pd=2.58 nf=2
 XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
 XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1

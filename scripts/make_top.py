@@ -59,7 +59,8 @@ def top():
     lines.append("Xpwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS apurel_pwr")
     lines.append(f"Xctrl ACC WEL {' '.join(bus('DONE', BITS // 2))} WDONE ACT RD WR WDE SAE PCH_B RWL "
                  "VVDD VDDL VSS apurel_ctrl")
-    lines.append("Xwrite_replica RWL WDE PCH_B WDONE VVDD VDDL VSS apurel_write_replica")
+    lines.append("Xwrite_replica WRBL WRBLB RWL WDE PCH_B WDONE VVDD VDDL VSS apurel_write_replica")
+    lines.append("Xcol_replica WRBL WRBLB PCH_B WDE VDDL VVDD VDDL VSS apurel_col")
     lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR "
                  f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} VVDD VDDL VSS apurel_rowdec")
 
@@ -69,7 +70,7 @@ def top():
 
     print(f"make_top: {BITS} columns, sense amplifiers and level shifters")
     for c in range(BITS):
-        lines.append(f"Xcol{c} BL{c} BLB{c} PCH_B WDE DL{c} VVDD VSS apurel_col")
+        lines.append(f"Xcol{c} BL{c} BLB{c} PCH_B WDE DL{c} VVDD VDDL VSS apurel_col")
         lines.append(f"Xsa{c} BL{c} BLB{c} SAE DO{c} DOB{c} {' '.join(completion_nodes(c))} VVDD VSS apurel_sa")
         lines.append(f"Xls{c} DO{c} DOB{c} ISO Q{c} VDDL VSS apurel_ls")
     lines += [".ends apurel", ""]
