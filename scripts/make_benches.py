@@ -6,6 +6,8 @@ from pathlib import Path
 
 PERIOD_NS = 50.0
 EDGE_NS = 0.2
+STEP_NS = 0.5
+ACCESS_WINDOW_NS = 30.0
 BITS = 16
 CHECKERBOARD = 0x5555
 
@@ -35,6 +37,10 @@ class Sequence:
 
     def read(self, address, expect):
         self.cycles.append(Cycle(cs=1, we=0, address=address, expect=expect))
+
+    def accesses(self):
+        """Cycles that start an access; RDY is low while RET is high, so CS is ignored there."""
+        return [k for k, c in enumerate(self.cycles) if c.cs and not c.ret]
 
 
 def edge_time(k):
@@ -74,7 +80,27 @@ def input_waves(seq):
     return waves
 
 
-def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=0.5):
+def step_train(windows):
+    """PWL source with a breakpoint every STEP_NS inside each window and none between."""
+    points = []
+    for start, stop in windows:
+        count = int(round((stop - start) / STEP_NS))
+        points += [start + i * STEP_NS for i in range(count + 1)]
+    values = [f"{t:g}n {i % 2}" for i, t in enumerate(points)]
+    lines = ["Vstep step 0 pwl("]
+    for i in range(0, len(values), 12):
+        lines.append("+ " + " ".join(values[i:i + 12]))
+    lines += ["+ )", "Rstep step 0 1meg"]
+    return lines
+
+
+def access_windows(seq):
+    """From just before each access edge to past the fall of CLK that follows it."""
+    return [(edge_time(k) - 1.0, edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
+
+
+def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
+         options=(), step_windows=()):
     stop = stop or edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
@@ -95,8 +121,12 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
              "Vvref vref_source 0 {vref}",
              "Rvref vref_source VREF 10k",
              "Cvref VREF 0 1p",
-             "",
-             "* inputs from PWL sources through kit buffers"]
+             ""]
+    if step_windows:
+        # Each breakpoint restarts the step at a tenth of the gap, about ten points a
+        # nanosecond, so the train stays inside the accesses.
+        lines += ["* step through every access"] + step_train(step_windows) + [""]
+    lines += ["* inputs from PWL sources through kit buffers"]
     for name, steps in waves.items():
         lines.append(f"V{name.lower()} {name.lower()}_source 0 pwl({pwl(steps)})")
         lines.append(f"Xbuffer_{name.lower()} {name.lower()}_source 0 0 vbench vbench {name} "
@@ -106,7 +136,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
         lines.append(f"Xload_q{i} Q{i} 0 0 vbench vbench q_load{i} sky130_fd_sc_hd__inv_1")
     lines.append("Xload_rdy RDY 0 0 vbench vbench rdy_load sky130_fd_sc_hd__inv_1")
     lines += ["", f"Xmacro {' '.join(pins)} apurel", "",
-              ".param vref=1.2",
+              ".param vref=1.2"] + list(options) + [
               f".tran 0.1n {stop:g}n 0 {max_step_ns:g}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),
@@ -117,6 +147,9 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     lines += tail_lines
     lines += ["rusage time tranpoints traniter", ".endc", ".end", ""]
     return lines
+
+
+ECHO_ERRORS = 'echo "errors = $&errors"'
 
 
 def check_lines(seq):
@@ -131,7 +164,59 @@ def check_lines(seq):
             lines.append(f"meas tran q_{k}_{i} find v(Q{i}) at={strobe:g}n")
             wrong = f"(q_{k}_{i} gt halfl)" if bit == 0 else f"(1 - (q_{k}_{i} gt halfl))"
             lines.append(f"let errors = errors + {wrong}")
-    lines.append('echo "errors = $&errors"')
+    return lines
+
+
+def wl_pulse_lines(seq):
+    """WL rises through half VDDA: one on the addressed row of each access, none elsewhere."""
+    # A rise is counted between two time points of the run, whatever its width or height above
+    # the threshold, so that a short glitch counts as a whole pulse.
+    lines = ["* count WL rises through half VDDA on every row",
+             "let halfa = v(vdda_source)[0]/2",
+             "let points = length(time)",
+             "let later = time[1,points-1]",
+             "let wl_pulse_errors = 0"]
+    for row in range(16):
+        lines += [f"let high = v(xmacro.WL{row}) gt halfa",
+                  "let rises = high[1,points-1] gt high[0,points-2]",
+                  "let stray = mean(rises)*(points-1)"]
+        for k in seq.accesses():
+            if seq.cycles[k].address != row:
+                continue
+            start, stop = edge_time(k), edge_time(k + 1)
+            lines += [f"let own = mean(rises*(later ge {start * 1e-9:g})*(later lt {stop * 1e-9:g}))"
+                      "*(points-1)",
+                      "let stray = stray - own",
+                      "let wl_pulse_errors = wl_pulse_errors + abs(own - 1)",
+                      "if abs(own - 1) gt 0.5",
+                      f'  echo "WL{row} pulses $&own times in the access at {start:g} ns"',
+                      "end"]
+        lines += ["let wl_pulse_errors = wl_pulse_errors + stray",
+                  "if stray gt 0.5",
+                  f'  echo "WL{row} pulses $&stray times outside its own accesses"',
+                  "end"]
+    lines += ["let wl_pulse_errors = floor(wl_pulse_errors + 0.5)",
+              "let errors = errors + wl_pulse_errors",
+              'echo "wl_pulse_errors = $&wl_pulse_errors"']
+    return lines
+
+
+def vvdd_lines(seq):
+    """Deepest VVDD droop in an access, and what is left of it 1 ns before the next edge."""
+    lines = ["* measure VVDD against the VDDA source in every access",
+             "let vdda_level = v(vdda_source)[0]",
+             "let droop = 0",
+             "let recovery = 0"]
+    for k in seq.accesses():
+        start, stop = edge_time(k), edge_time(k + 1)
+        lines += [f"meas tran vvdd_min_{k} min v(xmacro.VVDD) from={start:g}n to={stop:g}n",
+                  f"meas tran vvdd_end_{k} find v(xmacro.VVDD) at={stop - 1:g}n",
+                  f"let droop = max(droop, vdda_level - vvdd_min_{k})",
+                  f"let recovery = max(recovery, abs(vdda_level - vvdd_end_{k}))"]
+    lines += ["let vvdd_droop_mv = droop*1000",
+              "let vvdd_recovery_mv = recovery*1000",
+              'echo "vvdd_droop_mv = $&vvdd_droop_mv"',
+              'echo "vvdd_recovery_mv = $&vvdd_recovery_mv"']
     return lines
 
 
@@ -170,9 +255,10 @@ def four_words():
 
 def func():
     seq = four_words()
-    lines = check_lines(seq) + ["* waveforms for the plot of the typical run",
-                                "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"]
-    return deck(seq, lines)
+    lines = (check_lines(seq) + wl_pulse_lines(seq) + [ECHO_ERRORS] + vvdd_lines(seq)
+             + ["* waveforms for the plot of the typical run",
+                "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"])
+    return deck(seq, lines, extra_save=["v(vdda_source)"] + [f"v(xmacro.WL{row})" for row in range(16)])
 
 
 def split():
@@ -197,7 +283,7 @@ def march():
             seq.write(row, checkerboard(row, inverse))
         for row in range(16):
             seq.read(row, checkerboard(row, inverse))
-    return deck(seq, check_lines(seq))
+    return deck(seq, check_lines(seq) + [ECHO_ERRORS])
 
 
 def edge():
@@ -209,7 +295,7 @@ def edge():
         for _ in range(2):
             seq.read(0, checkerboard(0, inverse))
             seq.read(15, checkerboard(15, inverse))
-    lines = check_lines(seq)
+    lines = check_lines(seq) + [ECHO_ERRORS]
     # time every bit of every read that follows a read
     lines += ["* clock edge to Q at half VDDL, every bit of every read after a read",
               "let t_access = 0"]
@@ -237,7 +323,7 @@ def power():
         else:
             seq.read((5 * (k - 1)) % 16, 0xFFFF ^ checkerboard(k - 1))
     start, stop = edge_time(first), edge_time(len(seq.cycles))
-    lines = check_lines(seq) + [
+    lines = check_lines(seq) + [ECHO_ERRORS] + [
         "* both macro supplies over whole cycles; the input buffers have their own supply",
         f"meas tran e_vdda integ i(Vvdda) from={start:g}n to={stop:g}n",
         f"meas tran e_vddl integ i(Vvddl) from={start:g}n to={stop:g}n",
@@ -265,18 +351,31 @@ def retention_entry(seq, words):
     seq.idle(5, ret=1)
 
 
-def settled_current_lines(start, stop, name):
-    """Average supply current over a window, with the C dV/dt share of it."""
-    return [
+def settled_current_lines(start, stop, name, settling=False):
+    """Average current of both supplies over a window, and the C dV/dt share of it."""
+    seconds = (stop - start) * 1e-9
+    lines = [
         f"meas tran q_vdda_{name} integ i(Vvdda) from={start:g}n to={stop:g}n",
         f"meas tran q_vddl_{name} integ i(Vvddl) from={start:g}n to={stop:g}n",
         f"meas tran v_start_{name} find v(xmacro.VVDD) at={start:g}n",
         f"meas tran v_stop_{name} find v(xmacro.VVDD) at={stop:g}n",
-        f"let i_{name} = -(q_vdda_{name} + q_vddl_{name})/{(stop - start) * 1e-9:g}",
-        f"let i_{name}_ua = i_{name}*1e6",
-        f"let dvdt_{name} = (v_stop_{name} - v_start_{name})/{(stop - start) * 1e-9:g}",
-        f"let settling_{name}_pct = 100*abs({VVDD_CAPACITANCE_PF}e-12*dvdt_{name})/i_{name}",
-    ]
+        f"let {name}_vdda_ua = -q_vdda_{name}/{seconds:g}*1e6",
+        f"let {name}_vddl_ua = -q_vddl_{name}/{seconds:g}*1e6",
+        f"let {name}_ua = {name}_vdda_ua + {name}_vddl_ua",
+        f"let dvdt_{name} = (v_stop_{name} - v_start_{name})/{seconds:g}",
+        f"let settling_{name}_pct = 100*abs({VVDD_CAPACITANCE_PF}e-12*dvdt_{name})/({name}_ua*1e-6)",
+        "",
+        "* drop a figure whose supply share integrates below zero",
+        f"if min({name}_vdda_ua, {name}_vddl_ua) lt 0",
+        f'  echo "{name}_ua is not given: a supply share integrates below zero '
+        f'(VDDA $&{name}_vdda_ua uA, VDDL $&{name}_vddl_ua uA)"',
+        "else",
+        f'  echo "{name}_ua = $&{name}_ua"',
+        f'  echo "{name}_vdda_ua = $&{name}_vdda_ua"',
+        f'  echo "{name}_vddl_ua = $&{name}_vddl_ua"']
+    if settling:
+        lines.append(f'  echo "settling_pct = $&settling_{name}_pct"')
+    return lines + ["end"]
 
 
 def retention():
@@ -290,16 +389,17 @@ def retention():
         seq.cycles.append(Cycle(cs=k % 2, we=(k // 2) % 2, address=k % 16,
                                 data=0xFFFF if k % 2 else 0, ret=1))
     stop = edge_time(len(seq.cycles))
-    lines = settled_current_lines(stopped_end - 4000, stopped_end, "ret")
-    lines += settled_current_lines(stop - 1000, stop, "clocked")
+    lines = settled_current_lines(stopped_end - 4000, stopped_end, "i_ret", settling=True)
+    lines += settled_current_lines(stop - 1000, stop, "i_ret_clocked")
     lines += [
         f"meas tran v_min_clocked min v(xmacro.VVDD) from={stopped_end:g}n to={stop:g}n",
-        'echo "i_ret_ua = $&i_ret_ua"',
-        'echo "settling_pct = $&settling_ret_pct"',
-        'echo "i_ret_clocked_ua = $&i_clocked_ua"',
         'echo "v_ret_min_clocked_v = $&v_min_clocked"',
     ]
-    return deck(seq, lines, stop=stop, max_step_ns=20)
+
+    # The trapezoidal rule rings through the supplies' 0.5 ohm and integrates to a current
+    # into VDDL, so the long windows are taken with gear.
+    return deck(seq, lines, stop=stop, max_step_ns=20, options=[".option method=gear"],
+                step_windows=access_windows(seq))
 
 
 def settled_level_lines(t1, t2, t3, name):
@@ -367,18 +467,37 @@ def wake():
         seq.read(row, word)
     span = (held - entry) / 3
     lines = check_lines(seq) + settled_level_lines(held - 2 * span, held - span, held, "v_settled")
-    lines += [f"meas tran v_at_wake find v(xmacro.VVDD) at={held:g}n",
+    lines += [ECHO_ERRORS,
+              f"meas tran v_at_wake find v(xmacro.VVDD) at={held:g}n",
               "let vvdd_over_settled_mv = (v_at_wake - v_settled)*1000",
               'echo "vvdd_over_settled_mv = $&vvdd_over_settled_mv"',
-              "* wake edge to the last bit of the first read at half VDDL",
-              "let t_last = 0"]
+              "",
+              "* time the wake edge to the last bit of the first read",
+              "let t_last = 0",
+              "let wake_failed_bits = 0"]
+
+    # Every bit toggles in the first read. One that never crosses, or ends wrong, is listed
+    # and leaves t_wake_ns unprinted rather than drop out of the maximum.
+    start, stop = edge_time(first), edge_time(first + 1)
     for i in range(BITS):
-        lines.append(f"meas tran tw_{i} when v(Q{i})=halfl cross=last "
-                     f"from={edge_time(first):g}n to={edge_time(first + 1):g}n")
-        lines.append(f"let t_last = max(t_last, tw_{i})")
-    lines += [f"let t_wake_ns = (t_last - {edge_time(wake_edge) * 1e-9:g})*1e9",
-              'echo "t_wake_ns = $&t_wake_ns"']
-    return deck(seq, lines, max_step_ns=20)
+        wrong = f"(q_{first}_{i} gt halfl)" if not (words[0] >> i) & 1 else f"(1 - (q_{first}_{i} gt halfl))"
+        lines += [f"meas tran wake_low_{i} min v(Q{i}) from={start:g}n to={stop:g}n",
+                  f"meas tran wake_high_{i} max v(Q{i}) from={start:g}n to={stop:g}n",
+                  f"if (wake_low_{i} lt halfl) * (wake_high_{i} gt halfl) * (1 - {wrong}) gt 0.5",
+                  f"  meas tran tw_{i} when v(Q{i})=halfl cross=last from={start:g}n to={stop:g}n",
+                  f"  let t_last = max(t_last, tw_{i})",
+                  "else",
+                  "  let wake_failed_bits = wake_failed_bits + 1",
+                  f'  echo "wake: Q{i} does not switch to its word in the first read"',
+                  "end"]
+    lines += ['echo "wake_failed_bits = $&wake_failed_bits"',
+              "if wake_failed_bits gt 0",
+              '  echo "t_wake_ns is not given: $&wake_failed_bits bits fail the first read"',
+              "else",
+              f"  let t_wake_ns = (t_last - {edge_time(wake_edge) * 1e-9:g})*1e9",
+              '  echo "t_wake_ns = $&t_wake_ns"',
+              "end"]
+    return deck(seq, lines, max_step_ns=20, step_windows=access_windows(seq))
 
 
 def main():
