@@ -7,7 +7,7 @@ from pathlib import Path
 PERIOD_NS = 50.0
 EDGE_NS = 0.2
 STEP_NS = 0.5
-ACCESS_WINDOW_NS = 30.0
+ACCESS_WINDOW_NS = 20.0
 BITS = 16
 CHECKERBOARD = 0x5555
 
@@ -95,7 +95,7 @@ def step_train(windows):
 
 
 def access_windows(seq):
-    """From just before each access edge to past the fall of CLK that follows it."""
+    """From just before each access edge to past the end of the slowest access (about 15 ns)."""
     return [(edge_time(k) - 1.0, edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
 
 
@@ -469,7 +469,7 @@ def wake():
     lines = check_lines(seq) + settled_level_lines(held - 2 * span, held - span, held, "v_settled")
     lines += [ECHO_ERRORS,
               f"meas tran v_at_wake find v(xmacro.VVDD) at={held:g}n",
-              "let vvdd_over_settled_mv = (v_at_wake - v_settled)*1000",
+              "let vvdd_over_settled_mv = abs(v_at_wake - v_settled)*1000",
               'echo "vvdd_over_settled_mv = $&vvdd_over_settled_mv"',
               "",
               "* time the wake edge to the last bit of the first read",
