@@ -7,26 +7,35 @@ Vvdd vvdd 0 {vdd}
 Vvddl vddl 0 {vddl}
 Vss vss 0 0
 
-* bitlines, precharged, one side drops by the split before SAE
-Vbl blsrc 0 pwl(0 {vdd} 17n {vdd} 18.5n {vdd-0.1} 23n {vdd-0.1} 24n {vdd})
-Vblb blbsrc 0 pwl(0 {vdd} 2n {vdd} 3.5n {vdd-0.1} 8n {vdd-0.1} 9n {vdd} 32n {vdd} 33.5n {vdd-0.1} 38n {vdd-0.1} 39n {vdd})
+* bitlines, precharged, one side drops by the split before SAE and stays there until SAE falls
+Vbl blsrc 0 pwl(0 {vdd} 42n {vdd} 43.5n {vdd-0.1} 58.5n {vdd-0.1} 59.5n {vdd})
+Vblb blbsrc 0 pwl(0 {vdd} 2n {vdd} 3.5n {vdd-0.1} 18.5n {vdd-0.1} 19.5n {vdd} 82n {vdd} 83.5n {vdd-0.1} 98.5n {vdd-0.1} 99.5n {vdd})
 Rbl blsrc bl 1k
 Rblb blbsrc blb 1k
 Cbl bl 0 30f
 Cblb blb 0 30f
 
-* SAE from the ctrl driver, reads of 1, 0 and 1
-Vsae saesrc 0 pwl(0 0 4n 0 4.2n {vdd} 7n {vdd} 7.2n 0 19n 0 19.2n {vdd} 22n {vdd} 22.2n 0 34n 0 34.2n {vdd} 37n {vdd} 37.2n 0)
+* SAE from the ctrl driver, reads of 1, 0 and 1, each held until well after PEND has risen
+Vsae saesrc 0 pwl(0 0 4n 0 4.2n {vdd} 18n {vdd} 18.2n 0 44n 0 44.2n {vdd} 58n {vdd} 58.2n 0 84n 0 84.2n {vdd} 98n {vdd} 98.2n 0)
 Rsae saesrc sae 200
 
+* PEND pull-up from the ctrl, on while SAE is high, about 4 uA at ss and 0 C
+Vpu pusrc 0 pwl(0 {vddl} 4.2n {vddl} 4.4n 0 17.8n 0 18n {vddl} 44.2n {vddl} 44.4n 0 57.8n 0 58n {vddl} 84.2n {vddl} 84.4n 0 97.8n 0 98n {vddl})
+Rpu pusrc pu_gate 1k
+XPU pu_drain pu_gate vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
+Vpend pu_drain pend 0
+
+* PEND wire and the drains of the other 15 amplifiers
+Cpend pend 0 20f
+
 * device under test with its level shifter and output load
-Xdut bl blb sae do dob vvdd vss apurel_sa
+Xdut bl blb sae do dob pend vvdd vss apurel_sa
 Xls do dob vss q vddl vss apurel_ls
 Xload q vss vss vddl vddl qb sky130_fd_sc_hd__inv_2
 Cq q 0 5f
 
-.save v(sae) v(do) v(dob) v(q) v(vvdd) v(vddl)
-.tran 5p 40n 0 20p
+.save v(sae) v(do) v(dob) v(q) v(vvdd) v(vddl) v(bl) v(blb) v(pend) i(Vvdd) i(Vbl) i(Vblb) i(Vsae) i(Vpend)
+.tran 5p 105n 0 20p
 
 .control
 set num_threads=1
@@ -38,27 +47,27 @@ let hi = 0.9*vsup
 let mid = 0.5*vsup
 let qmid = 0.5*vl
 
-* read 0 at 19 ns, DOB rises and DO falls
-meas tran t0a when v(sae)=mid rise=1 td=17n
-meas tran t0b when v(do)=lo fall=1 td=17n
-meas tran t0c when v(dob)=hi rise=1 td=17n
+* read 0 at 44 ns, DOB rises and DO falls
+meas tran t0a when v(sae)=mid rise=1 td=42n
+meas tran t0b when v(do)=lo fall=1 td=42n
+meas tran t0c when v(dob)=hi rise=1 td=42n
 
-* read 1 at 34 ns
-meas tran t1a when v(sae)=mid rise=1 td=32n
-meas tran t1b when v(do)=hi rise=1 td=32n
-meas tran t1c when v(dob)=lo fall=1 td=32n
+* read 1 at 84 ns
+meas tran t1a when v(sae)=mid rise=1 td=82n
+meas tran t1b when v(do)=hi rise=1 td=82n
+meas tran t1c when v(dob)=lo fall=1 td=82n
 
 * half-swing points and Q
-meas tran h0b when v(do)=mid fall=1 td=17n
-meas tran h0c when v(dob)=mid rise=1 td=17n
-meas tran h1b when v(do)=mid rise=1 td=32n
-meas tran h1c when v(dob)=mid fall=1 td=32n
+meas tran h0b when v(do)=mid fall=1 td=42n
+meas tran h0c when v(dob)=mid rise=1 td=42n
+meas tran h1b when v(do)=mid rise=1 td=82n
+meas tran h1c when v(dob)=mid fall=1 td=82n
 
 * level shifter behind the SR latch
-meas tran td0 when v(do)=mid fall=1 td=17n
-meas tran tq0 when v(q)=qmid fall=1 td=17n
-meas tran td1 when v(do)=mid rise=1 td=32n
-meas tran tq1 when v(q)=qmid rise=1 td=32n
+meas tran td0 when v(do)=mid fall=1 td=42n
+meas tran tq0 when v(q)=qmid fall=1 td=42n
+meas tran td1 when v(do)=mid rise=1 td=82n
+meas tran tq1 when v(q)=qmid rise=1 td=82n
 
 let t_read0 = (max(t0b, t0c) - t0a)*1e9
 let t_read1 = (max(t1b, t1c) - t1a)*1e9
@@ -74,5 +83,38 @@ echo "t_sa_half_ns = $&t_half"
 echo "t_sae_q_ns = $&t_sae_q"
 echo "t_ls_sa_fall_ns = $&t_ls_fall"
 echo "t_ls_sa_rise_ns = $&t_ls_rise"
+
+* PEND held low until the outputs split, then released
+meas tran p0 when v(pend)=qmid rise=1 td=42n
+meas tran p1 when v(pend)=qmid rise=1 td=82n
+
+meas tran vpend_pending0 max v(pend) from=44.6n to=45n
+meas tran vpend_pending1 max v(pend) from=84.6n to=85n
+meas tran ipu find i(Vpend) at=44.8n
+let t_pend0 = (p0 - max(t0b, t0c))*1e9
+let t_pend1 = (p1 - max(t1b, t1c))*1e9
+let t_pend = min(t_pend0, t_pend1)
+let v_pend_low = max(vpend_pending0, vpend_pending1)*1e3
+let i_pullup = ipu*1e6
+echo "t_pend_after_split_ns = $&t_pend"
+echo "t_pend_read0_ns = $&t_pend0"
+echo "t_pend_read1_ns = $&t_pend1"
+echo "v_pend_pending_mv = $&v_pend_low"
+echo "i_pend_pullup_ua = $&i_pullup"
+
+* charge of each read from VVDD, SAE edge to SAE edge 40 ns later, and what the input pair takes from
+* the bitlines and each amplifier from the SAE wire while SAE rises and stays high
+meas tran q_vvdd0 integ i(Vvdd) from=43.9n to=83.9n
+meas tran q_kick0 integ i(Vbl) from=43.9n to=58n
+meas tran q_kickb0 integ i(Vblb) from=43.9n to=58n
+meas tran q_sae0 integ i(Vsae) from=43.9n to=58n
+meas tran vbl_min min v(bl) from=44n to=58n
+meas tran vblb_min min v(blb) from=44n to=58n
+let q_read_fc = -q_vvdd0*1e15
+let q_kick_fc = -(q_kick0 + q_kickb0)*1e15
+let q_sae_fc = -q_sae0*1e15
+echo "q_read_fc = $&q_read_fc"
+echo "q_kick_fc = $&q_kick_fc"
+echo "q_sae_fc = $&q_sae_fc"
 .endc
 .end
