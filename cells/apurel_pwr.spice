@@ -2,23 +2,21 @@
 .subckt apurel_pwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS
 
 * header
-* 40 um in 8 fingers keeps the access droop under 30 mV with the decap below, and refills
-* the domain from retention within two cycles. HDR_OFF at VDDL puts it in super cut-off.
-XHDR VVDD HDR_OFF VDDA VDDA sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 as=7.25 ad=5.8 ps=52.9 pd=42.32
+* Sized to refill the decap between accesses. At ss and sf, 0 C and 0.85 V a pfet_01v8 passes
+* only 2.4 to 3.5 uS per um at a small drop, and 2000 um brings a 30 mV droop on 85 pF back
+* within 5 mV in the 35 ns after an access. HDR_OFF at VDDL puts it in super cut-off.
+XHDR VVDD HDR_OFF VDDA VDDA sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=200 as=292.9 ad=290 ps=2078.58 pd=2058
 
-* VVDD decap, 12 gates of 10 x 4 um, about 4 pF
-XDC0 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC1 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC2 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC3 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC4 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC5 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC6 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC7 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC8 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC9 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC10 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
-XDC11 VSS VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+* VVDD decap
+* About 85 pF of gate, which holds the charge of one access within 30 mV. Its channel side
+* is switched to VSS only while the header is on, so that in retention the entry discharge
+* sees the junctions of dcap_b alone.
+XDC dcap_b VVDD dcap_b VSS sky130_fd_pr__nfet_01v8 w=2560 l=4 nf=256 as=374.1 ad=371.2 ps=2654.82 pd=2634.24
+
+* decap switch, gate at VDDL for a low on-resistance against the access current peak
+XDSW dcap_b dcap_on VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=31.9 ad=29 ps=226.38 pd=205.8
+XDON_N dcap_on HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDON_P dcap_on HDR_OFF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * clamp enable inverter at VDDL, long channel for low leakage
 XCEB_N clamp_en_b CLAMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
