@@ -6,14 +6,14 @@
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
 
 * input pair, lvt for overdrive at 0.85 V and long for offset
-XMI1 xp BL tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=1.45 ps=21.16 pd=10.58 nf=2
-XMI2 xn BLB tail VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=1.45 ps=21.16 pd=10.58 nf=2
+XMI1 xp BL tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=0.725 ps=11.16 pd=5.58 nf=2
+XMI2 xn BLB tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=0.725 ps=11.16 pd=5.58 nf=2
 
 * cross-coupled latch, lvt NMOS because three devices stack under 0.85 V
 XML1 op on xp VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 XML2 on op xn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-XMP1 op on VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
-XMP2 on op VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
+XMP1 op on VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
+XMP2 on op VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 
 * reset while SAE is low
 XMR1 op SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
@@ -21,24 +21,31 @@ XMR2 on SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16
 XMR3 xp SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 XMR4 xn SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 
+* equalise while SAE is low, so that the mismatch of the reset devices does not reach the pair
+XME1 op SAE on VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
+XME2 xp SAE xn VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
+
 * inverted latch outputs, light load so that their rising edge is short
-XIP1 opb op VVDD VVDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.58 ad=0.58 ps=5.16 pd=5.16 nf=3
+XIP1 opb op VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 XIN1 opb op VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
-XIP2 onb on VVDD VVDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 as=0.58 ad=0.58 ps=5.16 pd=5.16 nf=3
+XIP2 onb on VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 XIN2 onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 
 * Drive DO and DOB from the falling latch node alone. The losing node dips to about 0.65 V
 * at ss and recovers slowly, so no output edge waits for it.
-XSP1 DO op VVDD VVDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.16 ad=0.87 ps=10.32 pd=7.74 nf=6
-XSN1 DO onb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XSP2 DOB on VVDD VVDD sky130_fd_pr__pfet_01v8 w=6 l=0.15 as=1.16 ad=0.87 ps=10.32 pd=7.74 nf=6
-XSN2 DOB opb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XSP1 DO op VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
+XSN1 DO onb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XSP2 DOB on VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
+XSN2 DOB opb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
-* keeper, long NMOS so that the set PMOS wins at sf
+* Keep DO and DOB between reads. The NMOS keeper is cut by the falling latch node, so it
+* never fights the set PMOS and needs no long channel on the other output.
 XKP1 DO DOB VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
-XKN1 DO DOB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
+XKN1 DO DOB kn1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
+XKM1 kn1 op VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 XKP2 DOB DO VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
-XKN2 DOB DO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
+XKN2 DOB DO kn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
+XKM2 kn2 on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 
 * completion pull-downs on PEND: latch still reset, or an output still to fall
 XPA1 PEND op pa VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
