@@ -5,7 +5,9 @@
 * tail switch, lvt and wide for the resolve time at ss
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
 
-* input pair, lvt for overdrive at 0.85 V and long for offset
+* Input pair, lvt for overdrive at 0.85 V and long for offset. Its channel charge is refilled
+* through xp and xn at every read, and 5 um halves it against 10 um while the offset sigma stays
+* near 8.8 mV, which the latch sets more than the pair.
 XMI1 xp BL tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=0.725 ps=11.16 pd=5.58 nf=2
 XMI2 xn BLB tail VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 as=1.45 ad=0.725 ps=11.16 pd=5.58 nf=2
 
@@ -15,7 +17,8 @@ XML2 on op xn VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.25 as=0.87 ad=0.87 ps=6.58
 XMP1 op on VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 XMP2 on op VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 
-* reset while SAE is low
+* Reset while SAE is low. 1 um left op at 0.75 V after a 26 ns gap at sf and the next read
+* resolved the wrong way.
 XMR1 op SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 XMR2 on SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
 XMR3 xp SAE VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.29 ps=5.16 pd=2.58 nf=2
@@ -32,7 +35,9 @@ XIP2 onb on VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74
 XIN2 onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 
 * Drive DO and DOB from the falling latch node alone. The losing node dips to about 0.65 V
-* at ss and recovers slowly, so no output edge waits for it.
+* at ss and recovers slowly, so no output edge waits for it. The pull-downs are lvt because
+* onb is still near 0.6 V when DO must fall at ss. With 3 um of nfet_01v8 the resolve took
+* 2.58 ns there.
 XSP1 DO op VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
 XSN1 DO onb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XSP2 DOB on VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
@@ -47,7 +52,8 @@ XKP2 DOB DO VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps
 XKN2 DOB DO kn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 XKM2 kn2 on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 
-* completion pull-downs on PEND: latch still reset, or an output still to fall
+* Completion pull-downs on PEND: latch still reset, or an output still to fall. 1 um holds
+* PEND at 37 mV against 4 uA at ss, where 0.42 um let it rise to 0.57 V.
 XPA1 PEND op pa VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPA2 pa on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPB1 PEND DOB pb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
