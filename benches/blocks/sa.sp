@@ -9,18 +9,18 @@ Vss vss 0 0
 
 * bitlines, precharged, one side drops by the split before SAE and stays there until SAE falls
 Vbl blsrc 0 pwl(0 {vdd} 42n {vdd} 43.5n {vdd-0.1} 58.5n {vdd-0.1} 59.5n {vdd})
-Vblb blbsrc 0 pwl(0 {vdd} 2n {vdd} 3.5n {vdd-0.1} 18.5n {vdd-0.1} 19.5n {vdd} 82n {vdd} 83.5n {vdd-0.1} 98.5n {vdd-0.1} 99.5n {vdd})
+Vblb blbsrc 0 pwl(0 {vdd} 2n {vdd} 3.5n {vdd-0.1} 18.5n {vdd-0.1} 19.5n {vdd} 82n {vdd} 83.5n {vdd-0.1} 98.5n {vdd-0.1} 99.5n {vdd} 122n {vdd} 123.5n {vdd-0.1} 138.5n {vdd-0.1} 139.5n {vdd})
 Rbl blsrc bl 1k
 Rblb blbsrc blb 1k
 Cbl bl 0 30f
 Cblb blb 0 30f
 
-* SAE from the ctrl driver, reads of 1, 0 and 1, each held until well after PEND has risen
-Vsae saesrc 0 pwl(0 0 4n 0 4.2n {vdd} 18n {vdd} 18.2n 0 44n 0 44.2n {vdd} 58n {vdd} 58.2n 0 84n 0 84.2n {vdd} 98n {vdd} 98.2n 0)
+* SAE from the ctrl driver, reads of 1, 0, 1 and 1, each held until well after PEND has risen
+Vsae saesrc 0 pwl(0 0 4n 0 4.2n {vdd} 18n {vdd} 18.2n 0 44n 0 44.2n {vdd} 58n {vdd} 58.2n 0 84n 0 84.2n {vdd} 98n {vdd} 98.2n 0 124n 0 124.2n {vdd} 138n {vdd} 138.2n 0)
 Rsae saesrc sae 200
 
 * PEND pull-up from the ctrl, on while SAE is high, about 4 uA at ss and 0 C
-Vpu pusrc 0 pwl(0 {vddl} 4.2n {vddl} 4.4n 0 17.8n 0 18n {vddl} 44.2n {vddl} 44.4n 0 57.8n 0 58n {vddl} 84.2n {vddl} 84.4n 0 97.8n 0 98n {vddl})
+Vpu pusrc 0 pwl(0 {vddl} 4.2n {vddl} 4.4n 0 17.8n 0 18n {vddl} 44.2n {vddl} 44.4n 0 57.8n 0 58n {vddl} 84.2n {vddl} 84.4n 0 97.8n 0 98n {vddl} 124.2n {vddl} 124.4n 0 137.8n 0 138n {vddl})
 Rpu pusrc pu_gate 1k
 XPU pu_drain pu_gate vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 Vpend pu_drain pend 0
@@ -35,7 +35,7 @@ Xload q vss vss vddl vddl qb sky130_fd_sc_hd__inv_2
 Cq q 0 5f
 
 .save v(sae) v(do) v(dob) v(q) v(vvdd) v(vddl) v(bl) v(blb) v(pend) i(Vvdd) i(Vbl) i(Vblb) i(Vsae) i(Vpend)
-.tran 5p 105n 0 20p
+.tran 5p 165n 0 20p
 
 .control
 set num_threads=1
@@ -102,18 +102,22 @@ echo "t_pend_read1_ns = $&t_pend1"
 echo "v_pend_pending_mv = $&v_pend_low"
 echo "i_pend_pullup_ua = $&i_pullup"
 
-* charge of each read from VVDD, SAE edge to SAE edge 40 ns later, and what the input pair takes from
-* the bitlines and each amplifier from the SAE wire while SAE rises and stays high
+* Measure the charge from VVDD over 40 ns of a read that flips DO and DOB and of one that
+* does not, and what the input pair takes from the bitlines and the amplifier from the SAE
+* wire while SAE is high. The bitline charge returns when SAE falls.
 meas tran q_vvdd0 integ i(Vvdd) from=43.9n to=83.9n
+meas tran q_vvdd2 integ i(Vvdd) from=123.9n to=163.9n
 meas tran q_kick0 integ i(Vbl) from=43.9n to=58n
 meas tran q_kickb0 integ i(Vblb) from=43.9n to=58n
 meas tran q_sae0 integ i(Vsae) from=43.9n to=58n
 meas tran vbl_min min v(bl) from=44n to=58n
 meas tran vblb_min min v(blb) from=44n to=58n
 let q_read_fc = -q_vvdd0*1e15
+let q_read_same_fc = -q_vvdd2*1e15
 let q_kick_fc = -(q_kick0 + q_kickb0)*1e15
 let q_sae_fc = -q_sae0*1e15
 echo "q_read_fc = $&q_read_fc"
+echo "q_read_same_fc = $&q_read_same_fc"
 echo "q_kick_fc = $&q_kick_fc"
 echo "q_sae_fc = $&q_sae_fc"
 .endc
