@@ -13,8 +13,9 @@ XHDR VVDD HDR_OFF VDDA VDDA sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=200 as=292.
 XDC dcap_b VVDD dcap_b VSS sky130_fd_pr__nfet_01v8 w=2560 l=4 nf=256 as=374.1 ad=371.2 ps=2654.82 pd=2634.24
 
 * Switch the decap's channel side to VSS while the header is on. In retention dcap_b floats,
-* so the entry discharge sees its junctions in series with the gate and not 85 pF.
-XDSW dcap_b dcap_on VSS VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 as=31.9 ad=29 ps=226.38 pd=205.8
+* so the entry discharge sees its junctions in series with the gate and not 85 pF. At 50 um
+* the switch adds 0.2 mV to the droop of a 2.5 pC access at sf, and 2.5 mV at 20 um.
+XDSW dcap_b dcap_on VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
 XDON_N dcap_on HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDON_P dcap_on HDR_OFF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
