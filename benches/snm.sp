@@ -103,8 +103,13 @@ foreach amp $lo $hi
       alter vfq dc = 0
       alter vfqb dc = $vd
     end
+    * End the read once the stored nodes are within 3 % of the flipped rails or have
+    * crossed, or once their difference has not moved toward a flip over the last 20 ns.
+    * A held cell first creeps inward from its rails, and near the margin a cell at sf
+    * flips over microseconds, so the window grows by four, and a cell still
+    * undecided at the bound fails the run.
     set decided = 0
-    foreach stoptxt 58.2n 232.8n 931.2n
+    foreach stoptxt 58.2n 232.8n 931.2n 3724.8n
       if $decided eq 0
         destroy all
         tran 20p $stoptxt 0 50p
@@ -115,7 +120,6 @@ foreach amp $lo $hi
         set pasttxt = "$&past"
         meas tran qpast find v(xa.q) at=$pasttxt
         meas tran qbpast find v(xb.qb) at=$pasttxt
-        let still = abs(qend - qpast) + abs(qbend - qbpast)
         let rail = 0.03*$vd
         let top = $vd - rail
         if $state eq 1
@@ -123,7 +127,12 @@ foreach amp $lo $hi
             set held = 0
             set decided = 1
           else
-            if still lt 1m and qend gt qbend
+            let drift = (qend - qbend) - (qpast - qbpast)
+            if drift gt -0.2m and qend gt qbend
+              set decided = 1
+            end
+            if qend lt qbend
+              set held = 0
               set decided = 1
             end
           end
@@ -132,7 +141,12 @@ foreach amp $lo $hi
             set held = 0
             set decided = 1
           else
-            if still lt 1m and qend lt qbend
+            let drift = (qbend - qend) - (qbpast - qpast)
+            if drift gt -0.2m and qend lt qbend
+              set decided = 1
+            end
+            if qend gt qbend
+              set held = 0
               set decided = 1
             end
           end
@@ -140,7 +154,7 @@ foreach amp $lo $hi
       end
     end
     if $decided eq 0
-      echo "ERROR: the read at noise $amp V neither reached the rails nor settled within 923 ns of EN rising"
+      echo "ERROR: the read at noise $amp V neither reached the rails nor settled within 3.7 us of EN rising"
       quit 1
     end
     if $state eq 0
@@ -183,7 +197,7 @@ while gap gt 1m
       alter vfqb dc = $vd
     end
     set decided = 0
-    foreach stoptxt 58.2n 232.8n 931.2n
+    foreach stoptxt 58.2n 232.8n 931.2n 3724.8n
       if $decided eq 0
         destroy all
         tran 20p $stoptxt 0 50p
@@ -194,7 +208,6 @@ while gap gt 1m
         set pasttxt = "$&past"
         meas tran qpast find v(xa.q) at=$pasttxt
         meas tran qbpast find v(xb.qb) at=$pasttxt
-        let still = abs(qend - qpast) + abs(qbend - qbpast)
         let rail = 0.03*$vd
         let top = $vd - rail
         if $state eq 1
@@ -202,7 +215,12 @@ while gap gt 1m
             set held = 0
             set decided = 1
           else
-            if still lt 1m and qend gt qbend
+            let drift = (qend - qbend) - (qpast - qbpast)
+            if drift gt -0.2m and qend gt qbend
+              set decided = 1
+            end
+            if qend lt qbend
+              set held = 0
               set decided = 1
             end
           end
@@ -211,7 +229,12 @@ while gap gt 1m
             set held = 0
             set decided = 1
           else
-            if still lt 1m and qend lt qbend
+            let drift = (qbend - qend) - (qbpast - qpast)
+            if drift gt -0.2m and qend lt qbend
+              set decided = 1
+            end
+            if qend gt qbend
+              set held = 0
               set decided = 1
             end
           end
@@ -219,7 +242,7 @@ while gap gt 1m
       end
     end
     if $decided eq 0
-      echo "ERROR: the read at noise $mid V neither reached the rails nor settled within 923 ns of EN rising"
+      echo "ERROR: the read at noise $mid V neither reached the rails nor settled within 3.7 us of EN rising"
       quit 1
     end
     destroy all
