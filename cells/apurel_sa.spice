@@ -1,6 +1,6 @@
 * Apurel sense amplifier
 
-.subckt apurel_sa BL BLB SAE DO DOB PEND VVDD VSS
+.subckt apurel_sa BL BLB SAE DO DOB CT CB VVDD VSS
 
 * tail switch, lvt and wide for the resolve time at ss
 XMT tail SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
@@ -52,13 +52,13 @@ XKP2 DOB DO VVDD VVDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps
 XKN2 DOB DO kn2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 XKM2 kn2 on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 
-* Completion pull-downs on PEND: latch still reset, or an output still to fall. 1 um holds
-* PEND at 37 mV against 4 uA at ss, where 0.42 um let it rise to 0.57 V.
-XPA1 PEND op pa VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPA2 pa on VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPB1 PEND DOB pb VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPB2 pb opb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPC1 PEND DO pc VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPC2 pc onb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* completion entry between CT and CB
+* It conducts once the latch has decided (an inverted latch output high) and the output that
+* must rise has risen. The inverted outputs are both low until the latch decides, so the common
+* dip of op and on at the start of a resolve cannot end the read early.
+XCE1 CT DO ce1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XCE2 ce1 opb CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XCE3 CT DOB ce2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XCE4 ce2 onb CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 .ends apurel_sa

@@ -172,7 +172,7 @@ def sense_deck(corner):
         "Vsae sae_source 0 pwl(0 0 4n 0 4.2n {vdd} 7n {vdd} 7.2n 0 19n 0 19.2n {vdd} 22n {vdd} "
         "22.2n 0 34n 0 34.2n {vdd} 37n {vdd} 37.2n 0)",
         "Rsae sae_source SAE 200",
-        "Xdut BL BLB SAE DO DOB VVDD 0 apurel_sa",
+        "Xdut BL BLB SAE DO DOB done 0 VVDD 0 apurel_sa",
         "Xls DO DOB 0 Q VDDL 0 apurel_ls",
         "Xload Q 0 0 VDDL VDDL QB sky130_fd_sc_hd__inv_2",
         "Cq Q 0 5f",
@@ -258,8 +258,8 @@ def control_deck(corner, benches):
     # load SAE, PCH_B and WDE with every column, bitlines held apart so that no latch hangs
     lines += ["Vbl_hold bl_hold 0 {vdd}", "Vblb_hold blb_hold 0 {vdd-0.1}"]
     for i in range(BITS):
-        lines.append(f"Xcol{i} bl_hold blb_hold PCH_B WDE DL{i} VVDD 0 apurel_col")
-        lines.append(f"Xsa{i} bl_hold blb_hold SAE do{i} dob{i} VVDD 0 apurel_sa")
+        lines.append(f"Xcol{i} bl_hold blb_hold PCH_B WDE DL{i} VVDD VDDL 0 apurel_col")
+        lines.append(f"Xsa{i} bl_hold blb_hold SAE do{i} dob{i} done{i} 0 VVDD 0 apurel_sa")
     vectors = ["v(VDDL)", "v(VVDD)", "v(ACT)", "v(xctrl.rbl)", "v(SAE)"]
     lines += [f".tran 0.1n {stop:g}n 0 0.5n", ".save " + " ".join(vectors)]
     read_edge = benches.edge_time(len(seq.cycles) - 1)

@@ -35,7 +35,7 @@ Xdlbuf dlsrc vss vss vddl vddl dl sky130_fd_sc_hd__buf_2
 Cbl bl 0 30f
 Cblb blb 0 30f
 Xcell bl blb wl vvdd vvdd vss bench_bit
-Xdut bl blb pch_b wde dl vvdd vss apurel_col
+Xdut bl blb pch_b wde dl vvdd vddl vss apurel_col
 
 .save v(bl) v(blb) v(wde) v(pch_b) v(xcell.q) v(vvdd)
 .tran 5p 48n 0 20p

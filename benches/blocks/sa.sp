@@ -15,26 +15,28 @@ Rblb blbsrc blb 1k
 Cbl bl 0 30f
 Cblb blb 0 30f
 
-* SAE from the ctrl driver, reads of 1, 0, 1 and 1, each held until well after PEND has risen
+* SAE from the ctrl driver, reads of 1, 0, 1 and 1, each held until well after DONE has fallen
 Vsae saesrc 0 pwl(0 0 4n 0 4.2n {vdd} 18n {vdd} 18.2n 0 44n 0 44.2n {vdd} 58n {vdd} 58.2n 0 84n 0 84.2n {vdd} 98n {vdd} 98.2n 0 124n 0 124.2n {vdd} 138n {vdd} 138.2n 0)
 Rsae saesrc sae 200
 
-* PEND pull-up from the ctrl, on while SAE is high, about 4 uA at ss and 0 C
-Vpu pusrc 0 pwl(0 {vddl} 4.2n {vddl} 4.4n 0 17.8n 0 18n {vddl} 44.2n {vddl} 44.4n 0 57.8n 0 58n {vddl} 84.2n {vddl} 84.4n 0 97.8n 0 98n {vddl} 124.2n {vddl} 124.4n 0 137.8n 0 138n {vddl})
+* completion node precharge from the ctrl, off while SAE is high
+Vpu pusrc 0 pwl(0 0 4n 0 4.2n {vddl} 18n {vddl} 18.2n 0 44n 0 44.2n {vddl} 58n {vddl} 58.2n 0 84n 0 84.2n {vddl} 98n {vddl} 98.2n 0 124n 0 124.2n {vddl} 138n {vddl} 138.2n 0)
 Rpu pusrc pu_gate 1k
-XPU pu_drain pu_gate vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=2 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
-Vpend pu_drain pend 0
+XPU done pu_gate vddl vddl sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
 
-* PEND wire and the drains of the other 15 amplifiers
-Cpend pend 0 20f
+* The amplifier is the upper of a pair, with the lower one's entry already conducting. The
+* node carries the wire and the NOR gate input of the ctrl.
+XPAIR1 mid vvdd pair_m vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XPAIR2 pair_m vvdd vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+Cdone done 0 5f
 
 * device under test with its level shifter and output load
-Xdut bl blb sae do dob pend vvdd vss apurel_sa
+Xdut bl blb sae do dob done mid vvdd vss apurel_sa
 Xls do dob vss q vddl vss apurel_ls
 Xload q vss vss vddl vddl qb sky130_fd_sc_hd__inv_2
 Cq q 0 5f
 
-.save v(sae) v(do) v(dob) v(q) v(vvdd) v(vddl) v(bl) v(blb) v(pend) i(Vvdd) i(Vbl) i(Vblb) i(Vsae) i(Vpend)
+.save v(sae) v(do) v(dob) v(q) v(vvdd) v(vddl) v(bl) v(blb) v(done) i(Vvdd) i(Vbl) i(Vblb) i(Vsae)
 .tran 5p 165n 0 20p
 
 .control
@@ -84,23 +86,19 @@ echo "t_sae_q_ns = $&t_sae_q"
 echo "t_ls_sa_fall_ns = $&t_ls_fall"
 echo "t_ls_sa_rise_ns = $&t_ls_rise"
 
-* PEND held low until the outputs split, then released
-meas tran p0 when v(pend)=qmid rise=1 td=42n
-meas tran p1 when v(pend)=qmid rise=1 td=82n
-
-meas tran vpend_pending0 max v(pend) from=44.6n to=45n
-meas tran vpend_pending1 max v(pend) from=84.6n to=85n
-meas tran ipu find i(Vpend) at=44.8n
-let t_pend0 = (p0 - max(t0b, t0c))*1e9
-let t_pend1 = (p1 - max(t1b, t1c))*1e9
-let t_pend = min(t_pend0, t_pend1)
-let v_pend_low = max(vpend_pending0, vpend_pending1)*1e3
-let i_pullup = ipu*1e6
-echo "t_pend_after_split_ns = $&t_pend"
-echo "t_pend_read0_ns = $&t_pend0"
-echo "t_pend_read1_ns = $&t_pend1"
-echo "v_pend_pending_mv = $&v_pend_low"
-echo "i_pend_pullup_ua = $&i_pullup"
+* DONE held high until the outputs split, then discharged
+meas tran p0 when v(done)=qmid fall=1 td=42n
+meas tran p1 when v(done)=qmid fall=1 td=82n
+meas tran vdone_held0 min v(done) from=44.2n to=44.6n
+meas tran vdone_held1 min v(done) from=84.2n to=84.6n
+let t_done0 = (p0 - max(t0b, t0c))*1e9
+let t_done1 = (p1 - max(t1b, t1c))*1e9
+let t_done = min(t_done0, t_done1)
+let v_done_held = min(vdone_held0, vdone_held1)
+echo "t_done_after_split_ns = $&t_done"
+echo "t_done_read0_ns = $&t_done0"
+echo "t_done_read1_ns = $&t_done1"
+echo "v_done_while_pending_v = $&v_done_held"
 
 * Measure the charge from VVDD over 40 ns of a read that flips DO and DOB and of one that
 * does not, and what the input pair takes from the bitlines and the amplifier from the SAE

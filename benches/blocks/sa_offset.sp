@@ -16,8 +16,8 @@ Cblb blb 0 30f
 Vsae saesrc 0 pwl(0 0 4n 0 4.2n {vdd})
 Rsae saesrc sae 200
 
-Xdut bl blb sae do dob pend vvdd vss apurel_sa
-Cpend pend 0 20f
+Xdut bl blb sae do dob done 0 vvdd vss apurel_sa
+Cdone done 0 5f
 
 .save v(xdut.op) v(xdut.on)
 .tran 5p 7n 0 20p

@@ -68,7 +68,7 @@ Xc13 BL BLB WL13 EN13 VVDD 0 apurel_bit
 Xc14 BL BLB WL14 EN14 VVDD 0 apurel_bit
 Xc15 BL BLB WL15 EN15 VVDD 0 apurel_bit
 Xcol BL BLB PCH_B WDE DL VVDD VDDL 0 apurel_col
-Xsa BL BLB 0 DO DOB VVDD 0 apurel_sa
+Xsa BL BLB 0 DO DOB done 0 VVDD 0 apurel_sa
 Cbl BL 0 8f
 Cblb BLB 0 8f
 
@@ -78,7 +78,8 @@ Cen3 EN3 0 40f
 Crwl RWL 0 40f
 Cen0 EN0 0 40f
 XRWL_LOAD 0 RWL 0 0 sky130_fd_pr__nfet_01v8 w=48 l=0.15 as=13.92 ad=13.92 ps=96.58 pd=96.58 nf=1
-Xrep RWL WDE PCH_B WDONE VVDD VDDL 0 apurel_write_replica
+Xrep RBL RBLB RWL WDE PCH_B WDONE VVDD VDDL 0 apurel_write_replica
+Xrep_col RBL RBLB PCH_B WDE VDDL VVDD VDDL 0 apurel_col
 
 * the rest of the macro on PCH_B and WDE
 Cpch PCH_B 0 420f
