@@ -156,3 +156,80 @@ The first access after power-up in the slice at tt found done and fired both set
 pulse, four short stages wide, pulled done low, but done_b had not risen through its three
 series pfets before the pulse ended, and done came back. The start pulse now also pulls done_b
 and fired_b high directly.
+
+Write at sf with a floating high bitline
+----------------------------------------
+
+In a one-column slice at sf, 0 C, a write of 1 to row 3 left the storage node at 0.19 to
+0.29 V when WL fell. WL had risen while WDE was still low, and the bitline that should have
+stayed high floated, so the side of the cell that stored 0 drained it through its access, EN
+switch and pull-down. The 0.42/0.40 pull-up then carried about 10 nA and needed over 100 ns to
+restore the node, and the next read of the row found a split of 12 to 19 mV. The column now
+holds the high bitline at VVDD through nfets with 1.8 V gates for the whole write, and a write
+row opens only once the WDE wire itself is up.
+
+Pull-up too long for the restore
+--------------------------------
+
+With both bitlines driven, the 0.42/0.40 pull-up still took 31 ns to flip the cell at sf and
+left the high node at 59 % of VVDD at the next edge (``benches/blocks/write.sp``), because it
+carries 9.8 nA at sf, 0 C. At 0.42/0.15 it carries 114 nA, and the node is at 99.9 %. The
+shorter pull-up cut the write margin at fs, 70 C to 34.7 mV, so the access devices went from 1
+to 2 um and the EN switches from 0.84 to 1.68 um. That gives 113.5 mV nominal and 88.2 mV mean
+minus 3 sigma over 30 seeds. EN keeps both devices off Q in a read, so the read SNM rose (278.9
+mV mean minus 3 sigma at sf). The hold SNM at 0.6 V fell to 69.9 mV at fs, 70 C, its new worst
+point.
+
+Write replica
+-------------
+
+The first replica had a single 0.42 um reset nfet, which lost to the pull-up at fs, 70 C, so
+WDONE fired at the start of the next write and gave a 0.54 ns WL pulse. It is now reset from
+both sides. A keeper on the VDDL detector node held WDONE low for good, because an 0.85 V gate
+cannot beat a 1.8 V keeper. An nfet_01v8 sense tripped only at 60 to 75 % of VVDD and gave WDONE
+at 15.6 ns at sf, so the sense device is lvt and sits below the WDE device, where it couples no
+charge into Q. One replica cell spread WDONE by 2.7 ns (sigma) at ss, 0 C, and four in
+parallel by 1.96 ns.
+
+Kit buffers at VVDD
+-------------------
+
+A write bench first drove PCH_B from a kit buffer powered from VVDD. The buffer's hvt pfets did
+not switch at 0.85 V and 0 C, and PCH_B stayed at 0. Every VVDD-swing control in the benches is
+now lifted by an nfet with a 1.8 V gate, as the control block does it.
+
+Read SNM settle
+---------------
+
+The read SNM bench held its noise for a fixed 50 ns. Near the margin at sf a cell creeps for
+hundreds of nanoseconds, so a first criterion that waited for the nodes to stop moving failed
+16 of 60 runs, and one that judged the direction of the first move gave a false 39 mV, because
+a held cell first creeps inward from its rails. A read now counts as flipped once the nodes
+have crossed or are within 3 % of the flipped rails, and as held once their difference has not
+moved towards a flip by more than 0.2 mV in 20 ns. The windows grow from 58 ns to 3.72 us, and
+a read still undecided then fails the run.
+
+Sense amplifier charge
+----------------------
+
+Each read drew about 108 fC from VVDD in every amplifier, most of it the channel charge of the
+10/0.5 um input pair refilled through the resets. The pair is now 5/0.5 um, the resets 2 um,
+and the outputs are pulled down by lvt nfets driven from the inverted latch nodes, which gives
+76 fC at tt and a kickback onto the bitlines of 15.6 fC instead of 32.3 fC
+(``benches/blocks/sa.sp``). A first output stage, a NAND latch on the latch nodes, made the
+falling output wait for the losing latch node, which dips to about 0.65 V at ss and recovers
+through a pfet barely above threshold. With 1 um resets, op sat at 0.75 V 29 ns after SAE fell
+at sf, and the next read resolved the wrong way. Without equalisers the offset sigma rose to
+9.4 to 9.6 mV at tt, against 7.9 mV with them.
+
+VVDD supply
+-----------
+
+A 40 um header could not refill VVDD at 0 C, and a 400 um header with about 36 pF of decap
+still left a 44 mV droop and 11 mV at the next edge at sf (``signoff sim`` of func, scratch
+copy). The decap now carries each access. It is about 85 pF of nfet gate on VVDD whose channel
+side is switched to VSS while the header is on, so that in retention it floats and the entry
+discharge does not have to empty it. The header is 2000 um wide. func gives a droop of 11 to
+19 mV and VVDD within 0.9 mV of VDDA before the next edge at every corner. In retention the
+header leaks 6.7 pA from VDDA and 10.6 pA from VDDL at ff, 70 C with its gate at 1.89 V
+(``benches/blocks/pwr_ret.sp``).
