@@ -149,3 +149,145 @@ bench that shows it, or built into the bench that it concerns.
      - The wake bench writes 16 different words, one a row, and reads all of them after the
        wake. func uses rows 3, 6, 9 and 12, which differ in both predecode groups.
      - ``wake_data_intact`` at ss
+
+Third review, the first whole macro
+-----------------------------------
+
+The first whole macro read correctly only at tt and ff. These cases were found by simulation of
+the landed netlists (a one-column slice at sf, the whole macro at sf and tt with inner nodes
+saved, a reduced retention deck with trap and gear). The plan was revised for each of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At sf, 0 C WL rose before WDE, the high bitline floated and was drained through the cell,
+       and the written node sat at 0.19 to 0.29 V behind a 10 nA pull-up. The next read found
+       a 12 to 19 mV split and read every 1 as 0.
+     - blocks
+     - The column holds both bitlines for the whole write, a write row opens only once the WDE
+       wire is up, and the write ends on a write replica. The pull-up is 0.42/0.15 um and the
+       write at fs, 70 C is won by a 2 um access device and a 1.68 um EN switch.
+     - ``write_restore`` at every corner; ``slice_writes_fs_hot`` and ``slice_writes_ss_cold``
+       (30 seeds); ``write_margin_fs_hot``; func at every corner
+   * - T2
+     - ACT pulsed a second time for about 0.5 ns when ACC fell, because the done latch was
+       cleared by ACC. In a write this re-opened WL to 0.77 V at sf with WDE on.
+     - blocks
+     - Both latches of the control block clear only from a start pulse at the rise of ACC.
+     - func counts the WL pulses of every access into ``errors`` (``wl_pulse_errors``)
+   * - T3
+     - VVDD fell 190 mV in a read at tt and to 0.61 to 0.70 V at the 0 C corners, recovering in
+       10 to 20 ns, because the 40 um header refilled a 4 pF decap.
+     - blocks
+     - The wasted charge was cut first (sense amplifier input pair, resets, outputs, kickback,
+       and the bitline swing by ending WL on the replica). About 85 pF of decap on VVDD carries
+       the access, and a 2000 um header refills it. The decap is switched off VVDD in
+       retention.
+     - ``vvdd_droop`` (at most 30 mV) and ``vvdd_recovery`` (at most 5 mV) at every corner
+   * - T4
+     - The end of access followed the PMOS. At sf the replica fired 3.9 ns after the edge, but
+       the VVDD inverter that sensed it took until 6.8 ns, and the access ended four short
+       inverters later, shorter than the 2.35 ns that the sense amplifier needs at ss.
+     - blocks
+     - The replica detector is an nfet against a VDDL pfet. WL falls when the replica fires,
+       and the read ends once all 16 amplifiers have split their outputs.
+     - func, march and edge at every corner; ``sense_split``; ``benches/blocks/ctrl.sp``
+   * - T5
+     - The retention figure of 0.091 uA was a trapezoidal artefact. Gear gives a VDDL share of
+       +6.9 nA where trap gave -454 nA.
+     - margin
+     - The retention deck integrates with gear, prints each supply's share and gives no figure
+       when a share is negative.
+     - ``retention_current``
+   * - T6
+     - The wake and retention decks stepped at 20 ns through their accesses, where a 2 ns step
+       already broke func.
+     - margin
+     - Both decks step at 0.5 ns inside each access by the breakpoints of a PWL source. The wake
+       bench names its failing bits.
+     - ``wake_time``, ``wake_data_intact``, ``retention_current``
+   * - T7
+     - The clamp level spread by 72 mV over corners and temperatures with a fixed VREF of 1.2 V
+       (0.588 V at fs, 70 C).
+     - blocks
+     - Not fixed in this revision. The choice of VREF and of the follower is the next step.
+     - ``clamp_startup_level``, on ``signoff/pending``
+   * - T8
+     - The replica row had no wire load on its WL and EN.
+     - margin
+     - The replica WL and EN carry a real row's 11 fF of wire and the gates of the wider cell.
+     - ``benches/blocks/ctrl.sp``; func at every corner
+   * - T9
+     - ngspice used Sparse 1.3. KLU gave the same waveforms at 0.47 times the analysis time,
+       and ``bypass=1`` read wrong bits.
+     - minor
+     - ``[spice] options = "klu"`` in the configuration, and no bypass.
+     - the sign-off run's wall time
+
+Fourth review, the revised plan
+-------------------------------
+
+These cases were found by reading the revised plan. Each names the run that covers it, or says
+where the plan was wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - An 85 pF decap for a 30 mV droop must be emptied by the entry discharge within 1 ms at
+       0 C, and a sink strong enough for that carries 0.3 to 0.8 uA at ff, 70 C.
+     - blocks
+     - The decap's channel side is switched to VSS only while the header is on, so in
+       retention it floats off VVDD. ``benches/blocks/pwr_entry.sp`` settles a 20 pF stand-in
+       domain within 20 mV in 83.6 us at ss and 102 us at fs, against 190 and 230 us with the
+       decap left on.
+     - ``clamp_startup_settled`` at 0 C; ``retention_current`` at ff, 70 C
+   * - P2
+     - A longer pull-up for the write at fs, 70 C weakens the hold at 0.6 V and slows the read
+       SNM bench's fixed 50 ns settle.
+     - margin
+     - The plan's direction was wrong for this kit: the restore at sf, 0 C needed a shorter
+       pull-up (0.42/0.15 um), and the write at fs, 70 C is won by the wider access device and
+       EN switch. The read SNM settle ends on the cell's state.
+     - ``hold_snm_retention``, ``write_margin_fs_hot``, ``write_restore``, ``read_snm``
+   * - P3
+     - A read ended on one replica amplifier misses a real amplifier whose offset ate its
+       split, and a write ended on a nominal replica cell misses the slowest of 256 cells.
+     - blocks
+     - The read ends on a completion of all 16 amplifiers. The write ends on a replica of four
+       cells. Over 30 seeds it is later than the real cells' mean plus 5 sigma at fs, 70 C, but
+       not at ss and sf, 0 C, where its own spread is as large as the margin.
+     - ``slice_writes_fs_hot``, ``slice_writes_ss_cold``, ``read_split_fs_hot``,
+       ``read_split_ss_cold``; the replica margin on ``signoff/pending``
+   * - P4
+     - WL held high until the end of a read lets every bitline swing almost fully (0.53 V at
+       SAE at tt), about 0.25 pJ a read.
+     - margin
+     - WL falls when the replica fires.
+     - ``read_split_fs_hot`` (the split at SAE); ``active_power``
+   * - P5
+     - Six 3.7 GB runs do not fit in 23 GB, and a 0.5 ns breakpoint train costs about ten
+       points a nanosecond.
+     - margin
+     - ``scripts/jobs.py`` allows at most five runs. The trains run only from 1 ns before to
+       20 ns after each access edge.
+     - the sign-off run's wall time
+   * - P6
+     - Bulk decap on VDDA ahead of the header leaves VVDD to the header's drop, about 0.07 uA
+       per um at 30 mV at sf, 0 C.
+     - blocks
+     - The decap sits on VVDD itself.
+     - ``vvdd_droop`` at ss and sf
