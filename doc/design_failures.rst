@@ -233,3 +233,25 @@ discharge does not have to empty it. The header is 2000 um wide. func gives a dr
 19 mV and VVDD within 0.9 mV of VDDA before the next edge at every corner. In retention the
 header leaks 6.7 pA from VDDA and 10.6 pA from VDDL at ff, 70 C with its gate at 1.89 V
 (``benches/blocks/pwr_ret.sp``).
+
+Write replica margin
+--------------------
+
+The write replica must be at least five sigmas slower than any real cell. Over 30 seeds in
+``benches/blocks/write.sp`` (schematic), the real cells flip in 0.80 ns mean, 0.077 ns sigma at
+fs, 70 C, 3.51 and 0.67 ns at ss, 0 C, and 6.11 and 1.26 ns at sf, 0 C. The replica of four
+cells gives WDONE no earlier than 1.23 ns at fs, 70 C, which is later than the cells' mean plus
+5 sigma (1.19 ns), but as early as 5.58 ns at ss and 8.04 ns at sf, against 6.83 and 12.41 ns.
+Its own mismatch spread is as large as the margin. Three attempts, in scratch copies:
+
+- Twelve cell copies in parallel, a 3.36/0.3 um lvt sense and a stronger reset cut the WDONE
+  sigma to 0.84 ns at ss and 0.72 ns at sf, but the earliest sample stayed at 5.30 and 8.23 ns.
+- Twenty-four latches with twelve access pairs gave a spread of about 3 % at sf (7 seeds), but
+  at ss one seed's replica flipped 17.7 ns after RWL, after RWL had fallen, because two pull-ups
+  fought each access stack.
+- A 4/1 um pfet gate as a load on the replica's Q moved WDONE at sf by 0.9 ns instead of the
+  third that it was sized for, because the gate leaves inversion as Q nears VVDD.
+
+The four-cell replica stays in the macro. In every mismatched run of the one-column slice each
+write flipped its cell and read back, and every written high node reached 94.4 % of VVDD or
+more at the next edge in the write bench. The margin stands on ``signoff/pending``.
