@@ -16,12 +16,13 @@ keeps EN high, and the cell works as a 6T latch with stacked pull-downs.
  VDDL domain (1.8 V)                           |  VVDD domain (0.6 to 0.95 V, behind the header)
  CLK RST_N CS WE A[3:0] D[15:0] RET            |
    |                                           |
- [apurel_logic: clock gates, registers,  ]--ACC, WEL-->[apurel_ctrl: VDDL control, replica bitline]
+ [apurel_logic: clock gates, registers,  ]--ACC, WEL-->[apurel_ctrl: VDDL control, replicas, completion]
  [ predecode, power-mode sequencer (SV)  ]--PA PB---->[apurel_rowdec: VDDL select, VVDD WL and EN]
+   |                                           |   [apurel_write_replica, driven by a 17th apurel_col]
    |  RDY ISO CLAMP_EN HDR_OFF                 |          | ACT RD WR        | WL[15:0] EN[15:0]
    |                                           |          v                  v
    |                     DL[15:0] -------------+-->[apurel_col x16]---[apurel_array 16x16]
-   |                                           |   [apurel_sa x16]<--BL/BLB[15:0]
+   |                                           |   [apurel_sa x16]<--BL/BLB[15:0], DONE[7:0] to ctrl
  Q[15:0] <--[apurel_ls x16: Wilson LS, ISO]<---+------- DO/DOB[15:0]
                                                |
  VDDA --[apurel_pwr: header, follower clamp, VREF switch, entry discharge, decap]-- VVDD
@@ -32,6 +33,21 @@ every timed edge is made with NMOS or at VDDL. ACT, RD, WR, WDE, SAE and PCH_B a
 Into the VVDD blocks they drive NMOS gates hard and cut PMOS off. WL is raised by an nfet whose
 gate swings to 1.8 V, and that gate only opens in a read through a pfet that a low EN turns on,
 so WL can never rise before EN has fallen.
+
+Each access is self-timed by `apurel_ctrl` and ends by itself:
+
+| Step | Read | Write |
+|---|---|---|
+| start | a pulse at the rise of ACC clears the control's latches | the same |
+| row opens | EN falls, then WL rises | WDE holds both bitlines (one at VSS, one at VVDD), then WL rises, because the row takes its write enable from the WDE wire itself |
+| WL falls | when the replica bitline, discharged by three cell stacks, trips an nfet detector | when the write replica of four cells has been written |
+| access ends | once all 16 sense amplifiers have resolved and split DO and DOB (a completion stack on each pair of amplifiers, precharged at VDDL) | once the replica WL is low |
+| afterwards | SAE falls and the bitlines are precharged to VVDD | WDE falls and the bitlines are precharged |
+
+The fall of ACC cannot start anything, and an access still running when ACC falls is ended by
+it. The access charge comes from about 85 pF of decap on VVDD itself, refilled between edges by
+a 2000 um header. In retention the decap's channel side is switched off, so it floats off VVDD
+and the entry discharge does not have to empty it.
 
 ## Ports
 
