@@ -5,7 +5,7 @@
 * At ss and sf, 0 C a pfet_01v8 passes only 2.4 to 3.5 uS per um at a small drop. 2000 um
 * brings VVDD back within 0.9 mV of VDDA before the next edge after a 2 pC access, and leaks
 * 7 pA in retention at ff, 70 C with its gate at VDDL, in super cut-off.
-XHDR VVDD HDR_OFF VDDA VDDA sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=200 as=292.9 ad=290 ps=2078.58 pd=2058
+XHDR VVDD hdr_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=200 as=292.9 ad=290 ps=2078.58 pd=2058
 
 * VVDD decap
 * About 85 pF of gate, which supplies the access itself. A read draws up to 2.35 pC at ss and
@@ -15,9 +15,15 @@ XDC dcap_b VVDD dcap_b VSS sky130_fd_pr__nfet_01v8 w=2560 l=4 nf=256 as=374.1 ad
 * Switch the decap's channel side to VSS while the header is on. In retention dcap_b floats,
 * so the entry discharge sees its junctions in series with the gate and not 85 pF. At 50 um
 * the switch adds 0.2 mV to the droop of a 2.5 pC access at sf, and 2.5 mV at 20 um.
-XDSW dcap_b dcap_on VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
-XDON_N dcap_on HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDON_P dcap_on HDR_OFF VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDSW dcap_b hdr_b VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+* header gate driver
+* The sequencer's flop cannot drive the 2000 um gate (about 6 pF) by itself: at sf, 0 C its
+* output had not risen by the next clock edge, the sequencer read it back as low and the header
+* never turned off. Two VDDL inverters drive the gate, and the first one also switches the decap.
+XHB_N hdr_b HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XHB_P hdr_b HDR_OFF VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XHG_N hdr_gate hdr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XHG_P hdr_gate hdr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=2
 
 * clamp enable inverter at VDDL, long channel for low leakage
 XCEB_N clamp_en_b CLAMP_EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
