@@ -255,3 +255,34 @@ Its own mismatch spread is as large as the margin. Three attempts, in scratch co
 The four-cell replica stays in the macro. In every mismatched run of the one-column slice each
 write flipped its cell and read back, and every written high node reached 94.4 % of VVDD or
 more at the next edge in the write bench. The margin stands on ``signoff/pending``.
+
+Header gate driven by the sequencer's flop
+------------------------------------------
+
+With the 2000 um header, the clamp bench at sf, 0 C never entered retention: the flop that drives
+HDR_OFF (a kit dfrtp_1) had to lift about 6 pF of header gate, its output had not risen by the
+next clock edge, and the sequencer, which reads HDR_OFF back, kept it low. VVDD stayed at
+0.85 V. The header gate is now driven by two VDDL inverters inside ``apurel_pwr``, and the clamp
+bench at sf, 0 C settles to 0.629 V in 16.8 us (``signoff sim`` of clamp, schematic). func at sf
+still reads every word with the same droop.
+
+Sequencer outputs falling in retention at ss
+--------------------------------------------
+
+In the clamp bench at ss, 0 C, about 10.6 us after the clock stops, HDR_OFF, CLAMP_EN and ISO
+of the sequencer all fall within a nanosecond, with RST_N high and CLK low, while VVDD passes
+0.72 V. The header turns on again and VVDD returns to 0.85 V. The same happens with Sparse 1.3
+and with gear at a 20 ns step, so it is not the solver. The wake bench at ss, 0 C, which holds
+retention for 100 us after writing the array, settles and wakes correctly. The cause is not
+found, and the clamp rows at ss stand on ``signoff/pending``.
+
+Split at SAE under mismatch
+---------------------------
+
+The one-column slice with 30 seeds gives a split at SAE of 125.2 mV mean and 29.1 mV sigma at
+fs, 70 C, and 138.1 and 32.6 mV at ss, 0 C, so mean minus 3 sigma is 38.0 and 40.2 mV against
+six offset sigmas (60 mV at the amplifier's 10 mV bound). The smallest samples are 73.7 and
+75.8 mV, and every read in every sample was correct. The spread is about a quarter of the mean,
+more than a single cell's read current varies, so the replica bitline, its detector and the
+sense enable add to it. This is the first recorded attempt, and the rows stand on
+``signoff/pending``.
