@@ -75,64 +75,59 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 ## Results
 
 The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
-(`bash .ci/run` on a clean clone of 9f21687, `signoff run -j 5`). Every figure comes from the
+(`bash .ci/run` on a clean clone of bb020b9, `signoff run -j 4`). Every figure comes from the
 schematic netlist with estimated wire loads. The array is not drawn yet, so the rows named
-"extracted" are judged on the schematic too, and no figure comes from an extracted layout.
-Open rows stand on `signoff/pending` with their figure. That run ended SIGNOFF FAIL, because
-its pending list had been written before it. The list now holds exactly the 11 rows that failed
-in it, and no circuit, deck or configuration has changed since.
-
-At tt and ff the macro writes and reads every pattern. At the three 0 C corners, and at fs and
-70 C, every read returns 0. VVDD dips by up to 240 mV at every access behind a header that is
-too small at 0 C, and the sense enable pulse is shorter than the sense amplifier needs when
-cold (see `doc/design_failures.rst`).
-
-![func at tt](doc/func_tt.png)
-
-The plot is `func` at tt from the same run (schematic): four words are written to rows 3, 6,
-9 and 12 and read back, and Q0 to Q3 show the low nibble of each word (3, 0, 6 and F). VVDD
-dips at every access and recovers within about 20 ns.
+"extracted" are judged on the schematic, and no figure comes from an extracted layout. After
+that run the header gate got a VDDL driver in `apurel_pwr`, which the clamp rows at sf needed
+(see `doc/design_failures.rst`). Open rows stand on `signoff/pending` with their figure.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
 | function_tt | 0 errors | 0 | tt | met |
-| function | 0 errors | 0 at tt and ff, 32 at ss, sf and fs | all | open |
-| function_fs_hot | 0 errors | 32 | fs, 70 C | open |
-| march_all_rows | 0 errors | 0 at tt and ff, 256 at ss, sf and fs | all | open |
-| march_rows_0_15_extracted | 0 errors | 0 at tt and ff, 64 at ss, sf and fs (schematic) | all | open |
-| access_extracted | at most 20 ns | 11.95 ns at tt, 4.48 ns at ff, no value at ss, sf and fs (schematic) | all | open |
-| access_extracted_stretch | at most 12 ns | as above | all | stretch, printed |
-| read_snm | at least 100 mV, mean minus 3 sigma | 221.9 mV worst (sf) | all, 0.85 V | met |
-| hold_snm_retention | at least 50 mV, mean minus 3 sigma | 95.1 mV worst (sf, 0 C) | all, 0.6 V, 0 and 70 C | met |
-| write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 100.7 mV (mean 151.1, sigma 16.8) | fs, 70 C, 0.85 V | met |
-| retention_current | at most 1.5 uA | 0.091 uA (VDDL share reads -0.45 uA, see below) | ff, 70 C | met |
-| retention_current_stretch | at most 0.6 uA | 0.091 uA | ff, 70 C | stretch, printed |
-| wake_time | at most 300 ns | no value, the first read after the wake never switches Q | ss | open |
-| wake_data_intact | 0 errors | no value (the run reads 128 wrong bits) | ss | open |
-| wake_from_settled_retention | at most 10 mV | no value, the wake run fails | ss | open |
-| active_power | at most 80 uW | 105.9 uW | tt | open |
-| clamp_startup_level | at least 0.6 V | 0.588 V at fs, 70 C; 0.614 V or more elsewhere | all, 0 and 70 C | open |
-| clamp_startup_settled | at most 1000 us | 21.8 us worst (fs, 0 C) | all, 0 and 70 C | met |
-| clamp_level_max | at most 0.7 V | 0.660 V worst (sf, 70 C) | all, 0 and 70 C | met |
-| sa_offset_sigma | at most 10 mV sigma | 7.3 mV at tt, 6.5 mV at fs | tt and fs | met |
-| sense_split | at least 39 mV | 413.9 mV, the smallest over every bit of every read (a late SAE at fs) | fs | met |
-| model_access_agreement | at most 15 % | no bench in the configuration | all | open |
+| function | 0 errors | 0 at every corner | all | met |
+| function_fs_hot | 0 errors | 0 | fs, 70 C | met |
+| march_all_rows | 0 errors | 0 at every corner | all | met |
+| march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted | at most 20 ns | 9.68 ns worst (ss), 4.39 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted_stretch | at most 12 ns | 9.68 ns worst (schematic) | all | stretch, met |
+| read_snm | at least 100 mV, mean minus 3 sigma | 252.9 mV worst (fs) | all, 0.85 V | met |
+| hold_snm_retention | at least 50 mV, mean minus 3 sigma | 69.9 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
+| write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 87.8 mV | fs, 70 C | met |
+| retention_current | at most 1.5 uA | 0.533 uA (VDDA 0.526, VDDL 0.007, gear, settling ratio 0.32 %) | ff, 70 C | met |
+| retention_current_stretch | at most 0.6 uA | 0.533 uA | ff, 70 C | stretch, met |
+| wake_time | at most 300 ns | 209.7 ns | ss | met |
+| wake_data_intact | 0 errors | 0 | ss | met |
+| wake_from_settled_retention | at most 10 mV | 2.68 mV | ss | met |
+| active_power | at most 80 uW | 108.9 uW | tt | open |
+| clamp_startup_level | at least 0.6 V | 0.576 V at fs, 70 C; 0.61 V or more elsewhere | all, 0 and 70 C | open |
+| clamp_startup_settled | at most 1000 us | 81.6 us worst where settled (fs, 0 C); no value at ss and sf, 0 C | all, 0 and 70 C | open |
+| clamp_level_max | at most 0.7 V | 0.661 V where settled; 0.85 V at ss and sf, 0 C | all, 0 and 70 C | open |
+| sa_offset_sigma | at most 10 mV sigma | 8.6 mV at tt, 7.6 mV at fs | tt and fs | met |
+| sense_split | at least 39 mV | 79.1 mV, the smallest over every bit of every read | fs | met |
+| vvdd_droop | at most 30 mV | 19.5 mV worst (ff), 11.4 mV best (ss) | all | met |
+| vvdd_recovery | at most 5 mV | 0.86 mV worst (sf) | all | met |
+| write_restore | at least 90 % | 99.8 % worst (sf) | all | met |
+| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 38.0 mV (mean 125.2, sigma 29.1) | fs, 70 C, 30 seeds | open |
+| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 40.2 mV (mean 138.1, sigma 32.6) | ss, 30 seeds | open |
+| slice_writes_fs_hot | 0 errors in every sample | 0 | fs, 70 C, 30 seeds | met |
+| slice_writes_ss_cold | 0 errors in every sample | 0 | ss, 30 seeds | met |
+| model_access_agreement | at most 15 % | no model bench in the configuration | all | open |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset_unknowns | 0 | 0 unknown outputs | RTL | met |
 | flow_route_violations | 0 | 0 | slow and fast Liberty | met |
 | flow setup and hold slack | at least 0 ns | setup 14.35 ns slow, 14.85 ns fast; hold 0.395 ns slow, 0.286 ns fast (5% derate) | slow and fast Liberty | met |
 
+Both planted faults were caught in the same run: the sense enable gated by WEL gives 32 wrong
+bits in func at tt, and the wake with one wait cycle fails the logic bench.
 
-The retention figure is met, but its VDDL share integrates to -0.45 uA over the window, a
-current into VDDL, which is not physical. It is not trusted until that path is found.
+The clamp rows at ss changed after that run. With the header gate driver, `signoff sim` of the
+clamp bench gives 0.629 V and 16.8 us at sf, 0 C, while at ss, 0 C the sequencer's outputs
+all fall about 10.6 us into retention and VVDD returns to 0.85 V, so those rows stay open.
 
-Single-cell SNM over 30 fixed seeds (schematic, same run):
-
-| Figure | Worst corner | Mean | Sigma | Mean minus 3 sigma | Limit |
-|---|---|---|---|---|---|
-| read SNM at 0.85 V | sf, 0 C | 259.1 mV | 12.4 mV | 221.9 mV | 100 mV |
-| hold SNM at 0.6 V | sf, 0 C | 127.5 mV | 10.8 mV | 95.1 mV | 50 mV |
-| 6T read SNM at 0.85 V (WL and EN high) | sf, 0 C | 100.4 mV | 10.1 mV | 70.1 mV | none, for comparison |
+func at tt with gear integration, against the default trapezoidal rule, was run once with
+`signoff sim` on the netlists of a6e1483, before the control rework (schematic): every Q strobe agreed within
+11 uV, the errors were the same, the largest VVDD drop in an access moved by 3.4 mV and VVDD
+before each edge by 0.8 mV. A self-timed edge at the end of a write moved by up to 0.73 ns.
 
 ## Use
 
@@ -146,8 +141,8 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make demo` | installs the Python packages, builds the logic netlist, writes and reads four words at the typical corner, and plots the run to `build/func_tt.png` |
 | `make test` | installs the Python packages, builds everything, runs the unit tests and then `signoff run signoff/apurel.toml` |
 
-A whole `signoff run` takes about 100 minutes on 8 cores with 24 GB, where five whole-macro
-runs fit in memory at once. While you work, run one bench at one corner,
+A whole `signoff run` took 88 minutes of spec checks with four whole-macro runs at once on
+8 cores (the run above), and five fit in 23 GB. While you work, run one bench at one corner,
 for example `signoff sim signoff/apurel.toml func --corner ss`.
 
 ## Layout of the project
