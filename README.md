@@ -100,7 +100,7 @@ that run the header gate got a VDDL driver in `apurel_pwr`, which the clamp rows
 | wake_from_settled_retention | at most 10 mV | 2.68 mV | ss | met |
 | active_power | at most 80 uW | 108.9 uW | tt | open |
 | clamp_startup_level | at least 0.6 V | 0.576 V at fs, 70 C; 0.61 V or more elsewhere | all, 0 and 70 C | open |
-| clamp_startup_settled | at most 1000 us | 81.6 us worst where settled (fs, 0 C); no value at ss and sf, 0 C | all, 0 and 70 C | open |
+| clamp_startup_settled | at most 1000 us | 82.2 us worst where VVDD reaches a retention level (fs, 0 C); at ss, 0 C the 0.195 us that passes is the return to 0.85 V (final run) | all, 0 and 70 C | met as printed, wrong at ss |
 | clamp_level_max | at most 0.7 V | 0.661 V where settled; 0.85 V at ss and sf, 0 C | all, 0 and 70 C | open |
 | sa_offset_sigma | at most 10 mV sigma | 8.6 mV at tt, 7.6 mV at fs | tt and fs | met |
 | sense_split | at least 39 mV | 79.1 mV, the smallest over every bit of every read | fs | met |
