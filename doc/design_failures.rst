@@ -238,11 +238,13 @@ Write replica margin
 --------------------
 
 The write replica must be at least five sigmas slower than any real cell. Over 30 seeds in
-``benches/blocks/write.sp`` (schematic), the real cells flip in 0.80 ns mean, 0.077 ns sigma at
-fs, 70 C, 3.51 and 0.67 ns at ss, 0 C, and 6.11 and 1.26 ns at sf, 0 C. The replica of four
-cells gives WDONE no earlier than 1.23 ns at fs, 70 C, which is later than the cells' mean plus
-5 sigma (1.19 ns), but as early as 5.58 ns at ss and 8.04 ns at sf, against 6.83 and 12.41 ns.
-Its own mismatch spread is as large as the margin. Three attempts, in scratch copies:
+``benches/blocks/write.sp`` (schematic), with the 1.26 um pull-downs, the real cells flip in
+0.91 ns mean, 0.086 ns sigma at fs, 70 C, 3.98 and 0.75 ns at ss, 0 C, and 6.99 and 1.48 ns at
+sf, 0 C. The replica of four cells gives WDONE no earlier than 1.35 ns at fs, 70 C, just later
+than the cells' mean plus 5 sigma (1.34 ns), but as early as 5.95 ns at ss and 8.63 ns at sf,
+against 7.75 and 14.40 ns. With the earlier 0.84 um pull-downs the figures were 5.58 against
+6.83 ns at ss and 8.04 against 12.41 ns at sf. Its own mismatch spread is as large as the
+margin. Three attempts, in scratch copies:
 
 - Twelve cell copies in parallel, a 3.36/0.3 um lvt sense and a stronger reset cut the WDONE
   sigma to 0.84 ns at ss and 0.72 ns at sf, but the earliest sample stayed at 5.30 and 8.23 ns.
@@ -252,9 +254,12 @@ Its own mismatch spread is as large as the margin. Three attempts, in scratch co
 - A 4/1 um pfet gate as a load on the replica's Q moved WDONE at sf by 0.9 ns instead of the
   third that it was sized for, because the gate leaves inversion as Q nears VVDD.
 
-The four-cell replica stays in the macro. In every mismatched run of the one-column slice each
-write flipped its cell and read back, and every written high node reached 94.4 % of VVDD or
-more at the next edge in the write bench. The margin stands on ``signoff/pending``.
+The attempts above were made with the 0.84 um pull-downs. The four-cell replica stays in the
+macro. In every mismatched run of the one-column slice each write flipped its cell and read
+back. In the write bench every written high node reached 99.8 % of VVDD or more at the next
+edge at ss and fs, but at sf one seed of 30 reached only 88.7 % (94.4 % with the 0.84 um
+pull-downs). Its cell flipped at 11.67 ns, and WL fell 0.74 ns later. The margin stands on
+``signoff/pending``.
 
 Header gate driven by the sequencer's flop
 ------------------------------------------
@@ -269,20 +274,46 @@ still reads every word with the same droop.
 Sequencer outputs falling in retention at ss
 --------------------------------------------
 
-In the clamp bench at ss, 0 C, about 10.6 us after the clock stops, HDR_OFF, CLAMP_EN and ISO
-of the sequencer all fall within a nanosecond, with RST_N high and CLK low, while VVDD passes
-0.72 V. The header turns on again and VVDD returns to 0.85 V. The same happens with Sparse 1.3
-and with gear at a 20 ns step, so it is not the solver. The wake bench at ss, 0 C, which holds
-retention for 100 us after writing the array, settles and wakes correctly. The cause is not
-found, and the clamp rows at ss stand on ``signoff/pending``.
+In the clamp bench at ss, 0 C, about 10.6 us after the clock stopped, HDR_OFF, CLAMP_EN and ISO
+of the sequencer all fell within a nanosecond, with RST_N high and CLK low, while VVDD passed
+0.72 V. The header turned on again and VVDD returned to 0.85 V. The same happened with Sparse
+1.3 and with gear. The cause was the bench, not the macro. The clamp bench wrote no row, so the
+operating point left all 256 cells with Q and QB at 0.44 V. Between 9.6 and 10.8 us, as VVDD
+fell, the cells resolved in a burst, and the 50 ns steps failed to converge from 9.7 us on.
+In one 0.78 ns step after such a cut, the flops' inner nodes were driven outside the rails, and
+the state register and the three outputs flipped with no input moving. The step_1 flop's slave
+node had already reached 1.07 V at 9.75 us. With a 5 ns step nothing flipped, and with the
+checkerboard written to every row the 50 ns step never failed and VVDD settled at 0.6245 V
+(``signoff sim`` of scratch copies of the clamp bench, ss, 0 C, schematic). The clamp and
+retention benches now start every cell of the array in a defined state (``.ic`` lines typed
+out by ``scripts/make_benches.py``). The retention bench had written only rows 0 and 15, so
+its other 14 rows had started metastable too.
 
 Split at SAE under mismatch
 ---------------------------
 
-The one-column slice with 30 seeds gives a split at SAE of 125.2 mV mean and 29.1 mV sigma at
-fs, 70 C, and 138.1 and 32.6 mV at ss, 0 C, so mean minus 3 sigma is 38.0 and 40.2 mV against
-six offset sigmas (60 mV at the amplifier's 10 mV bound). The smallest samples are 73.7 and
-75.8 mV, and every read in every sample was correct. The spread is about a quarter of the mean,
-more than a single cell's read current varies, so the replica bitline, its detector and the
-sense enable add to it. This is the first recorded attempt, and the rows stand on
-``signoff/pending``.
+The one-column slice with 30 seeds gave a split at SAE of 125.2 mV mean and 29.1 mV sigma at
+fs, 70 C, and 138.1 and 32.6 mV at ss, 0 C, so mean minus 3 sigma was 38.0 and 40.2 mV against
+six offset sigmas (60 mV at the amplifier's 10 mV bound). A copy of the slice that also printed
+the WL pulse and the bitline's discharge rate (``signoff sim``, schematic, ss, 0 C, 30 seeds)
+showed that the WL pulse spread by only 6 % while the read cell's discharge rate spread by
+25 %, so the replica was not the cause. Two faults made the split:
+
+- The cell's 0.84/0.15 pull-down set the read current, and in a cell-alone bench with the
+  bitline held at VVDD (300 seeds, ss, 0 C) its current spread by 29.5 % (4.42 uA mean). At
+  1.26 um the spread was 18.1 % (6.95 uA) and at 1.68 um 12.6 % (9.63 uA).
+- The column's write driver had one enable device under both data devices. The bitline whose
+  data device was on carried that shared node's 28 um of junction, and reads on that side split
+  about 20 % less (147 against 188 mV mean at ss, 0 C). Each bitline now has its own enable
+  device next to it, and both sides split alike (265 and 267 mV mean at ss, 0 C).
+
+With 1.68 um pull-downs the copy of the slice gave 202.3 mV mean minus 3 sigma at ss, 0 C and
+197.5 mV at fs, 70 C, but the write bench at sf, 0 C (30 seeds) flipped the cells in 7.87 ns
+mean instead of 6.11 ns, and one seed's written node reached only 83.7 % of VVDD at the next
+edge, because the wider pull-down holds the rising node low until the falling one has crossed.
+The pull-downs of the cell and of both replicas are therefore 1.26 um. That gives 244.8 mV mean
+and 32.5 mV sigma at ss, 0 C (147.2 mV mean minus 3 sigma) and 225.3 and 26.3 mV at fs, 70 C
+(146.5 mV), with every write and read correct in every sample, and a write at sf, 0 C in
+6.83 ns mean with 88.7 % as the lowest written node. The WL pulse at ss, 0 C is 3.05 ns, most
+of it the detector and the row driver after the replica trips, so the split is larger than the
+rows need and costs bitline charge.

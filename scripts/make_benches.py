@@ -99,8 +99,22 @@ def access_windows(seq):
     return [(edge_time(k) - 1.0, edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
 
 
+def array_state_lines(words):
+    """Initial state of every cell, so that no cell starts at its metastable point."""
+    lines = ["* start every cell in a defined state",
+             "* Without it the operating point leaves each unwritten cell with Q and QB near 0.44 V,",
+             "* and the cells resolve microseconds later in a burst that the solver steps over badly."]
+    for row in range(16):
+        for bit in range(BITS):
+            high = (words[row] >> bit) & 1
+            cell = f"xmacro.xarray.xr{row}c{bit}"
+            q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
+            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+    return lines
+
+
 def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
-         options=(), step_windows=()):
+         options=(), step_windows=(), initial_words=None):
     stop = stop or edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
@@ -135,8 +149,10 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     for i in range(BITS):
         lines.append(f"Xload_q{i} Q{i} 0 0 vbench vbench q_load{i} sky130_fd_sc_hd__inv_1")
     lines.append("Xload_rdy RDY 0 0 vbench vbench rdy_load sky130_fd_sc_hd__inv_1")
-    lines += ["", f"Xmacro {' '.join(pins)} apurel", "",
-              ".param vref=1.2"] + list(options) + [
+    lines += ["", f"Xmacro {' '.join(pins)} apurel", ""]
+    if initial_words is not None:
+        lines += array_state_lines(initial_words) + [""]
+    lines += [".param vref=1.2"] + list(options) + [
               f".tran 0.1n {stop:g}n 0 {max_step_ns:g}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),
@@ -380,7 +396,8 @@ def settled_current_lines(start, stop, name, settling=False):
 
 def retention():
     seq = Sequence("Apurel retention current, clock stopped and then running")
-    retention_entry(seq, {0: 0x5555, 15: 0xAAAA})
+    written = {0: 0x5555, 15: 0xAAAA}
+    retention_entry(seq, written)
     entry_end = edge_time(len(seq.cycles))
     stopped = int(RETENTION_US * 1000 / PERIOD_NS)
     seq.idle(stopped, ret=1, clock=0)
@@ -398,8 +415,9 @@ def retention():
 
     # The trapezoidal rule rings through the supplies' 0.5 ohm and integrates to a current
     # into VDDL, so the long windows are taken with gear.
+    initial = {row: written.get(row, checkerboard(row)) for row in range(16)}
     return deck(seq, lines, stop=stop, max_step_ns=20, options=[".option method=gear"],
-                step_windows=access_windows(seq))
+                step_windows=access_windows(seq), initial_words=initial)
 
 
 def settled_level_lines(t1, t2, t3, name):
@@ -434,7 +452,8 @@ def clamp():
         'echo "v_ret_final_v = $&v_final"',
         'echo "t_settle_us = $&t_settle_us"',
     ]
-    return deck(seq, lines, stop=stop, max_step_ns=50, extra_save=["v(xmacro.CLAMP_EN)"])
+    return deck(seq, lines, stop=stop, max_step_ns=50, extra_save=["v(xmacro.CLAMP_EN)"],
+                initial_words={row: checkerboard(row) for row in range(16)})
 
 
 def distinct_words():
