@@ -75,11 +75,10 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 ## Results
 
 The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
-(`bash .ci/run` on a clean clone of bb020b9, `signoff run -j 4`). Every figure comes from the
-schematic netlist with estimated wire loads. The array is not drawn yet, so the rows named
-"extracted" are judged on the schematic, and no figure comes from an extracted layout. After
-that run the header gate got a VDDL driver in `apurel_pwr`, which the clamp rows at sf needed
-(see `doc/design_failures.rst`). Open rows stand on `signoff/pending` with their figure.
+(`bash .ci/run` on a clean clone of 9800fdd, with an empty HOME and `-j 5`). Every figure comes
+from the schematic netlist with estimated wire loads. The array is not drawn yet, so the rows
+named "extracted" are judged on the schematic, and no figure comes from an extracted layout.
+Open rows stand on `signoff/pending` with their figure.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -88,27 +87,27 @@ that run the header gate got a VDDL driver in `apurel_pwr`, which the clamp rows
 | function_fs_hot | 0 errors | 0 | fs, 70 C | met |
 | march_all_rows | 0 errors | 0 at every corner | all | met |
 | march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted | at most 20 ns | 9.68 ns worst (ss), 4.39 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted_stretch | at most 12 ns | 9.68 ns worst (schematic) | all | stretch, met |
-| read_snm | at least 100 mV, mean minus 3 sigma | 252.9 mV worst (fs) | all, 0.85 V | met |
-| hold_snm_retention | at least 50 mV, mean minus 3 sigma | 69.9 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
-| write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 87.8 mV | fs, 70 C | met |
-| retention_current | at most 1.5 uA | 0.533 uA (VDDA 0.526, VDDL 0.007, gear, settling ratio 0.32 %) | ff, 70 C | met |
-| retention_current_stretch | at most 0.6 uA | 0.533 uA | ff, 70 C | stretch, met |
-| wake_time | at most 300 ns | 209.7 ns | ss | met |
+| access_extracted | at most 20 ns | 9.50 ns worst (ss), 4.28 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted_stretch | at most 12 ns | 9.50 ns worst (schematic) | all | stretch, met |
+| read_snm | at least 100 mV, mean minus 3 sigma | 281.8 mV worst (fs) | all, 0.85 V | met |
+| hold_snm_retention | at least 50 mV, mean minus 3 sigma | 100.5 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
+| write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 81.9 mV | fs, 70 C | met |
+| retention_current | at most 1.5 uA | 0.537 uA (VDDA 0.530, VDDL 0.007, gear, settling ratio 0.29 %) | ff, 70 C | met |
+| retention_current_stretch | at most 0.6 uA | 0.537 uA | ff, 70 C | stretch, met |
+| wake_time | at most 300 ns | 209.3 ns | ss | met |
 | wake_data_intact | 0 errors | 0 | ss | met |
-| wake_from_settled_retention | at most 10 mV | 2.68 mV | ss | met |
-| active_power | at most 80 uW | 108.9 uW | tt | open |
-| clamp_startup_level | at least 0.6 V | 0.576 V at fs, 70 C; 0.61 V or more elsewhere | all, 0 and 70 C | open |
-| clamp_startup_settled | at most 1000 us | 82.2 us worst where VVDD reaches a retention level (fs, 0 C); at ss, 0 C the 0.195 us that passes is the return to 0.85 V (final run) | all, 0 and 70 C | met as printed, wrong at ss |
-| clamp_level_max | at most 0.7 V | 0.661 V where settled; 0.85 V at ss and sf, 0 C | all, 0 and 70 C | open |
+| wake_from_settled_retention | at most 10 mV | 2.54 mV | ss | met |
+| active_power | at most 80 uW | 106.5 uW | tt | open |
+| clamp_startup_level | at least 0.6 V | 0.576 V at fs, 70 C; 0.613 V or more elsewhere | all, 0 and 70 C | open |
+| clamp_startup_settled | at most 1000 us | 84.9 us worst (fs, 0 C) | all, 0 and 70 C | met |
+| clamp_level_max | at most 0.7 V | 0.661 V worst (sf, 70 C) | all, 0 and 70 C | met |
 | sa_offset_sigma | at most 10 mV sigma | 8.6 mV at tt, 7.6 mV at fs | tt and fs | met |
-| sense_split | at least 39 mV | 79.1 mV, the smallest over every bit of every read | fs | met |
-| vvdd_droop | at most 30 mV | 19.5 mV worst (ff), 11.4 mV best (ss) | all | met |
-| vvdd_recovery | at most 5 mV | 0.86 mV worst (sf) | all | met |
+| sense_split | at least 39 mV | 139.9 mV, the smallest over every bit of every read | fs | met |
+| vvdd_droop | at most 30 mV | 19.9 mV worst (ff), 11.8 mV best (ss) | all | met |
+| vvdd_recovery | at most 5 mV | 0.67 mV worst (sf) | all | met |
 | write_restore | at least 90 % | 99.8 % worst (sf) | all | met |
-| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 38.0 mV (mean 125.2, sigma 29.1) | fs, 70 C, 30 seeds | open |
-| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 40.2 mV (mean 138.1, sigma 32.6) | ss, 30 seeds | open |
+| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 146.5 mV | fs, 70 C, 30 seeds | met |
+| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 147.2 mV | ss, 30 seeds | met |
 | slice_writes_fs_hot | 0 errors in every sample | 0 | fs, 70 C, 30 seeds | met |
 | slice_writes_ss_cold | 0 errors in every sample | 0 | ss, 30 seeds | met |
 | model_access_agreement | at most 15 % | no model bench in the configuration | all | open |
@@ -119,10 +118,6 @@ that run the header gate got a VDDL driver in `apurel_pwr`, which the clamp rows
 
 Both planted faults were caught in the same run: the sense enable gated by WEL gives 32 wrong
 bits in func at tt, and the wake with one wait cycle fails the logic bench.
-
-The clamp rows at ss changed after that run. With the header gate driver, `signoff sim` of the
-clamp bench gives 0.629 V and 16.8 us at sf, 0 C, while at ss, 0 C the sequencer's outputs
-all fall about 10.6 us into retention and VVDD returns to 0.85 V, so those rows stay open.
 
 func at tt with gear integration, against the default trapezoidal rule, was run once with
 `signoff sim` on the netlists of a6e1483, before the control rework (schematic): every Q strobe agreed within
@@ -141,8 +136,8 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make demo` | installs the Python packages, builds the logic netlist, writes and reads four words at the typical corner, and plots the run to `build/func_tt.png` |
 | `make test` | installs the Python packages, builds everything, runs the unit tests and then `signoff run signoff/apurel.toml` |
 
-A whole `signoff run` took 88 minutes of spec checks with four whole-macro runs at once on
-8 cores (the run above), and five fit in 23 GB. While you work, run one bench at one corner,
+A whole `signoff run` took 88 minutes of spec checks with five whole-macro runs at once on
+8 cores (the run above), and five is the most that fits in 23 GB. While you work, run one bench at one corner,
 for example `signoff sim signoff/apurel.toml func --corner ss`.
 
 ## Layout of the project
