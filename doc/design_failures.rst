@@ -308,12 +308,12 @@ showed that the WL pulse spread by only 6 % while the read cell's discharge rate
   device next to it, and both sides split alike (265 and 267 mV mean at ss, 0 C).
 
 With 1.68 um pull-downs the copy of the slice gave 202.3 mV mean minus 3 sigma at ss, 0 C and
-197.5 mV at fs, 70 C, but the write bench at sf, 0 C (30 seeds) flipped the cells in 7.87 ns
-mean instead of 6.11 ns, and one seed's written node reached only 83.7 % of VVDD at the next
+197.5 mV at fs, 70 C, but the write bench at sf, 0 C (schematic, 30 seeds) flipped the cells
+in 7.87 ns mean instead of 6.11 ns, and one seed's written node reached only 83.7 % of VVDD at the next
 edge, because the wider pull-down holds the rising node low until the falling one has crossed.
 The pull-downs of the cell and of both replicas are therefore 1.26 um. That gives 244.8 mV mean
 and 32.5 mV sigma at ss, 0 C (147.2 mV mean minus 3 sigma) and 225.3 and 26.3 mV at fs, 70 C
 (146.5 mV), with every write and read correct in every sample, and a write at sf, 0 C in
-6.83 ns mean with 88.7 % as the lowest written node. The WL pulse at ss, 0 C is 3.05 ns, most
+6.99 ns mean with 88.7 % as the lowest written node. The WL pulse at ss, 0 C is 3.05 ns, most
 of it the detector and the row driver after the replica trips, so the split is larger than the
 rows need and costs bitline charge.
