@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings
 
 all: logic netlists
 
@@ -65,6 +65,11 @@ JOBS ?= $(shell $(PYTHON) scripts/jobs.py)
 test: setup all
 	$(PYTHON) -m pytest -v tests
 	signoff run -j $(JOBS) signoff/apurel.toml
+
+# Run each block's shortest bench and func at the crossings, and write doc/crossings.rst
+# Only one whole-macro run is started at a time, whatever JOBS is.
+crossings: logic
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
 # Place and route the logic with the stock flow
 flow:

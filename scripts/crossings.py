@@ -1,0 +1,420 @@
+#!/usr/bin/env python3
+"""Apurel crossings run"""
+import argparse
+import csv
+import math
+import os
+import signal
+import subprocess
+import sys
+import time
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+
+BLOCKS = [
+    ("Cell", "apurel_bit", ["snm"]),
+    ("Row decoder", "apurel_rowdec", ["rowdec"]),
+    ("Control", "apurel_ctrl, apurel_write_replica", ["ctrl", "write"]),
+    ("Column", "apurel_col", ["col"]),
+    ("Sense amplifier", "apurel_sa", ["sa"]),
+    ("Level shifter", "apurel_ls", ["ls"]),
+    ("Supply", "apurel_pwr", ["pwr_access", "pwr_entry"]),
+    ("Whole macro", "apurel", ["func"]),
+]
+
+# A whole-macro run holds about 3.8 GB, so only one runs at a time.
+WHOLE_MACRO = {"func"}
+
+LIMIT_FILES = ["signoff/apurel.limits.toml", "signoff/apurel.toml", "benches/blocks/*.toml"]
+
+# A nominal run says nothing about a spread, so rows judged on one are not applied.
+SPREAD_STATISTICS = {"sigma", "sigma/mean"}
+
+STATISTIC_WORDS = {"3sigma": "mean minus 3 sigma", "mean": "mean"}
+
+
+class Run:
+    def __init__(self, bench, corner, minutes):
+        self.bench = bench
+        self.corner = corner
+        self.minutes = minutes
+        self.process = None
+        self.started = None
+        self.seconds = None
+        self.figures = {}
+        self.problem = None
+
+    @property
+    def name(self):
+        return f"{self.bench} at {self.corner}"
+
+
+def read_config(path):
+    with open(path, "rb") as handle:
+        config = tomllib.load(handle)
+    corners = config["corner"]
+    benches = {bench["name"]: bench for bench in config["bench"]}
+    figures = {}
+    for row in config["spec"]:
+        bench, figure = row["figure"].split(".", 1)
+        figures.setdefault(bench, []).append((figure, row["name"], row.get("unit", "")))
+    return corners, benches, figures
+
+
+def read_limits():
+    rows = []
+    for pattern in LIMIT_FILES:
+        for path in sorted(ROOT.glob(pattern)):
+            with open(path, "rb") as handle:
+                config = tomllib.load(handle)
+            for row in config.get("spec", []):
+                if ("min" in row or "max" in row) and row.get("statistic") not in SPREAD_STATISTICS:
+                    rows.append(dict(row, source=str(path.relative_to(ROOT))))
+    return rows
+
+
+def applies(row, corner):
+    where = row.get("at", {})
+    if "vdd" in where:
+        allowed = where["vdd"] if isinstance(where["vdd"], list) else [where["vdd"]]
+        if not any(math.isclose(corner["vdd"], float(value)) for value in allowed):
+            return False
+    if "temp" in where:
+        allowed = where["temp"] if isinstance(where["temp"], list) else [where["temp"]]
+        if not any(math.isclose(corner["temp"], float(value)) for value in allowed):
+            return False
+    return True
+
+
+def judge(row, value):
+    if "min" in row and value < row["min"]:
+        return False
+    if "max" in row and value > row["max"]:
+        return False
+    return True
+
+
+def describe(row):
+    unit = row.get("unit", "")
+    parts = []
+    if "min" in row:
+        parts.append(f"at least {row['min']:g} {unit}".strip())
+    if "max" in row:
+        parts.append(f"at most {row['max']:g} {unit}".strip())
+    text = f"{row['name']}: {' and '.join(parts)}"
+    if row.get("statistic") in STATISTIC_WORDS:
+        text += f" ({STATISTIC_WORDS[row['statistic']]})"
+    where = row.get("at", {})
+    if "vdd" in where:
+        text += f", at VDDA {where['vdd']} V"
+    if "temp" in where:
+        temps = where["temp"] if isinstance(where["temp"], list) else [where["temp"]]
+        text += f", at {' and '.join(str(t) for t in temps)} C"
+    if row.get("stretch"):
+        text += ", stretch"
+    return text
+
+
+def command(config, run, out):
+    return ["signoff", "sim", "-j", "1", "--samples", "0", str(config), run.bench,
+            "--corner", run.corner, "--out", str(out)]
+
+
+def start(run, config, out_root):
+    out = out_root / run.bench / run.corner
+    log = out_root / run.bench / f"{run.corner}.log"
+    log.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        subprocess.run(["rm", "-rf", str(out)], check=True)
+    run.log = log
+    run.out = out
+    run.handle = open(log, "w")
+    run.started = time.monotonic()
+    run.process = subprocess.Popen(command(config, run, out.relative_to(ROOT)), cwd=ROOT, stdout=run.handle,
+                                   stderr=subprocess.STDOUT, start_new_session=True)
+
+
+def stop(run):
+    for sig in (signal.SIGTERM, signal.SIGKILL):
+        try:
+            os.killpg(run.process.pid, sig)
+        except ProcessLookupError:
+            return
+        try:
+            run.process.wait(timeout=10)
+            return
+        except subprocess.TimeoutExpired:
+            continue
+
+
+def collect(run, expected):
+    values = run.out / "spec" / "values.csv"
+    if values.is_file():
+        with open(values, newline="") as handle:
+            for line in csv.DictReader(handle):
+                if line["where"] == run.corner:
+                    try:
+                        run.figures[line["row"]] = float(line["value"])
+                    except ValueError:
+                        pass
+    missing = [figure for figure, row, _ in expected if row not in run.figures]
+    if run.problem is None and run.process.returncode != 0:
+        run.problem = f"signoff sim exited with {run.process.returncode}"
+    if missing and run.problem is None:
+        run.problem = "no figure for " + ", ".join(missing)
+    elif missing:
+        run.problem += "; no figure for " + ", ".join(missing)
+    if run.problem:
+        tail = [line.strip() for line in run.log.read_text(errors="replace").splitlines()
+                if "error" in line.lower() or "fail" in line.lower()]
+        if tail:
+            run.problem += f" ({tail[-1][:160]})"
+
+
+def run_all(runs, jobs, config, out_root, figures):
+    pending = list(runs)
+    running = []
+    done = 0
+    began = time.monotonic()
+    try:
+        while pending or running:
+            # start what fits
+            macro_busy = any(run.bench in WHOLE_MACRO for run in running)
+            for run in list(pending):
+                if len(running) >= jobs:
+                    break
+                if run.bench in WHOLE_MACRO and macro_busy:
+                    continue
+                pending.remove(run)
+                start(run, config, out_root)
+                running.append(run)
+                macro_busy = macro_busy or run.bench in WHOLE_MACRO
+                print(f"crossings: started {run.name}", flush=True)
+
+            # reap finished and timed-out runs
+            time.sleep(1)
+            for run in list(running):
+                elapsed = time.monotonic() - run.started
+                if run.process.poll() is None:
+                    if elapsed < 60 * (run.minutes + 5):
+                        continue
+                    stop(run)
+                    run.problem = f"timed out after {elapsed / 60:.0f} minutes"
+                run.seconds = time.monotonic() - run.started
+                run.handle.close()
+                running.remove(run)
+                collect(run, figures[run.bench])
+                done += 1
+                state = f"FAILED: {run.problem}" if run.problem else f"{len(run.figures)} figures"
+                print(f"crossings: [{done}/{len(runs)}] {run.name} in {run.seconds:.0f} s, {state}",
+                      flush=True)
+    except KeyboardInterrupt:
+        for run in running:
+            stop(run)
+        raise
+    return time.monotonic() - began
+
+
+def commit_name():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                          text=True).stdout.strip() or "unknown"
+    status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                            capture_output=True, text=True).stdout.splitlines()
+    changed = [line for line in status if not line.endswith("doc/crossings.rst")]
+    return head + (" with uncommitted changes" if changed else "")
+
+
+def number(value):
+    if value == 0:
+        return "0"
+    if abs(value) >= 1000 or abs(value) < 0.01:
+        return f"{value:.3g}"
+    return f"{value:.4g}"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(map(str, widths))}")
+    lines.append("")
+    for row in [header] + rows:
+        for k, cell in enumerate(row):
+            lines.append(f"   {'*' if k == 0 else ' '} - {cell}")
+    lines.append("")
+    return lines
+
+
+def corner_words(corner):
+    passives = f"{corner['res']}" if "res" in corner else "typical"
+    return [corner["process"], f"{corner['vdd']:g}", f"{corner['params']['vddl']:g}", f"{corner['temp']:g}",
+            passives]
+
+
+def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit):
+    label = {corner["name"]: f"C{k + 1}" for k, corner in enumerate(corners)}
+    by_key = {(run.bench, run.corner): run for run in runs}
+    failures = [run for run in runs if run.problem]
+    misses = []
+
+    lines = [
+        ".. Generated by scripts/crossings.py (make crossings) from benches/crossings.toml.",
+        ".. Edit those and run the target again, never this page.",
+        "",
+        "Crossings",
+        "=========",
+        "",
+        "The locked corners move process, supply and temperature together, each to the end that",
+        "suits it. The crossings are the combinations in between that the ranges of the",
+        "specification also allow: slow and cold with VDDL at either end, fast and hot with VDDA at",
+        "its lowest, and the kit's resistors and capacitors set against the devices. Each block's",
+        "shortest bench and the shortest whole-macro bench (func) are run once at every crossing.",
+        "",
+        "You run them with ``make crossings JOBS=3``. The run takes about an hour, so it is kept",
+        "out of CI. At most one whole-macro run is started at a time, because each holds about",
+        "3.8 GB. The figures below come from one run of that target on commit",
+        f"{commit}, on the schematic netlists with the estimated wire loads, since the array is",
+        "not drawn yet. No figure comes from the model or from an extracted layout.",
+        "",
+        "Crossing corners",
+        "----------------",
+        "",
+    ]
+    reasons = {
+        "ss_cold_vddl_low": "the locked ss corner, the reference for the crossings beside it",
+        "ss_cold_vddl_high": "slow and cold with VDDL high, the widest gap between the VDDL drive and the VVDD side",
+        "sf_cold_vddl_high": "slowest PMOS edges with VDDL high (the locked sf holds 1.71 V)",
+        "fs_cold_vddl_low": "weakest cell current with VDDL low (the locked fs holds 1.89 V)",
+        "ff_hot_vdda_low_vddl_low": "fastest devices and most leakage at the lowest supplies",
+        "ff_hot_vdda_low_vddl_high": "fastest devices and most leakage at the lowest VDDA, VDDL high",
+        "ff_hot_passives_high": "slow passives against the fastest devices (the locked ff with res and cap high)",
+        "ss_cold_passives_low": "fast passives against the slowest devices (the locked ss with res and cap low)",
+    }
+    table = []
+    for corner in corners:
+        table.append([label[corner["name"]], f"``{corner['name']}``", *corner_words(corner),
+                      reasons.get(corner["name"], "")])
+    lines += list_table(["No.", "Name", "Process", "VDDA (V)", "VDDL (V)", "Temp (C)", "Res and cap", "Why"],
+                        table, [4, 22, 7, 7, 7, 7, 8, 38])
+    lines += [
+        "In this kit the res and cap sections of the models move only the kit's resistors,",
+        "capacitors and the drift resistance of the high-voltage devices. The macro uses none of",
+        "them, and its wire loads are fixed estimates, so C7 and C8 must repeat the figures of their",
+        "device corners. They show that the configuration is read as intended, not that the wires",
+        "track the corner.",
+        "",
+        "Benches",
+        "-------",
+        "",
+    ]
+    table = []
+    for title, cells, names in BLOCKS:
+        table.append([title, cells, ", ".join(f"``{name}`` ({benches[name]['deck']})" for name in names)])
+    lines += list_table(["Block", "Cells", "Bench"], table, [14, 26, 60])
+    lines += [
+        "Each bench runs at one nominal sample with the fixed seed. Every figure that a bench",
+        "prints is a row of no limit in the configuration, so that ``signoff sim`` writes it. Where",
+        "``signoff/apurel.limits.toml``, ``signoff/apurel.toml`` or a block configuration has a row",
+        "on that figure, its limit is shown and judged here wherever the row's VDDA and",
+        "temperature match the crossing, whatever corners the row itself names. Rows judged on",
+        "mean minus 3 sigma are held to the nominal figure, so a miss there is a miss, and a pass",
+        "is only a first sign.",
+        "",
+        "Results",
+        "-------",
+        "",
+    ]
+
+    for title, _, names in BLOCKS:
+        lines += [title, "~" * len(title), ""]
+        header = ["Figure", "Rows and limits"] + [label[corner["name"]] for corner in corners]
+        table = []
+        for bench in names:
+            for figure, row_name, unit in figures[bench]:
+                relevant = [row for row in limits if row["figure"] == f"{bench}.{figure}"
+                            and any(applies(row, corner) for corner in corners)]
+                cells = []
+                for corner in corners:
+                    run = by_key[(bench, corner["name"])]
+                    if row_name not in run.figures:
+                        cells.append("**FAILED**")
+                        continue
+                    value = run.figures[row_name]
+                    missed = [row for row in relevant if applies(row, corner) and not judge(row, value)]
+                    if missed:
+                        misses.append((bench, figure, unit, corner["name"], value, missed))
+                        cells.append(f"**{number(value)} MISSED**")
+                    else:
+                        cells.append(number(value))
+                shown = f"``{bench}.{figure}``" + (f" ({unit})" if unit else "")
+                table.append([shown, "; ".join(describe(row) for row in relevant) or "none", *cells])
+        lines += list_table(header, table)
+
+    lines += ["Failures and missed rows", "------------------------", ""]
+    if not failures and not misses:
+        lines += ["Every run printed all of its figures, and no row was missed.", ""]
+    for run in failures:
+        lines.append(f"- ``{run.bench}`` at {label[run.corner]} (``{run.corner}``) failed: {run.problem}.")
+    for bench, figure, unit, corner, value, rows in misses:
+        limits_text = "; ".join(describe(row) for row in rows)
+        lines.append(f"- ``{bench}.{figure}`` at {label[corner]} (``{corner}``) is {number(value)} {unit}"
+                     f" against {limits_text}.".replace("  ", " "))
+    if failures or misses:
+        lines.append("")
+    lines += ["The causes, as far as they are known, are in the design failure notes.", ""]
+
+    lines += ["Run time", "--------", ""]
+    lines += [f"The whole target took {wall / 60:.1f} minutes with {jobs} runs at a time. Each run's",
+              "wall time (s), from the start of ``signoff sim`` to its exit:", ""]
+    table = []
+    for title, _, names in BLOCKS:
+        for bench in names:
+            table.append([f"``{bench}``"] + [f"{by_key[(bench, corner['name'])].seconds:.0f}" for corner in corners])
+    lines += list_table(["Bench"] + [label[corner["name"]] for corner in corners], table)
+
+    path.write_text("\n".join(lines).rstrip() + "\n")
+    return misses
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--config", default="benches/crossings.toml")
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--doc", default="doc/crossings.rst")
+    parser.add_argument("--bench", action="append", help="only these benches, for a trial; the page is not written")
+    args = parser.parse_args()
+
+    # read the crossings and the project's rows
+    config = ROOT / args.config
+    corners, benches, figures = read_config(config)
+    limits = read_limits()
+    names = [name for _, _, group in BLOCKS for name in group]
+    unknown = [name for name in names if name not in benches or name not in figures]
+    if unknown:
+        sys.exit(f"crossings: {', '.join(unknown)} not in {args.config} with its figures")
+    if args.bench:
+        names = [name for name in names if name in args.bench]
+    commit = commit_name()
+    print(f"crossings: {len(names)} benches at {len(corners)} crossings, {args.jobs} at a time, "
+          f"commit {commit}", flush=True)
+
+    # whole-macro runs first, since they set the length of the run
+    order = sorted(names, key=lambda name: name not in WHOLE_MACRO)
+    runs = [Run(name, corner["name"], benches[name].get("minutes", 30)) for name in order for corner in corners]
+    wall = run_all(runs, max(1, args.jobs), config, ROOT / args.out, figures)
+
+    # write the page, failures included
+    failed = [run for run in runs if run.problem]
+    if args.bench:
+        print(f"crossings: trial of {', '.join(names)} done in {wall / 60:.1f} minutes, {len(failed)} failed")
+        return 1 if failed else 0
+    misses = write_doc(ROOT / args.doc, corners, benches, figures, runs, limits, wall, max(1, args.jobs), commit)
+    print(f"crossings: wrote {args.doc}: {len(runs)} runs in {wall / 60:.1f} minutes, {len(failed)} failed, "
+          f"{len(misses)} figures missed a row", flush=True)
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
