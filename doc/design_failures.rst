@@ -317,3 +317,20 @@ and 32.5 mV sigma at ss, 0 C (147.2 mV mean minus 3 sigma) and 225.3 and 26.3 mV
 6.99 ns mean with 88.7 % as the lowest written node. The WL pulse at ss, 0 C is 3.05 ns, most
 of it the detector and the row driver after the replica trips, so the split is larger than the
 rows need and costs bitline charge.
+
+Column bench write at fs
+------------------------
+
+In the ``make crossings`` run on 69cd1ee (schematic), the column bench
+(``benches/blocks/col.sp``) counted one write error at fs, 0 C with VDDL at 1.71 V, where the
+write of 1 left Q at 27 uV. ``signoff sim`` of the same bench at the locked fs corner (VDDL
+1.89 V) gives the same error, so the crossing only shows an older fault. The bench is the likely
+cause, not the column. Its stand-in cell keeps a 0.42/0.15 um pull-up against 1 um access
+devices and EN switches, the ratio that failed at fs before the cell was resized, and its WDE
+swings to VDDA, whereas ``apurel_ctrl`` drives WDE to VDDL. With a 0.85 V gate the enable nfets
+of the write driver pass little, and the high-side nfets cannot hold the high bitline near VVDD.
+In scratch copies of the bench (``signoff sim``, schematic) the write succeeded at fs with
+either supply once WDE swung to VDDL (``t_write_ns`` 0.12 ns instead of 0.45 ns), and also once
+``apurel_bit`` replaced the stand-in with WDE left at VDDA. The column writes at the same
+crossing in ``benches/blocks/write.sp`` and in ``func``. No row holds ``col.write_errors``, so
+the bench stays as it is until its stand-in and WDE swing are brought in line with the macro.

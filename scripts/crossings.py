@@ -5,6 +5,7 @@ import csv
 import json
 import math
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -24,6 +25,19 @@ BLOCKS = [
     ("Supply", "apurel_pwr", ["pwr_access", "pwr_entry"]),
     ("Whole macro", "apurel", ["func"]),
 ]
+
+CHOICES = {
+    "snm": "the only bench of the cell alone",
+    "rowdec": "the only bench of the decoder",
+    "ctrl": "one read through the control",
+    "write": "the only bench of the write replica",
+    "col": "three writes, each followed by a precharge",
+    "sa": "reads into a level shifter; sa_ret measures only leakage and sa_offset needs samples",
+    "ls": "one rise, one fall and ISO; ls_static takes 1 us for leakage",
+    "pwr_access": "the header through three accesses; pwr_dc prints no figure",
+    "pwr_entry": "the clamp and the entry discharge through retention entry",
+    "func": "four words written and read back, the shortest whole-macro bench",
+}
 
 # A whole-macro run holds about 3.8 GB, so only one runs at a time.
 WHOLE_MACRO = {"func"}
@@ -157,8 +171,7 @@ def start(run, config, out_root):
     out = out_root / run.bench / run.corner
     log = out_root / run.bench / f"{run.corner}.log"
     log.parent.mkdir(parents=True, exist_ok=True)
-    if out.exists():
-        subprocess.run(["rm", "-rf", str(out)], check=True)
+    shutil.rmtree(out, ignore_errors=True)
     run.log = log
     run.out = out
     run.handle = open(log, "w")
@@ -300,6 +313,21 @@ def corner_words(corner):
             passives]
 
 
+def twins(corners, by_key, label):
+    lines = []
+    for k, first in enumerate(corners):
+        for second in corners[k + 1:]:
+            same = all(first.get(key) == second.get(key) for key in ("process", "vdd", "temp", "params"))
+            if not same:
+                continue
+            pairs = [(by_key[key], by_key[(key[0], second["name"])]) for key in by_key if key[1] == first["name"]]
+            complete = all(not a.problem and not b.problem for a, b in pairs)
+            equal = complete and all(a.figures == b.figures for a, b in pairs)
+            verdict = "repeats every figure of" if equal else "does not repeat every figure of"
+            lines += [f"In this run {label[second['name']]} {verdict} {label[first['name']]}.", ""]
+    return lines
+
+
 def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit):
     label = {corner["name"]: f"C{k + 1}" for k, corner in enumerate(corners)}
     by_key = {(run.bench, run.corner): run for run in runs}
@@ -320,9 +348,9 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
         "its lowest, and the kit's resistors and capacitors set against the devices. Each block's",
         "shortest bench and the shortest whole-macro bench (func) are run once at every crossing.",
         "",
-        "You run them with ``make crossings JOBS=3``. The run takes about an hour, so it is kept",
-        "out of CI. At most one whole-macro run is started at a time, because each holds about",
-        "3.8 GB. The runs are left in ``build/crossings``, and",
+        "You run them with ``make crossings JOBS=3``. The eight whole-macro runs take most of the",
+        "time, so the target is kept out of CI. At most one whole-macro run is started at a time,",
+        "because each holds about 3.8 GB. The runs are left in ``build/crossings``, and",
         "``python3 scripts/crossings.py --page-only`` writes this page again from their record.",
         "The figures below come from one run of that target on commit",
         f"{commit}, on the schematic netlists with the estimated wire loads, since the array is",
@@ -351,18 +379,23 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
     lines += [
         "In this kit the res and cap sections of the models move only the kit's resistors,",
         "capacitors and the drift resistance of the high-voltage devices. The macro uses none of",
-        "them, and its wire loads are fixed estimates, so C7 and C8 must repeat the figures of their",
-        "device corners. They show that the configuration is read as intended, not that the wires",
-        "track the corner.",
+        "them, and its wire loads are fixed estimates that do not follow the corner, so the",
+        "passive crossings must repeat the figures of their device corners. They show that the",
+        "configuration is read as intended, and they cannot show whether the wires track the",
+        "corner.",
         "",
+    ]
+    lines += twins(corners, by_key, label)
+    lines += [
         "Benches",
         "-------",
         "",
     ]
     table = []
     for title, cells, names in BLOCKS:
-        table.append([title, cells, ", ".join(f"``{name}`` ({benches[name]['deck']})" for name in names)])
-    lines += list_table(["Block", "Cells", "Bench"], table, [14, 26, 60])
+        for name in names:
+            table.append([title, cells, f"``{name}`` ({benches[name]['deck']})", CHOICES.get(name, "")])
+    lines += list_table(["Block", "Cells", "Bench", "Why this bench"], table, [12, 20, 30, 38])
     lines += [
         "Each bench runs at one nominal sample with the fixed seed. Every figure that a bench",
         "prints is a row of no limit in the configuration, so that ``signoff sim`` writes it. Where",
