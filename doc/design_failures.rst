@@ -332,5 +332,29 @@ of the write driver pass little, and the high-side nfets cannot hold the high bi
 In scratch copies of the bench (``signoff sim``, schematic) the write succeeded at fs with
 either supply once WDE swung to VDDL (``t_write_ns`` 0.12 ns instead of 0.45 ns), and also once
 ``apurel_bit`` replaced the stand-in with WDE left at VDDA. The column writes at the same
-crossing in ``benches/blocks/write.sp`` and in ``func``. No row holds ``col.write_errors``, so
-the bench stays as it is until its stand-in and WDE swing are brought in line with the macro.
+crossing in ``benches/blocks/write.sp`` and in ``func``. The bench now loads the column with
+``apurel_bit`` and swings WDE to VDDL as ``apurel_ctrl`` does. ``signoff sim`` of ``col`` at fs
+(``benches/blocks/datapath.toml``, schematic) then gives no write error and a write time of
+0.117 ns.
+
+Bench times past 100 us
+-----------------------
+
+The bench writer printed every time with six significant digits, so past 100 us an input edge
+of 0.2 ns collapsed to a step, a setup time moved by up to 0.5 ns, and the 0.5 ns step train
+of the wake deck became pairs of equal times. With the wake deck 900 ns shorter, ``signoff sim``
+of ``wake`` at ss (schematic) read 0 on every bit of the first read after the wake (8 wrong
+bits, no ``t_wake_ns``), and the same deck with a 5 us hold read correctly in 209.3 ns. Times
+are now printed with ten significant digits. The 100 us wake then gives 209.3 ns, 0 errors and
+2.56 mV over the settled level at ss, the figures of the longer deck.
+
+Operating point with the array state
+------------------------------------
+
+The clamp, retention and wake decks start every cell in a defined state with ``.ic``. In
+``signoff sim`` of a 2 ns cut of ``clamp`` at ff, 0 C (schematic), the operating point took
+340 s of matrix loads for 226 iterations, against 7 s without ``.ic`` in ``func``, because
+ngspice clears the whole matrix row of every ``.ic`` node in every iteration. The state is now
+set on Q alone (256 nodes instead of 512), QB settles to its complement in the same cell, and
+the operating point takes 140 s with the same cell voltages. ``.nodeset`` in place of ``.ic``
+took 174 s and left every cell at its metastable point (0.47 V), so it is not used.

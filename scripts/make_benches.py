@@ -27,7 +27,7 @@ class Cycle:
 class Sequence:
     title: str
     cycles: list = field(default_factory=list)
-    reset_cycles: int = 2
+    reset_cycles: int = 1
 
     def idle(self, count=1, **keys):
         self.cycles += [Cycle(**keys) for _ in range(count)]
@@ -54,8 +54,8 @@ def pwl(points):
     for t, value in points:
         if value == level:
             continue
-        text.append(f"{t:g}n {{{level}*vddl}}")
-        text.append(f"{t + EDGE_NS:g}n {{{value}*vddl}}")
+        text.append(f"{t:.10g}n {{{level}*vddl}}")
+        text.append(f"{t + EDGE_NS:.10g}n {{{value}*vddl}}")
         level = value
     return " ".join(text)
 
@@ -86,7 +86,7 @@ def step_train(windows):
     for start, stop in windows:
         count = int(round((stop - start) / STEP_NS))
         points += [start + i * STEP_NS for i in range(count + 1)]
-    values = [f"{t:g}n {i % 2}" for i, t in enumerate(points)]
+    values = [f"{t:.10g}n {i % 2}" for i, t in enumerate(points)]
     lines = ["Vstep step 0 pwl("]
     for i in range(0, len(values), 12):
         lines.append("+ " + " ".join(values[i:i + 12]))
@@ -103,13 +103,14 @@ def array_state_lines(words):
     """Initial state of every cell, so that no cell starts at its metastable point."""
     lines = ["* start every cell in a defined state",
              "* Without it the operating point leaves each unwritten cell with Q and QB near 0.44 V,",
-             "* and the cells resolve microseconds later in a burst that the solver steps over badly."]
+             "* and the cells resolve microseconds later in a burst that the solver steps over badly.",
+             "* Only Q is set, because every .ic node costs a pass over the whole matrix in each",
+             "* iteration of the operating point, and QB follows Q in its own cell."]
     for row in range(16):
         for bit in range(BITS):
             high = (words[row] >> bit) & 1
-            cell = f"xmacro.xarray.xr{row}c{bit}"
-            q, qb = ("{vdd}", "0") if high else ("0", "{vdd}")
-            lines.append(f".ic v({cell}.q)={q} v({cell}.qb)={qb}")
+            lines.append(f".ic v(xmacro.xarray.xr{row}c{bit}.q)={{vdd}}" if high
+                         else f".ic v(xmacro.xarray.xr{row}c{bit}.q)=0")
     return lines
 
 
@@ -153,7 +154,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     if initial_words is not None:
         lines += array_state_lines(initial_words) + [""]
     lines += [".param vref=1.2"] + list(options) + [
-              f".tran 0.1n {stop:g}n 0 {max_step_ns:g}n",
+              f".tran 0.1n {stop:.10g}n 0 {max_step_ns:.10g}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),
               ".control",
@@ -177,7 +178,7 @@ def check_lines(seq):
         strobe = edge_time(k + 1) - 5.0
         for i in range(BITS):
             bit = (c.expect >> i) & 1
-            lines.append(f"meas tran q_{k}_{i} find v(Q{i}) at={strobe:g}n")
+            lines.append(f"meas tran q_{k}_{i} find v(Q{i}) at={strobe:.10g}n")
             wrong = f"(q_{k}_{i} gt halfl)" if bit == 0 else f"(1 - (q_{k}_{i} gt halfl))"
             lines.append(f"let errors = errors + {wrong}")
     return lines
@@ -200,12 +201,12 @@ def wl_pulse_lines(seq):
             if seq.cycles[k].address != row:
                 continue
             start, stop = edge_time(k), edge_time(k + 1)
-            lines += [f"let own = mean(rises*(later ge {start * 1e-9:g})*(later lt {stop * 1e-9:g}))"
+            lines += [f"let own = mean(rises*(later ge {start * 1e-9:.10g})*(later lt {stop * 1e-9:.10g}))"
                       "*(points-1)",
                       "let stray = stray - own",
                       "let wl_pulse_errors = wl_pulse_errors + abs(own - 1)",
                       "if abs(own - 1) gt 0.5",
-                      f'  echo "WL{row} pulses $&own times in the access at {start:g} ns"',
+                      f'  echo "WL{row} pulses $&own times in the access at {start:.10g} ns"',
                       "end"]
         lines += ["let wl_pulse_errors = wl_pulse_errors + stray",
                   "if stray gt 0.5",
@@ -225,8 +226,8 @@ def vvdd_lines(seq):
              "let recovery = 0"]
     for k in seq.accesses():
         start, stop = edge_time(k), edge_time(k + 1)
-        lines += [f"meas tran vvdd_min_{k} min v(xmacro.VVDD) from={start:g}n to={stop:g}n",
-                  f"meas tran vvdd_end_{k} find v(xmacro.VVDD) at={stop - 1:g}n",
+        lines += [f"meas tran vvdd_min_{k} min v(xmacro.VVDD) from={start:.10g}n to={stop:.10g}n",
+                  f"meas tran vvdd_end_{k} find v(xmacro.VVDD) at={stop - 1:.10g}n",
                   f"let droop = max(droop, vdda_level - vvdd_min_{k})",
                   f"let recovery = max(recovery, abs(vdda_level - vvdd_end_{k}))"]
     lines += ["let vvdd_droop_mv = droop*1000",
@@ -244,7 +245,7 @@ def split_lines(seq):
         if c.expect is None:
             continue
         lines.append(f"meas tran tsae_{k} when v(xmacro.SAE)=halfa rise=1 "
-                     f"from={edge_time(k):g}n to={edge_time(k + 1):g}n")
+                     f"from={edge_time(k):.10g}n to={edge_time(k + 1):.10g}n")
         for i in range(BITS):
             lines.append(f"meas tran bl_{k}_{i} find v(xmacro.BL{i}) at=tsae_{k}")
             lines.append(f"meas tran blb_{k}_{i} find v(xmacro.BLB{i}) at=tsae_{k}")
@@ -255,7 +256,9 @@ def split_lines(seq):
 
 def startup(seq):
     """Reset, then idle until RDY is up."""
-    seq.idle(seq.reset_cycles + 3)
+    # The sequencer raises RDY on the second edge after RST_N, and the first access takes the
+    # edge after it, as a user's first access would.
+    seq.idle(seq.reset_cycles + 2)
 
 
 def four_words():
@@ -321,8 +324,8 @@ def edge():
             for i in range(BITS):
                 direction = "rise" if (c.expect >> i) & 1 else "fall"
                 lines.append(f"meas tran tq_{k}_{i} when v(Q{i})=halfl {direction}=1 "
-                             f"from={edge_time(k):g}n to={edge_time(k + 1):g}n")
-                lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {edge_time(k) * 1e-9:g})")
+                             f"from={edge_time(k):.10g}n to={edge_time(k + 1):.10g}n")
+                lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {edge_time(k) * 1e-9:.10g})")
         previous_read = c.expect is not None
     lines += ["let t_access_ns = t_access*1e9", 'echo "t_access_ns = $&t_access_ns"']
     return deck(seq, lines)
@@ -341,11 +344,11 @@ def power():
     start, stop = edge_time(first), edge_time(len(seq.cycles))
     lines = check_lines(seq) + [ECHO_ERRORS] + [
         "* both macro supplies over whole cycles; the input buffers have their own supply",
-        f"meas tran e_vdda integ i(Vvdda) from={start:g}n to={stop:g}n",
-        f"meas tran e_vddl integ i(Vvddl) from={start:g}n to={stop:g}n",
+        f"meas tran e_vdda integ i(Vvdda) from={start:.10g}n to={stop:.10g}n",
+        f"meas tran e_vddl integ i(Vvddl) from={start:.10g}n to={stop:.10g}n",
         "let vdda_level = v(vdda_source)[0]",
         "let vddl_level = v(vddl_source)[0]",
-        f"let p_active_uw = -(e_vdda*vdda_level + e_vddl*vddl_level)/{(stop - start) * 1e-9:g}*1e6",
+        f"let p_active_uw = -(e_vdda*vdda_level + e_vddl*vddl_level)/{(stop - start) * 1e-9:.10g}*1e6",
         'echo "p_active_uw = $&p_active_uw"']
     return deck(seq, lines, extra_save=["v(vdda_source)", "v(vddl_source)"])
 
@@ -371,14 +374,14 @@ def settled_current_lines(start, stop, name, settling=False):
     """Average current of both supplies over a window, and the C dV/dt share of it."""
     seconds = (stop - start) * 1e-9
     lines = [
-        f"meas tran q_vdda_{name} integ i(Vvdda) from={start:g}n to={stop:g}n",
-        f"meas tran q_vddl_{name} integ i(Vvddl) from={start:g}n to={stop:g}n",
-        f"meas tran v_start_{name} find v(xmacro.VVDD) at={start:g}n",
-        f"meas tran v_stop_{name} find v(xmacro.VVDD) at={stop:g}n",
-        f"let {name}_vdda_ua = -q_vdda_{name}/{seconds:g}*1e6",
-        f"let {name}_vddl_ua = -q_vddl_{name}/{seconds:g}*1e6",
+        f"meas tran q_vdda_{name} integ i(Vvdda) from={start:.10g}n to={stop:.10g}n",
+        f"meas tran q_vddl_{name} integ i(Vvddl) from={start:.10g}n to={stop:.10g}n",
+        f"meas tran v_start_{name} find v(xmacro.VVDD) at={start:.10g}n",
+        f"meas tran v_stop_{name} find v(xmacro.VVDD) at={stop:.10g}n",
+        f"let {name}_vdda_ua = -q_vdda_{name}/{seconds:.10g}*1e6",
+        f"let {name}_vddl_ua = -q_vddl_{name}/{seconds:.10g}*1e6",
         f"let {name}_ua = {name}_vdda_ua + {name}_vddl_ua",
-        f"let dvdt_{name} = (v_stop_{name} - v_start_{name})/{seconds:g}",
+        f"let dvdt_{name} = (v_stop_{name} - v_start_{name})/{seconds:.10g}",
         f"let settling_{name}_pct = 100*abs({VVDD_CAPACITANCE_PF}e-12*dvdt_{name})/({name}_ua*1e-6)",
         "",
         "* drop a figure whose supply share integrates below zero",
@@ -409,7 +412,7 @@ def retention():
     lines = settled_current_lines(stopped_end - 4000, stopped_end, "i_ret", settling=True)
     lines += settled_current_lines(stop - 1000, stop, "i_ret_clocked")
     lines += [
-        f"meas tran v_min_clocked min v(xmacro.VVDD) from={stopped_end:g}n to={stop:g}n",
+        f"meas tran v_min_clocked min v(xmacro.VVDD) from={stopped_end:.10g}n to={stop:.10g}n",
         'echo "v_ret_min_clocked_v = $&v_min_clocked"',
     ]
 
@@ -423,9 +426,9 @@ def retention():
 def settled_level_lines(t1, t2, t3, name):
     """Final level of an exponential settle from three equally spaced samples (Aitken)."""
     return [
-        f"meas tran {name}_1 find v(xmacro.VVDD) at={t1:g}n",
-        f"meas tran {name}_2 find v(xmacro.VVDD) at={t2:g}n",
-        f"meas tran {name}_3 find v(xmacro.VVDD) at={t3:g}n",
+        f"meas tran {name}_1 find v(xmacro.VVDD) at={t1:.10g}n",
+        f"meas tran {name}_2 find v(xmacro.VVDD) at={t2:.10g}n",
+        f"meas tran {name}_3 find v(xmacro.VVDD) at={t3:.10g}n",
         f"let {name}_curve = {name}_1 + {name}_3 - 2*{name}_2",
         f"let {name} = {name}_3",
         f"if abs({name}_curve) > 1e-6",
@@ -443,11 +446,11 @@ def clamp():
     stop = edge_time(len(seq.cycles))
     span = (stop - entry) / 3
     lines = settled_level_lines(stop - 2 * span, stop - span, stop, "v_final") + [
-        f"meas tran v_min_transient min v(xmacro.VVDD) from={entry:g}n to={stop:g}n",
+        f"meas tran v_min_transient min v(xmacro.VVDD) from={entry:.10g}n to={stop:.10g}n",
         "let v_ret_min = min(v_min_transient, v_final)",
         "let band = v_final + 0.01",
-        f"meas tran t_band when v(xmacro.VVDD)=band fall=last from={entry:g}n to={stop:g}n",
-        f"let t_settle_us = (t_band - {entry * 1e-9:g})*1e6",
+        f"meas tran t_band when v(xmacro.VVDD)=band fall=last from={entry:.10g}n to={stop:.10g}n",
+        f"let t_settle_us = (t_band - {entry * 1e-9:.10g})*1e6",
         'echo "v_ret_min_v = $&v_ret_min"',
         'echo "v_ret_final_v = $&v_final"',
         'echo "t_settle_us = $&t_settle_us"',
@@ -468,11 +471,10 @@ def wake():
     seq = Sequence("Apurel wake-up from retention with sixteen distinct words")
     words = distinct_words()
     startup(seq)
-    for row, word in enumerate(words):
-        seq.write(row, word)
 
-    # Leave the complement of word 0 in the sense latches, so that the first read after
-    # the wake toggles every bit of Q.
+    # Start every row with its word, so the run spends no steps on sixteen writes that func
+    # and march already cover. Leave the complement of word 0 in the sense latches, so that
+    # the first read after the wake toggles every bit of Q.
     seq.read(1, words[1])
     seq.idle(5, ret=1)
     entry = edge_time(len(seq.cycles) - 5 + 2)
@@ -487,7 +489,7 @@ def wake():
     span = (held - entry) / 3
     lines = check_lines(seq) + settled_level_lines(held - 2 * span, held - span, held, "v_settled")
     lines += [ECHO_ERRORS,
-              f"meas tran v_at_wake find v(xmacro.VVDD) at={held:g}n",
+              f"meas tran v_at_wake find v(xmacro.VVDD) at={held:.10g}n",
               "let vvdd_over_settled_mv = abs(v_at_wake - v_settled)*1000",
               'echo "vvdd_over_settled_mv = $&vvdd_over_settled_mv"',
               "",
@@ -500,10 +502,10 @@ def wake():
     start, stop = edge_time(first), edge_time(first + 1)
     for i in range(BITS):
         wrong = f"(q_{first}_{i} gt halfl)" if not (words[0] >> i) & 1 else f"(1 - (q_{first}_{i} gt halfl))"
-        lines += [f"meas tran wake_low_{i} min v(Q{i}) from={start:g}n to={stop:g}n",
-                  f"meas tran wake_high_{i} max v(Q{i}) from={start:g}n to={stop:g}n",
+        lines += [f"meas tran wake_low_{i} min v(Q{i}) from={start:.10g}n to={stop:.10g}n",
+                  f"meas tran wake_high_{i} max v(Q{i}) from={start:.10g}n to={stop:.10g}n",
                   f"if (wake_low_{i} lt halfl) * (wake_high_{i} gt halfl) * (1 - {wrong}) gt 0.5",
-                  f"  meas tran tw_{i} when v(Q{i})=halfl cross=last from={start:g}n to={stop:g}n",
+                  f"  meas tran tw_{i} when v(Q{i})=halfl cross=last from={start:.10g}n to={stop:.10g}n",
                   f"  let t_last = max(t_last, tw_{i})",
                   "else",
                   "  let wake_failed_bits = wake_failed_bits + 1",
@@ -513,10 +515,11 @@ def wake():
               "if wake_failed_bits gt 0",
               '  echo "t_wake_ns is not given: $&wake_failed_bits bits fail the first read"',
               "else",
-              f"  let t_wake_ns = (t_last - {edge_time(wake_edge) * 1e-9:g})*1e9",
+              f"  let t_wake_ns = (t_last - {edge_time(wake_edge) * 1e-9:.10g})*1e9",
               '  echo "t_wake_ns = $&t_wake_ns"',
               "end"]
-    return deck(seq, lines, max_step_ns=20, step_windows=access_windows(seq))
+    return deck(seq, lines, max_step_ns=20, step_windows=access_windows(seq),
+                initial_words=words)
 
 
 def main():

@@ -2,19 +2,6 @@
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* Stand-in for the 8T cell until its own netlist is there. Each half is a PMOS pull-up to q,
-* an EN switch from q to iq, a pull-down from iq, and the access device from iq to the bitline.
-.subckt bench_bit bl blb wl en vvdd vss
-Xpu1 q qb vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
-Xsw1 q en iq vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-Xpd1 iq qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-Xax1 iq wl bl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-Xpu2 qb q vvdd vvdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1.42 pd=1.42 nf=1
-Xsw2 qb en iqb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-Xpd2 iqb q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-Xax2 iqb wl blb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-.ends bench_bit
-
 * supplies
 Vvdd vvdd 0 {vdd}
 Vvddl vddl 0 {vddl}
@@ -23,7 +10,7 @@ Vss vss 0 0
 * Three writes: 1 to set the cell, then 0 (BL pulled) and 1 (BLB pulled), each followed by
 * a precharge.
 Vpch pchsrc 0 pwl(0 0 3n 0 3.2n {vdd} 8n {vdd} 8.2n 0 18n 0 18.2n {vdd} 23n {vdd} 23.2n 0 33n 0 33.2n {vdd} 38n {vdd} 38.2n 0)
-Vwde wdesrc 0 pwl(0 0 4n 0 4.2n {vdd} 7.5n {vdd} 7.7n 0 19n 0 19.2n {vdd} 22.5n {vdd} 22.7n 0 34n 0 34.2n {vdd} 37.5n {vdd} 37.7n 0)
+Vwde wdesrc 0 pwl(0 0 4n 0 4.2n {vddl} 7.5n {vddl} 7.7n 0 19n 0 19.2n {vddl} 22.5n {vddl} 22.7n 0 34n 0 34.2n {vddl} 37.5n {vddl} 37.7n 0)
 Vwl wlsrc 0 pwl(0 0 4n 0 4.2n {vdd} 7n {vdd} 7.2n 0 19n 0 19.2n {vdd} 22n {vdd} 22.2n 0 34n 0 34.2n {vdd} 37n {vdd} 37.2n 0)
 Vdl dlsrc 0 pwl(0 {vddl} 12n {vddl} 12.2n 0 30n 0 30.2n {vddl})
 Rpch pchsrc pch_b 200
@@ -34,7 +21,7 @@ Xdlbuf dlsrc vss vss vddl vddl dl sky130_fd_sc_hd__buf_2
 * bitlines of 30 fF with one cell, EN high for a write
 Cbl bl 0 30f
 Cblb blb 0 30f
-Xcell bl blb wl vvdd vvdd vss bench_bit
+Xcell bl blb wl vvdd vvdd vss apurel_bit
 Xdut bl blb pch_b wde dl vvdd vddl vss apurel_col
 
 .save v(bl) v(blb) v(wde) v(pch_b) v(xcell.q) v(vvdd)
@@ -69,7 +56,7 @@ meas tran dv1 find v(blb) at=43.2n
 let t_write_ns = max(tw0b - tw0a, tw1b - tw1a)*1e9
 let t_precharge_ns = max(tp0b - tp0a, tp1b - tp1a)*1e9
 let v_short_mv = (vsup - min(dv0, dv1))*1e3
-* the stand-in cell must hold the new data before the next write
+* the cell must hold the new data before the next write
 let write_errors = 0
 if q0 > mid
   let write_errors = write_errors + 1
