@@ -67,9 +67,11 @@ test: setup all
 	signoff run -j $(JOBS) signoff/apurel.toml
 
 # Run each block's shortest bench and func at the crossings, and write doc/crossings.rst
-# Only one whole-macro run is started at a time, whatever JOBS is.
+# MACRO_JOBS caps the whole-macro runs at once, whatever JOBS is.
+MACRO_JOBS ?= 1
+
 crossings: logic
-	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS) --macro-jobs $(MACRO_JOBS)
 
 # Place and route the logic with the stock flow
 flow:

@@ -39,7 +39,7 @@ CHOICES = {
     "func": "four words written and read back, the shortest whole-macro bench",
 }
 
-# A whole-macro run holds about 3.8 GB, so only one runs at a time.
+# A whole-macro run holds about 3.8 GB, so their count is capped apart from the jobs.
 WHOLE_MACRO = {"func"}
 
 LIMIT_FILES = ["signoff/apurel.limits.toml", "signoff/apurel.toml", "benches/blocks/*.toml"]
@@ -217,7 +217,7 @@ def collect(run, expected):
             run.problem += f" ({tail[-1][:160]})"
 
 
-def run_all(runs, jobs, config, out_root, figures):
+def run_all(runs, jobs, macro_jobs, config, out_root, figures):
     pending = list(runs)
     running = []
     done = 0
@@ -225,16 +225,16 @@ def run_all(runs, jobs, config, out_root, figures):
     try:
         while pending or running:
             # start what fits
-            macro_busy = any(run.bench in WHOLE_MACRO for run in running)
+            macros = sum(run.bench in WHOLE_MACRO for run in running)
             for run in list(pending):
                 if len(running) >= jobs:
                     break
-                if run.bench in WHOLE_MACRO and macro_busy:
+                if run.bench in WHOLE_MACRO and macros >= macro_jobs:
                     continue
                 pending.remove(run)
                 start(run, config, out_root)
                 running.append(run)
-                macro_busy = macro_busy or run.bench in WHOLE_MACRO
+                macros += run.bench in WHOLE_MACRO
                 print(f"crossings: started {run.name}", flush=True)
 
             # reap finished and timed-out runs
@@ -349,8 +349,9 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
         "shortest bench and the shortest whole-macro bench (func) are run once at every crossing.",
         "",
         "You run them with ``make crossings JOBS=3``. The eight whole-macro runs take most of the",
-        "time, so the target is kept out of CI. At most one whole-macro run is started at a time,",
-        "because each holds about 3.8 GB. The runs are left in ``build/crossings``, and",
+        "time, so the target is kept out of CI. ``MACRO_JOBS`` (one unless you set it) caps the",
+        "whole-macro runs at once, because each holds about 3.8 GB. The runs are left in",
+        "``build/crossings``, and",
         "``python3 scripts/crossings.py --page-only`` writes this page again from their record.",
         "The figures below come from one run of that target on commit",
         f"{commit}, on the schematic netlists with the estimated wire loads, since the array is",
@@ -475,6 +476,7 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=3)
+    parser.add_argument("--macro-jobs", type=int, default=1, help="whole-macro runs at once")
     parser.add_argument("--config", default="benches/crossings.toml")
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--doc", default="doc/crossings.rst")
@@ -507,7 +509,7 @@ def main():
     order = sorted(names, key=lambda name: name not in WHOLE_MACRO)
     runs = [Run(name, corner["name"], benches[name].get("minutes", 30)) for name in order for corner in corners]
     jobs = max(1, args.jobs)
-    wall = run_all(runs, jobs, ROOT / args.config, ROOT / args.out, figures)
+    wall = run_all(runs, jobs, args.macro_jobs, ROOT / args.config, ROOT / args.out, figures)
     if args.bench:
         failed = [run for run in runs if run.problem]
         print(f"crossings: trial of {', '.join(names)} done in {wall / 60:.1f} minutes, {len(failed)} failed")
