@@ -7,11 +7,11 @@
 * 0.25 um long, because at 0.15 um they leak about 27 nA/um at ff, 70 C and 1.89 V.
 
 * mode drivers
-* RD loads 16 rows with about 55 um of gate
+* RD loads the rows' EN hold devices, about 20 um of gate
 XWELB_N welb WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XWELB_P welb WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRD_N RD WEL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XRD_P RD WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XRD_N RD WEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRD_P RD WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * access clock and its delayed copy
 * Four long-channel stages hold the access back until the registered and predecoded address,
@@ -80,43 +80,53 @@ XBS_N busy busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=
 XBS_P busy busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * ACT = busy and not fired
-* ACT loads 16 rows with about 50 um of gate
+* ACT loads two gates in the row decoder and two here
 XACTB_N1 act_b busy actb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XACTB_N2 actb_x fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XACTB_P1 act_b busy VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XACTB_P2 act_b fired_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XACT_N ACT act_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XACT_P ACT act_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=6 l=0.25 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
+XACT_N ACT act_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XACT_P ACT act_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
 * write driver enable, busy and WEL, held until done
 XWDEB_N1 wde_b busy wdeb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDEB_N2 wdeb_x WEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDEB_P1 wde_b busy VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDEB_P2 wde_b WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWDE_N WDE wde_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XWDE_P WDE wde_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* WDE loads 17 columns with 6 um of gate each
+XWDE_N WDE wde_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XWDE_P WDE wde_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * row write enable, taken from the WDE wire itself
 * A write row opens only once WDE is up, so the drivers hold both bitlines before WL rises.
-* WR loads 16 rows with about 25 um of gate.
+* WR loads one gate in the row decoder and one here.
 XWRS_N wrs_b WDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XWRS_P wrs_b WDE VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWR_N WR wrs_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XWR_P WR wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XWR_N WR wrs_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XWR_P WR wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
 * replica row, built as a row of apurel_rowdec with PA and PB held high
-XRSRD_N0 rsrd_b ACT rsrd_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSRD_N1 rsrd_x0 RD rsrd_x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSRD_N2 rsrd_x1 VDDL rsrd_x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSRD_N3 rsrd_x2 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSRD_P0 rsrd_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSRD_P1 rsrd_b RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSWR_N0 rswr_b ACT rswr_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSWR_N1 rswr_x0 WR rswr_x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSWR_N2 rswr_x1 VDDL rswr_x2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSWR_N3 rswr_x2 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSWR_P0 rswr_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSWR_P1 rswr_b WR VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+* the row decoder's gating of ACT with the mode, with a light driver for one select
+XRMRD_N1 rmrd_b ACT rmrd_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRMRD_N2 rmrd_x RD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRMRD_P1 rmrd_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMRD_P2 rmrd_b RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMRDI_N rmrd rmrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMRDI_P rmrd rmrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMWR_N1 rmwr_b ACT rmwr_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRMWR_N2 rmwr_x WR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRMWR_P1 rmwr_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMWR_P2 rmwr_b WR VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMWRI_N rmwr rmwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRMWRI_P rmwr rmwr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRSRD_N0 rsrd_b rmrd rsrd_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSRD_N1 rsrd_x0 VDDL rsrd_x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSRD_N2 rsrd_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSRD_P0 rsrd_b rmrd VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRSWR_N0 rswr_b rmwr rswr_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSWR_N1 rswr_x0 VDDL rswr_x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSWR_N2 rswr_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSWR_P0 rswr_b rmwr VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRSRDI_N rsrd rsrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRSRDI_P rsrd rsrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
@@ -155,7 +165,7 @@ CRWL_WIRE RWL VSS 11f
 * replica bitline
 * Three cell-sized access and pull-down stacks discharge RBL three times faster than one
 * cell discharges its bitline, so the real split is about a third of RBL's swing at the trip.
-XRPCH RBL PCH_B VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
+XRPCH RBL PCH_B VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 XRAC0 RBL RWL rbl_s0 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD0 rbl_s0 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
 XRAC1 RBL RWL rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
@@ -163,10 +173,10 @@ XRPD1 rbl_s1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3
 XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
 * a real bitline's loads: 13 more access junctions, the equaliser and write driver
-* junctions (8 and 2 um), and the sense amplifier's input gate, which is the largest of them
+* junctions (2 and 1 um), and the sense amplifier's input gate, which is the largest of them
 XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 as=7.54 ad=7.54 ps=52.58 pd=52.58 nf=1
-XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.435 ad=0.29 ps=3.87 pd=2.58 nf=2
-XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=0.15 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 * bitline wire, the estimate of apurel_wires
 CRBL RBL VSS 9f
@@ -213,18 +223,18 @@ XDNOR0_N0 dnor0 DONE0 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad
 XDNOR0_N1 dnor0 DONE1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDNOR0_N2 dnor0 DONE2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDNOR0_N3 dnor0 DONE3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDNOR0_P0 dnor0_k0 DONE0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XDNOR0_P1 dnor0_k1 DONE1 dnor0_k0 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XDNOR0_P2 dnor0_k2 DONE2 dnor0_k1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XDNOR0_P3 dnor0 DONE3 dnor0_k2 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR0_P0 dnor0_k0 DONE0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDNOR0_P1 dnor0_k1 DONE1 dnor0_k0 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDNOR0_P2 dnor0_k2 DONE2 dnor0_k1 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDNOR0_P3 dnor0 DONE3 dnor0_k2 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XDNOR1_N0 dnor1 DONE4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDNOR1_N1 dnor1 DONE5 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDNOR1_N2 dnor1 DONE6 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDNOR1_N3 dnor1 DONE7 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XDNOR1_P0 dnor1_k0 DONE4 VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XDNOR1_P1 dnor1_k1 DONE5 dnor1_k0 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XDNOR1_P2 dnor1_k2 DONE6 dnor1_k1 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XDNOR1_P3 dnor1 DONE7 dnor1_k2 VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XDNOR1_P0 dnor1_k0 DONE4 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDNOR1_P1 dnor1_k1 DONE5 dnor1_k0 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDNOR1_P2 dnor1_k2 DONE6 dnor1_k1 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDNOR1_P3 dnor1 DONE7 dnor1_k2 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDB_N1 rdone_b dnor0 rdb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDB_N2 rdb_x dnor1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDB_P1 rdone_b dnor0 VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
@@ -251,8 +261,8 @@ XPCH_P1 pch_off rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.2
 XPCH_P2 pch_off busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCHB_N pch_on pch_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCHB_P pch_on pch_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-* VVDD-swing PCH_B driver, about 450 fF of precharge and equaliser gates
-XPCH_NU VVDD pch_off PCH_B VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 as=2.32 ad=2.32 ps=16.58 pd=16.58 nf=1
-XPCH_PK PCH_B pch_on VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XPCH_ND PCH_B pch_on VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+* VVDD-swing PCH_B driver, about 230 fF of precharge and equaliser gates
+XPCH_NU VVDD pch_off PCH_B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XPCH_PK PCH_B pch_on VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_ND PCH_B pch_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 .ends apurel_ctrl

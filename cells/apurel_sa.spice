@@ -56,9 +56,11 @@ XKM2 kn2 on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * It conducts once the latch has decided (an inverted latch output high) and the output that
 * must rise has risen. The inverted outputs are both low until the latch decides, so the common
 * dip of op and on at the start of a resolve cannot end the read early.
-XCE1 CT DO ce1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XCE2 ce1 opb CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XCE3 CT DOB ce2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XCE4 ce2 onb CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+* The DONE nodes are precharged to VDDL at every read and drew 349 fC a read at tt with 2 um
+* entries, most of it these junctions. At 1 um the node and its drive halve together.
+XCE1 CT DO ce1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCE2 ce1 opb CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCE3 CT DOB ce2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCE4 ce2 onb CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
 .ends apurel_sa

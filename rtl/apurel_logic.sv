@@ -1,6 +1,8 @@
 // Apurel logic top
 
-module apurel_clock_gate (
+module apurel_clock_gate #(
+    parameter bit WIDE = 1'b0
+) (
     input  logic CLK,
     input  logic RST_N,
     input  logic EN,
@@ -21,11 +23,22 @@ module apurel_clock_gate (
         .Q(enable_latched)
     );
 
-    sky130_fd_sc_hd__and2_4 u_and (
-        .A(CLK),
-        .B(enable_latched),
-        .X(GCLK)
-    );
+    // Size the AND for its load
+    // Each gate drives 9 to 16 flop clocks and toggles at every edge that it
+    // passes, so the 4x AND's own charge was wasted on all but the widest.
+    if (WIDE) begin : g_wide
+        sky130_fd_sc_hd__and2_2 u_and (
+            .A(CLK),
+            .B(enable_latched),
+            .X(GCLK)
+        );
+    end else begin : g_narrow
+        sky130_fd_sc_hd__and2_1 u_and (
+            .A(CLK),
+            .B(enable_latched),
+            .X(GCLK)
+        );
+    end
 `else
     // Hold the enable while CLK is high
     always_latch begin
@@ -60,11 +73,27 @@ module apurel_logic (
 );
 
     logic       write_clock;
+    logic       sequence_clock;
+    logic       sequence_step;
     logic [3:0] address;
+
+    // Clock the sequencer only where an edge can move it
+    // RDY is high only in the active state and HDR_OFF only in retention, and
+    // in those two states only a change of RET is looked at. Every other state
+    // steps at each edge. The sequencer's nine flops drew about a third of the
+    // logic's charge in a read cycle on the free clock.
+    assign sequence_step = RDY ? RET : (HDR_OFF ? !RET : 1'b1);
+
+    apurel_clock_gate u_sequence_gate (
+        .CLK(CLK),
+        .RST_N(RST_N),
+        .EN(sequence_step),
+        .GCLK(sequence_clock)
+    );
 
     // Sequence the power modes
     apurel_seq u_seq (
-        .CLK(CLK),
+        .CLK(sequence_clock),
         .RST_N(RST_N),
         .RET(RET),
         .RDY(RDY),
@@ -81,7 +110,7 @@ module apurel_logic (
         .GCLK(ACC)
     );
 
-    apurel_clock_gate u_write_gate (
+    apurel_clock_gate #(.WIDE(1'b1)) u_write_gate (
         .CLK(CLK),
         .RST_N(RST_N),
         .EN(CS & WE & RDY),

@@ -7,15 +7,21 @@ ROWS = 16
 
 # Device sizes (um) of one row, with the reason for each
 SIZES = {
-    # select gates at VDDL: NAND4 of ACT, RD or WR, PA and PB
-    "nand_n": 1.0,      # 1.8 V gate drive, so a 4-high stack is fast
+    # ACT and RD, ACT and WR, once for all rows
+    # With ACT in every row's two selects, ACT, RD and WR drew 330 fC a cycle at tt.
+    "mode_n": 1.0,
+    "mode_p": 0.42,
+    "mode_drive_n": 1.0,    # 16 select inputs, about 23 um of gate
+    "mode_drive_p": 2.0,
+    # select gates at VDDL: NAND3 of the gated mode, PA and PB
+    "nand_n": 1.0,      # 1.8 V gate drive, so a 3-high stack is fast
     "nand_p": 0.42,
     "srd_n": 0.42,      # SRD inverter drives the EN pull-down and one EN pull-up
     "srd_p": 1.0,
     # EN at VVDD: EN = not(SRD or (RD and WL))
     "en_n_srd": 2.0,    # 1.8 V gate, EN falls in about 0.2 ns
-    "en_n_hold": 1.0,   # RD and WL in series keep EN low while WL is still high
-    "en_p_rd": 1.0,     # holds EN high through a write
+    "en_n_hold": 0.5,   # RD and WL in series keep EN low while WL is still high, against leakage only
+    "en_p_rd": 0.5,     # holds EN high through a write, against leakage and coupling only
     "en_p_srd": 2.0,    # completes the EN rise to VVDD after a read
     "en_p_wl": 2.0,
     "en_n_up": 3.0,     # 1.8 V gates lift EN after a read, where two 0.85 V pfets took 30 ns
@@ -55,18 +61,32 @@ def mos(name, drain, gate, source, bulk, kind, width, length=None):
 
 
 # groups whose every device sits at VDDL, NMOS included
-VDDL_GROUPS = ("srd", "swr", "wlg", "wll")
+VDDL_GROUPS = ("srd", "swr", "wlg", "wll", "mode")
 
 
-def nand4(prefix, out, inputs, s):
-    """NAND4 at VDDL; the first input sits next to the output."""
+def nand(prefix, out, inputs, s, n="nand_n", p="nand_p"):
+    """NAND at VDDL; the first input sits next to the output."""
     lines, node = [], out
     for i, name in enumerate(inputs):
         below = "VSS" if i == len(inputs) - 1 else f"{prefix}_x{i}"
-        lines.append(mos(f"{prefix}_n{i}", node, name, below, "VSS", "n", s["nand_n"]))
+        lines.append(mos(f"{prefix}_n{i}", node, name, below, "VSS", "n", s[n]))
         node = below
     for i, name in enumerate(inputs):
-        lines.append(mos(f"{prefix}_p{i}", out, name, "VDDL", "VDDL", "p", s["nand_p"]))
+        lines.append(mos(f"{prefix}_p{i}", out, name, "VDDL", "VDDL", "p", s[p]))
+    return lines
+
+
+def mode_lines():
+    """ACT gated with RD and with WR, so that only one select line of each row moves."""
+    s = SIZES
+    lines = ["* ACT gated with the mode"]
+    for mode in ("RD", "WR"):
+        gated = f"mode_act{mode.lower()}"
+        lines += nand(f"mode_{mode.lower()}", f"{gated}_b", ["ACT", mode], s, "mode_n", "mode_p")
+        lines += [
+            mos(f"mode_{mode.lower()}_dn", gated, f"{gated}_b", "VSS", "VSS", "n", s["mode_drive_n"]),
+            mos(f"mode_{mode.lower()}_dp", gated, f"{gated}_b", "VDDL", "VDDL", "p", s["mode_drive_p"]),
+        ]
     return lines
 
 
@@ -79,8 +99,8 @@ def row_lines(r):
     lines = [f"* row {r}: PA{a} and PB{b}"]
 
     # select the row for a read or a write
-    lines += nand4(f"srd{r}", srd_b, ["ACT", "RD", pa, pb], s)
-    lines += nand4(f"swr{r}", swr_b, ["ACT", "WR", pa, pb], s)
+    lines += nand(f"srd{r}", srd_b, ["mode_actrd", pa, pb], s)
+    lines += nand(f"swr{r}", swr_b, ["mode_actwr", pa, pb], s)
     lines += [
         mos(f"srd_n{r}", srd, srd_b, "VSS", "VSS", "n", s["srd_n"]),
         mos(f"srd_p{r}", srd, srd_b, "VDDL", "VDDL", "p", s["srd_p"]),
@@ -134,6 +154,7 @@ def main():
             "* The select logic runs at VDDL and only WL and EN swing at VVDD, because a 0.85 V pfet is too weak at 0 C.",
             "* ACT, RD, WR, PA and PB are 1.8 V signals from the logic and the control block.",
             f".subckt apurel_rowdec {' '.join(ports)}"]
+    text += mode_lines()
     for r in range(ROWS):
         print(f"make_rowdec: row {r}")
         text += row_lines(r)
