@@ -93,7 +93,7 @@ XWDEB_N1 wde_b busy wdeb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.2
 XWDEB_N2 wdeb_x WEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDEB_P1 wde_b busy VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDEB_P2 wde_b WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-* WDE loads 17 columns with 6 um of gate each
+* WDE loads 17 columns with 3 um of gate each
 XWDE_N WDE wde_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWDE_P WDE wde_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
@@ -119,13 +119,13 @@ XRMWR_P1 rmwr_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad
 XRMWR_P2 rmwr_b WR VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRMWRI_N rmwr rmwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRMWRI_P rmwr rmwr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSRD_N0 rsrd_b rmrd rsrd_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSRD_N1 rsrd_x0 VDDL rsrd_x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSRD_N2 rsrd_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSRD_N0 rsrd_b rmrd rsrd_x0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XRSRD_N1 rsrd_x0 VDDL rsrd_x1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XRSRD_N2 rsrd_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
 XRSRD_P0 rsrd_b rmrd VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSWR_N0 rswr_b rmwr rswr_x0 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSWR_N1 rswr_x0 VDDL rswr_x1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRSWR_N2 rswr_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRSWR_N0 rswr_b rmwr rswr_x0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XRSWR_N1 rswr_x0 VDDL rswr_x1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XRSWR_N2 rswr_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
 XRSWR_P0 rswr_b rmwr VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRSRDI_N rsrd rsrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRSRDI_P rsrd rsrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
@@ -173,10 +173,10 @@ XRPD1 rbl_s1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3
 XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
 * a real bitline's loads: 13 more access junctions, the equaliser and write driver
-* junctions (2 and 1 um), and the sense amplifier's input gate, which is the largest of them
+* junctions (1 and 0.5 um), and the sense amplifier's input gate, which is the largest of them
 XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 as=7.54 ad=7.54 ps=52.58 pd=52.58 nf=1
 XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
+XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
 XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
 * bitline wire, the estimate of apurel_wires
 CRBL RBL VSS 9f
@@ -186,7 +186,10 @@ CRBL RBL VSS 9f
 * rises at VDDL with a 1.8 V gate drive and no 0.85 V pfet in its path. The pfet is on only
 * while busy, and the nfet's trip near 0.4 V sets how far RBL falls.
 XRDN_N rdn RBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XRDN_P rdn busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDN_P rdn busy_b rdn_k VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+* Open the detector in reads only. In a write the replica row rises for the write replica,
+* and the detector drew 45 fC a write at tt fighting RBL and toggling the fired path.
+XRDN_PW rdn_k WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRDB_P rdet_b rdn VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDET_N rdet rdet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1

@@ -14,7 +14,7 @@ SIZES = {
     "mode_drive_n": 1.0,    # 16 select inputs, about 23 um of gate
     "mode_drive_p": 2.0,
     # select gates at VDDL: NAND3 of the gated mode, PA and PB
-    "nand_n": 1.0,      # 1.8 V gate drive, so a 3-high stack is fast
+    "nand_n": 0.5,      # 1.8 V gate drive into about 12 fF, so a 3-high stack of 0.5 um is fast
     "nand_p": 0.42,
     "srd_n": 0.42,      # SRD inverter drives the EN pull-down and one EN pull-up
     "srd_p": 1.0,
