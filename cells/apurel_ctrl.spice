@@ -256,12 +256,16 @@ XWSET_P1 wset_k1 fired_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435
 XWSET_P2 wset_k2 welb wset_k1 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
 XWSET_P3 wset rwll_b wset_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
 
-* precharge, held off while busy and until the replica WL is low again
-* pch_off = nand(rwll, busy_b)
+* precharge, held off while busy, until the replica WL is low again and until WDE is low
+* pch_off = nand(rwll, busy_b, wrs_b)
+* PCH_B fell about 0.2 ns before WDE crossed half of VDDL at the end of each write at fs, 0 C,
+* so the precharge briefly fought the write drivers that held the bitline at VSS.
 XPCH_N1 pch_off rwll pch_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPCH_N2 pch_x busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_N2 pch_x busy_b pch_y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_N3 pch_y wrs_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_P1 pch_off rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_P2 pch_off busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_P3 pch_off wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCHB_N pch_on pch_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCHB_P pch_on pch_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=3 l=0.25 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
 * VVDD-swing PCH_B driver, about 230 fF of precharge and equaliser gates
