@@ -37,7 +37,8 @@ XIN2 onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * Drive DO and DOB from the falling latch node alone. The losing node dips to about 0.65 V
 * at ss and recovers slowly, so no output edge waits for it. The pull-downs are lvt because
 * onb is still near 0.6 V when DO must fall at ss. With 3 um of nfet_01v8 the resolve took
-* 2.58 ns there.
+* 2.58 ns there. The pull-ups are 4 um, because op and on swing at every read, and 8 um cost
+* 38 fC a read over the 16 amplifiers at tt.
 XSP1 DO op VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 XSN1 DO onb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XSP2 DOB on VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4

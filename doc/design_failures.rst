@@ -55,7 +55,16 @@ Active power
 (about 900 fF of precharge gates) and SAE (about 580 fF of sense amplifier tails and resets)
 switched at 1.8 V cost about 58 uW and 19 uW. Both now swing to VVDD only, lifted by nfets
 with 1.8 V gates, and the precharge devices went from 16 um to 8 um a side. ``signoff sim``
-of ``power`` at tt then gave 105.9 uW on the schematic. This stays open.
+of ``power`` at tt then gave 105.9 uW on the schematic, and the whole sign-off run 106.5 uW.
+
+A diagnostic copy of the power bench with a 0 V source in every block's supply (``signoff sim``,
+tt, gear, schematic) then gave 107.8 uW and the charge of each block. The control block's VDDL
+was the largest share at 2.15 pJ a cycle, four times the plan's line for rows, control and
+replica, and the columns' VVDD came next at 0.84 pJ. The level shifters took only 0.05 pJ,
+because the bench reads back the same word each time. The notes below give each cut. The same
+copy now gives 74.0 uW, and ``signoff sim signoff/apurel.toml power --corner tt`` gives
+76.0 uW with no errors, on the schematic. The plan's aim of 72 uW is not reached. The
+user guide page "Active energy" holds the table per block and supply and the next cuts.
 
 Noise sources in the SNM bench
 ------------------------------
@@ -317,3 +326,75 @@ and 32.5 mV sigma at ss, 0 C (147.2 mV mean minus 3 sigma) and 225.3 and 26.3 mV
 6.99 ns mean with 88.7 % as the lowest written node. The WL pulse at ss, 0 C is 3.05 ns, most
 of it the detector and the row driver after the replica trips, so the split is larger than the
 rows need and costs bitline charge.
+
+Write enable load
+-----------------
+
+In the diagnostic power run at tt (schematic), WDE and WR drew 783 fC in each write from VDDL,
+0.71 pJ a cycle, because WDE drove 20 um of nfet gate in each of 17 columns at 1.8 V. The write
+enables went from 8 to 1 um and the high-side devices from 2 to 0.5 um, with the data devices
+at twice the enable (12 to 2 um, high side 2 to 0.5 um). At fs, 0 C (``signoff sim`` of a func
+copy that probes the bitlines, schematic) the low bitline is below 10 % of VVDD 0.34 ns after
+WDE crosses half of VDDL, and WL crosses half 0.51 ns later. WDE and WR now draw 152 fC a write.
+The column's own VVDD share in a write fell from 1341 to 665 fC while its read share stayed
+near 525 fC. The run did not separate the junction charge of the old devices from current
+through them.
+
+Precharge against the write drivers
+-----------------------------------
+
+The same probe at fs, 0 C showed PCH_B falling 0.21 to 0.27 ns before WDE crossed half of VDDL
+at the end of every write, so the precharge was on while the write drivers still held a bitline
+at VSS. PCH_B now also waits for the complement of WDE, and falls 0.37 to 0.41 ns after it. The
+charge that this saves is below what the integral resolves at tt.
+
+Precharge width
+---------------
+
+PCH_B drew 286 fC a cycle from VVDD at tt with 8 um precharge devices a side. At 4 um a side
+(equaliser 1 um, PCH_B driver halved) it draws 137 fC, and a written bitline is back at 99.9 %
+of VVDD before the next edge at sf, 0 C. The replica bitline carries the same precharge and
+write driver loads.
+
+ACT in every row select
+-----------------------
+
+ACT entered both select gates of all 16 rows and RD and WR one gate each, so ACT and RD drew
+324 fC in each read. The row decoder now gates ACT once with RD and once with WR, each row's
+selects are NAND3 gates with 0.5 um nfets, and the EN hold devices on RD are 0.5 um. ACT and RD
+draw 137 fC a read, and the row decoder's VDDL share rose from 85 to 146 fC a read. The replica
+row in the control block has the same two gates, so the read replica still follows a real row.
+
+Completion nodes
+----------------
+
+The eight DONE nodes are precharged to VDDL at every read and drew 337 fC a read, most of it
+the junctions of the 2 um completion entries in the sense amplifiers and the 2 um pfets of the
+NOR gates. Both are 1 um now, which halves the node and its drive together, and the nodes draw
+171 fC.
+
+Sequencer on the free clock
+---------------------------
+
+The sequencer's nine flops drew 91 fC a cycle on the free clock while nothing could move them.
+A clock gate now passes an edge only outside the active and retention states, or when RET asks
+for a change. The flops and the gate draw 8 fC a cycle. The logic bench (RTL and gates) passes,
+and the flow routes with no violation and no negative slack. The clock gates' ANDs are 1x for
+ACC and the sequencer and 2x for the write data clock, because the 4x cells' own charge was
+most of the access gate's 54 fC a cycle (38 fC now).
+
+Replica detector in writes
+--------------------------
+
+The replica row rises in every write for the write replica, so the replica bitline fell and the
+detector fought it and toggled the fired path, 52 fC a write from VDDL. The detector's pfet is
+now opened only while WEL is low.
+
+Sense amplifier output pull-ups
+-------------------------------
+
+Each read swings one latch node of every amplifier, and the 8 um DO and DOB pull-ups were the
+largest gate on it. At 4 um the amplifiers draw 38 fC less a read at tt. With these and the two
+gates that the row decoder adds, the access time at ss (``signoff sim`` of edge, schematic)
+went from 9.50 to 10.07 ns, against 20 ns and the 12 ns stretch row.
+

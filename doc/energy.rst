@@ -2,8 +2,8 @@ Active energy
 =============
 
 The macro draws its active energy from two supplies. VDDL (1.8 V) feeds the logic, the access
-control, the row select, the write enables and the output level shifters, so every 1.8 V edge
-costs four times the energy of the same charge at VVDD. VDDA (0.9 V at tt) feeds VVDD through
+control, the row select, the write enables and the output level shifters, so a node swung to
+1.8 V costs four times the energy of the same capacitance swung to VVDD. VDDA (0.9 V at tt) feeds VVDD through
 the header, and carries the bitlines, the wordlines and EN, the sense amplifiers and the
 VVDD-swing PCH_B and SAE wires. The specification holds the macro to 80 uW at tt, 25 C, with
 reads and writes alternating at 20 MHz, which is 4.0 pJ a cycle.
@@ -320,16 +320,19 @@ took 43.7 fC a cycle in run B and 22.9 fC in run A (0.079 and 0.041 pJ at 1.8 V)
 CLK, against a budget line of 0.3 pJ. CLK lost the sequencer's nine flop clocks with its clock
 gate.
 
-The locked row is judged by ``signoff sim signoff/apurel.toml power --corner tt``, which uses the
-trapezoidal rule. Its figure for the cells of this page's commit is given in the design failure
-note "Active power".
+The locked row is judged on the bench itself, which integrates with the trapezoidal rule.
+``signoff sim signoff/apurel.toml power --corner tt -j 1`` gives 76.0 uW with no errors for the
+cells of this page's commit (schematic), against 80 uW. The trapezoidal rule reads 0.6 uW above
+gear on the first cells (108.4 against 107.8 uW in the diagnostic copy) and 2.0 uW above it on
+the present ones.
 
 What the power bench does not exercise
 --------------------------------------
 
-The bench writes the same word at every write and reads the same word back, so DL, DO, DOB and Q
-never change. The level shifters' contention, the DL and DL-complement gates of the write
-drivers and the Q loads therefore stand at their idle cost in the table. A read that flips every
+The bench writes 0xAAAA at every write and reads it back, so after the first write and the
+first read of the window DL, DO, DOB and Q do not change. The level shifters' contention, the
+DL and DL-complement gates of the write drivers and the Q loads therefore stand at their idle
+cost in the table. A read that flips every
 output adds the level shifter and Q load charge of each changed bit, and a write that changes
 every data bit adds the DL and DL-complement gates of the changed columns (now 3.9 and 2.5 um of
 gate in each column, from 15.4 and 14 um).
@@ -373,7 +376,7 @@ each one.
      - 52 to -2 fC a write
    * - 8 um DO pull-ups on each latch node of the sense amplifiers
      - 4 um pull-ups
-     - amplifiers 791 to 704 fC a read
+     - amplifiers 791 to 704 fC a read, with the lighter completion entries
    * - 4x ANDs in the clock gates
      - 1x AND for ACC and the sequencer, 2x for the write data clock
      - access gate 54 to 38 fC a cycle
@@ -382,8 +385,8 @@ Next cuts
 ---------
 
 The largest share left is the read bitline swing. At tt a read takes about 33 fC from each
-column, because WL stays high for some 13 stages after the replica bitline trips. An earlier
+column, because WL stays high for about a dozen stages after the replica bitline trips. An earlier
 trip does little against that latency. A shorter path from the detector to the row, or a
 wordline that the replica itself turns off, is the next cut. After it come the DL registers
 (231 fC in each write for 16 flop clocks) and the control block's 1.8 V logic (the ACC delay
-chain, the replica row and the latches, about 0.5 pJ a cycle together).
+chain, the replica row and the latches, about 0.45 pJ a cycle together).
