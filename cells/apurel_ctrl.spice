@@ -2,9 +2,9 @@
 .subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 WDONE ACT RD WR WDE SAE PCH_B RWL VVDD VDDL VSS
 * The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
 * edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
-* into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load nearly
-* 1.5 pF, so they swing only to VVDD, lifted by nfets with 1.8 V gates. The VDDL pfets are
-* 0.25 um long, because at 0.15 um they leak about 27 nA/um at ff, 70 C and 1.89 V.
+* into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load about
+* 0.5 pF between them, so they swing only to VVDD, lifted by nfets with 1.8 V gates. The VDDL
+* pfets are 0.25 um long, because at 0.15 um they leak about 27 nA/um at ff, 70 C and 1.89 V.
 
 * mode drivers
 * RD loads the rows' EN hold devices, about 20 um of gate

@@ -24,8 +24,8 @@ module apurel_clock_gate #(
     );
 
     // Size the AND for its load
-    // Each gate drives 9 to 16 flop clocks and toggles at every edge that it
-    // passes, so the 4x AND's own charge was wasted on all but the widest.
+    // A gate drives 5 to 16 flop clocks, so a 4x AND spent most of its charge
+    // on itself. The write data gate, with 16 clocks, takes the 2x cell.
     if (WIDE) begin : g_wide
         sky130_fd_sc_hd__and2_2 u_and (
             .A(CLK),
