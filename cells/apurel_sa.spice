@@ -37,10 +37,11 @@ XIN2 onb on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * Drive DO and DOB from the falling latch node alone. The losing node dips to about 0.65 V
 * at ss and recovers slowly, so no output edge waits for it. The pull-downs are lvt because
 * onb is still near 0.6 V when DO must fall at ss. With 3 um of nfet_01v8 the resolve took
-* 2.58 ns there.
-XSP1 DO op VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
+* 2.58 ns there. The pull-ups are 4 um, because op and on swing at every read, and 8 um cost
+* 38 fC a read over the 16 amplifiers at tt.
+XSP1 DO op VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 XSN1 DO onb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XSP2 DOB on VVDD VVDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 as=1.45 ad=1.16 ps=12.9 pd=10.32 nf=8
+XSP2 DOB on VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=4
 XSN2 DOB opb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 
 * Keep DO and DOB between reads. The NMOS keeper is cut by the falling latch node, so it
@@ -56,9 +57,11 @@ XKM2 kn2 on VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.122 ad=0.122 ps=1
 * It conducts once the latch has decided (an inverted latch output high) and the output that
 * must rise has risen. The inverted outputs are both low until the latch decides, so the common
 * dip of op and on at the start of a resolve cannot end the read early.
-XCE1 CT DO ce1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XCE2 ce1 opb CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XCE3 CT DOB ce2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XCE4 ce2 onb CB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+* The DONE nodes are precharged to VDDL at every read and drew 349 fC a read at tt with 2 um
+* entries, most of it these junctions. At 1 um the node and its drive halve together.
+XCE1 CT DO ce1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCE2 ce1 opb CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCE3 CT DOB ce2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XCE4 ce2 onb CB VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
 .ends apurel_sa
