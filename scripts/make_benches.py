@@ -335,12 +335,14 @@ def power():
     seq = Sequence("Apurel active power, read and write alternating")
     startup(seq)
     first = len(seq.cycles)
+    # Alternate the word between writes, so that every bit of DL toggles in each write and
+    # every bit of Q in each read.
     for k in range(8):
-        row = (5 * k) % 16
+        word = 0xFFFF ^ checkerboard(k // 2)
         if k % 2 == 0:
-            seq.write(row, 0xFFFF ^ checkerboard(k))
+            seq.write((5 * k) % 16, word)
         else:
-            seq.read((5 * (k - 1)) % 16, 0xFFFF ^ checkerboard(k - 1))
+            seq.read((5 * (k - 1)) % 16, word)
     start, stop = edge_time(first), edge_time(len(seq.cycles))
     lines = check_lines(seq) + [ECHO_ERRORS] + [
         "* both macro supplies over whole cycles; the input buffers have their own supply",
