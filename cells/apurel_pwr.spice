@@ -36,9 +36,39 @@ XVSW_P VREF clamp_en_b clamp_gate VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=
 XCLAMP_OFF clamp_gate clamp_en_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * follower clamp
-* Sources the array leakage at VVDD = VREF - VGS; it cannot sink current. 10 um keeps VVDD
+* Sources the domain's leakage at VVDD = VREF - VGS; it cannot sink current. 10 um keeps VVDD
 * above 0.6 V at ff and 70 C, where 4 um left it at 0.584 V.
 XCLAMP VDDA clamp_gate VVDD VSS sky130_fd_pr__nfet_01v8 w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+
+* leakage replica
+* At 70 C the domain leaks mostly through off pfets, which the follower's VGS does not track.
+* With the follower alone VVDD settled at 0.576 V at fs and at 0.661 V at sf. Twenty off pfets
+* drawn like the cell's pull-up sense that leakage, and a 4 to 150 um mirror feeds about 23
+* times their current into VVDD, so the follower carries less of the load where pfets are fast.
+* The kit shifts a narrow pfet further over the corners than a wide one, so the sensors keep
+* the pull-up's 0.42 um and are not merged into fingers.
+XLS0 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS1 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS2 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS3 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS4 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS5 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS6 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS7 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS8 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS9 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS10 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS11 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS12 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS13 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS14 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS15 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS16 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS17 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS18 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLS19 VSS leak_gate leak_gate leak_gate sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XLD leak_gate leak_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
+XLO VVDD leak_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=150 l=0.5 nf=15 as=23.2 ad=20.3 ps=164.64 pd=144.06
 
 * entry discharge
 * A long diode-connected nfet whose current falls by decades as VVDD nears 0.6 V, so the

@@ -152,7 +152,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     lines += ["", f"Xmacro {' '.join(pins)} apurel", ""]
     if initial_words is not None:
         lines += array_state_lines(initial_words) + [""]
-    lines += [".param vref=1.2"] + list(options) + [
+    lines += [".param vref=1.22"] + list(options) + [
               f".tran 0.1n {stop:g}n 0 {max_step_ns:g}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),

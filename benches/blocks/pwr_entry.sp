@@ -5,7 +5,7 @@ Vvdda vdda_source 0 {vdd}
 Rvdda vdda_source vdda 0.5
 Vvddl vddl_source 0 {vddl}
 Rvddl vddl_source vddl 0.5
-Vvref vref_source 0 1.2
+Vvref vref_source 0 1.22
 Rvref vref_source vref 10k
 
 * entry sequence one cycle apart, clamp first and then the header

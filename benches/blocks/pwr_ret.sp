@@ -5,7 +5,7 @@ Vvdda vdda 0 {vdd}
 Vvddl vddl 0 {vddl}
 Vvvdd vvdd_source 0 0.6
 Rvvdd vvdd_source vvdd 0.5
-Vvref vref_source 0 1.2
+Vvref vref_source 0 1.22
 Rvref vref_source vref 10k
 
 * header off with its gate at VDDL, clamp off so that VDDA feeds only the header
