@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow clamp-vref
 
 all: logic netlists
 
@@ -69,3 +69,11 @@ test: setup all
 # Place and route the logic with the stock flow
 flow:
 	scripts/flow.sh
+
+# Search the VREF range that keeps the clamp level within 0.6 to 0.7 V
+# Two whole-macro runs, one after the other, at the corners that set the lowest and highest level.
+CLAMP_LOW ?= fs:70
+CLAMP_HIGH ?= sf:70
+
+clamp-vref: logic
+	$(PYTHON) scripts/clamp_vref.py --low $(CLAMP_LOW) --high $(CLAMP_HIGH)

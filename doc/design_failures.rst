@@ -317,3 +317,45 @@ and 32.5 mV sigma at ss, 0 C (147.2 mV mean minus 3 sigma) and 225.3 and 26.3 mV
 6.99 ns mean with 88.7 % as the lowest written node. The WL pulse at ss, 0 C is 3.05 ns, most
 of it the detector and the row driver after the replica trips, so the split is larger than the
 rows need and costs bitline charge.
+
+Clamp level at fs, 70 C
+-----------------------
+
+With VREF at 1.2 V, ``signoff sim`` of clamp at every corner (schematic) settled VVDD at
+0.576 V at fs, 70 C against the 0.6 V of ``clamp_startup_level``, and at up to 0.661 V at
+sf, 70 C. The ten levels spread over 85 mV of the 100 mV window. The follower sets VVDD at
+VREF minus its VGS at the load current, and at 70 C that load is mostly off pfet leakage: taken
+from the follower's curve at each settled level, the domain leaked 514 nA at fs and 502 nA at
+ff, but only 32 nA at sf and 18 nA at ss. The follower's VGS tracks the nfet corner, not the
+pfet one, so fast pfets against a slow follower gave the lowest level and the reverse the
+highest. At 0 C the entry discharge carries most of the follower's current, and both are
+nfets, so the levels there stayed within 0.613 to 0.630 V.
+
+Sizes alone do not close this. With the follower's current from
+``benches/blocks/pwr_replica.sp`` and the domain's leakage at each level, the best VREF and
+follower width left about 10 mV at each end of the window, and a wider follower only moves
+every level by the same amount. A larger entry discharge compresses the spread at 70 C, but
+twice the present one adds about 90 nA at ff, 70 C.
+
+The fix is a leakage replica in ``apurel_pwr``. Twenty off pfets drawn like the cell's pull-up
+feed a 4 to 150 um pfet mirror, which sources their current, about 23 times over, into VVDD.
+At 0.62 V it gives 412 nA at fs, 70 C, 161 nA at ff, 70 C and 1.1 nA at sf, 70 C, and draws 18,
+7 and 0.06 nA for itself. The sensors keep the pull-up's 0.42 um and nf=1, because the kit
+shifts a narrow pfet further over the corners than a wide one. A single 500 um device with
+10 um fingers gave 0.16 nA/um at fs, 70 C and 0.35 nA/um at ff, 70 C, the wrong way round, and
+would have raised ff more than fs. VREF went from 1.2 V to 1.22 V.
+
+With the replica and VREF at 1.22 V, ``signoff sim signoff/apurel.toml clamp`` (schematic)
+settled VVDD at 0.6242 V at fs, 70 C, 0.6300 V at fs, 0 C, 0.6366 and 0.6376 V at ff, 70 and
+0 C, and 0.6739 and 0.6418 V at sf, 70 and 0 C, with the longest settling 71.6 us at fs, 0 C.
+tt and ss have not been run with it.
+
+Retention current per block
+---------------------------
+
+A diagnostic copy of ``benches/retention.sp`` with a zero-volt source in series with each
+block's supply pins, integrated with gear, was stopped at ff, 70 C after 32 minutes of run time
+without a result, and its memory no longer grew, so it was taking very few time points. A copy
+of the clamp testbench with the same sources and gear, stopped at 24 us, had not finished after
+16 minutes either. The plain retention testbench with gear took 7 to 18 minutes in earlier runs.
+The cause is not known, and the table per block stays open.

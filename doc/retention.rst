@@ -1,0 +1,179 @@
+Retention
+=========
+
+In retention the header in ``apurel_pwr`` is off, with its gate driven to VDDL so that it sits
+in super cut-off, and an nfet source follower holds the array supply VVDD near 0.65 V. The
+follower's drain is on VDDA and its gate is switched to VREF while CLAMP_EN is high. It sets
+VVDD at VREF minus its own VGS at the current that the domain draws, and it can only source
+current. The array, the row decoder, the columns, the sense amplifiers, the control block and
+both replicas stay on VVDD, so WL stays low and EN high while the cells hold their data.
+
+Two more parts of ``apurel_pwr`` set the level:
+
+- The entry discharge, a diode-connected 0.42/8 um nfet switched in by CLAMP_EN, pulls VVDD
+  down from VDDA after the header turns off. Its current falls by decades as VVDD nears the
+  level, so it cannot undershoot and needs no clock. At 0 C it carries most of the follower's
+  current, and because both are nfets the level then depends little on the corner.
+- The leakage replica sources a copy of the domain's pfet leakage into VVDD. At 70 C the
+  domain leaks mostly through off pfets, which the follower's VGS does not track. Twenty off
+  pfets drawn like the cell's pull-up feed a 4 to 150 um pfet mirror, so the follower carries
+  a smaller share of the load at the corners where the pfets are fast.
+
+The sequencer enters retention four clock edges after RET is sampled high (RDY falls, ISO
+rises, CLAMP_EN rises, HDR_OFF rises), and the clock may then be stopped low. Wait until VVDD
+has settled before you rely on the retention current below. The settling times are in the level
+table.
+
+VREF
+----
+
+You must supply VREF at 1.22 V. It draws no DC current: it only charges the follower's gate
+through a transmission gate. The table gives the range of VREF over which the level stays
+within 0.6 to 0.7 V. The search has not been run yet, so the datasheet cannot state a tolerance
+until it has.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Figure
+     - Value
+     - Run
+   * - VREF, nominal
+     - 1.22 V
+     - the value in every whole-macro testbench
+   * - VREF, lowest
+     - not run yet
+     - ``make clamp-vref``, fs, 70 C, schematic (VVDD reaches 0.6 V)
+   * - VREF, highest
+     - not run yet
+     - ``make clamp-vref``, sf, 70 C, schematic (VVDD reaches 0.7 V)
+
+``make clamp-vref`` runs the clamp testbench twice, at the corner and temperature that give
+the lowest and the highest level (``CLAMP_LOW`` and ``CLAMP_HIGH``, by default ``fs:70`` and
+``sf:70``). Each run settles at 1.22 V and then steps VREF by 10 mV, down at the low end and up
+at the high end, and the level of each step is extrapolated from three samples. The edge is
+interpolated between the two steps that straddle the limit. The result is printed and written
+to ``build/clamp_vref/summary.txt``. If a later change moves an end of the level to another
+corner, set the two variables to match.
+
+Clamp level
+-----------
+
+The clamp testbench writes the checkerboard into every row, enters retention, stops the clock
+and holds for 100 us. ``v_ret_min_v`` is the lowest VVDD after CLAMP_EN rises or the settled
+level, whichever is lower, ``v_ret_final_v`` the settled level (extrapolated from three samples)
+and ``t_settle_us`` the time from CLAMP_EN until VVDD stays within 10 mV of that level. The
+specification requires at least 0.6 V and at most 1000 us, and the project holds the level to at
+most 0.7 V.
+
+The table gives the clamp testbench at every corner that was run with the replica and VREF at
+1.22 V (``signoff sim signoff/apurel.toml clamp --corner CORNER -j 1``, which runs 0 C and
+70 C, schematic). The corners' supplies are those of the sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 18 18 18 20
+
+   * - Corner
+     - Temperature
+     - ``v_ret_min_v`` (V)
+     - ``v_ret_final_v`` (V)
+     - ``t_settle_us``
+     - Run
+   * - fs (VDDA 0.85 V)
+     - 0 C
+     - 0.6300
+     - 0.6300
+     - 71.6
+     - ``--corner fs``
+   * - fs
+     - 70 C
+     - 0.6242
+     - 0.6242
+     - 14.1
+     - ``--corner fs``
+   * - sf (VDDA 0.85 V)
+     - 0 C
+     - 0.6418
+     - 0.6418
+     - 22.1
+     - ``--corner sf``
+   * - sf
+     - 70 C
+     - 0.6739
+     - 0.6739
+     - 13.3
+     - ``--corner sf``
+   * - ff (VDDA 0.95 V)
+     - 0 C
+     - 0.6376
+     - 0.6376
+     - 28.8
+     - ``--corner ff``
+   * - ff
+     - 70 C
+     - 0.6366
+     - 0.6366
+     - 10.7
+     - ``--corner ff``
+   * - tt, ss
+     - 0 C, 70 C
+     - not run
+     - not run
+     - not run
+     -
+
+The lowest level is at fs, 70 C (24.2 mV above 0.6 V) and the highest at sf, 70 C (26.1 mV
+below 0.7 V). tt and ss have not been run with the replica yet, so the
+``clamp_startup_level`` and ``clamp_level_max`` rows are not confirmed there.
+
+Retention current
+-----------------
+
+The budget of the retention current at ff, 70 C (VDDA 0.95 V, VDDL 1.89 V, clock stopped) is
+given below. The measured column is empty because the measurement per block has not completed.
+It is taken from a diagnostic copy of the retention testbench with a zero-volt source in series
+with each block's supply pins, integrated with gear once VVDD has settled, and that copy did not
+finish within 32 minutes (see the design failure notes). The last figure of the
+``retention_current`` row, 0.537 uA, was made before the replica was added and is not valid for
+the present netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Block
+     - Budget (nA)
+     - Measured (nA)
+   * - array, 256 cells at the retention level
+     - 500
+     - not run
+   * - VVDD periphery (rowdec, columns, sense amplifiers, ctrl, replicas)
+     - 250
+     - not run
+   * - header in super cut-off, follower, VREF switch and leakage replica
+     - 50
+     - not run
+   * - entry discharge, standing at the retention level
+     - 50
+     - not run
+   * - 16 level shifters with ISO high
+     - 200
+     - not run
+   * - logic with the sequencer (VDDL)
+     - 300
+     - not run
+   * - margin
+     - 150
+     -
+   * - total (limit 1500, stretch 600)
+     - 1500
+     - not run
+
+The block testbench ``benches/blocks/pwr_replica.sp`` gives the replica's own share at
+0.62 V, the current that it draws from VDDA beyond what it feeds into VVDD: 7.0 nA at ff, 70 C
+and 18.0 nA at fs, 70 C (``signoff sim benches/blocks/supply.toml pwr_replica --corner ff``,
+schematic). The replica's output is not a new load, because it supplies part of the leakage
+that the follower supplied before. The level at ff, 70 C rose from 0.613 V to 0.637 V, and the
+domain's leakage and the entry discharge rise with it.
