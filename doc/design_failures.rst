@@ -356,6 +356,6 @@ Retention current per block
 A diagnostic copy of ``benches/retention.sp`` with a zero-volt source in series with each
 block's supply pins, integrated with gear, was stopped at ff, 70 C after 32 minutes of run time
 without a result, and its memory no longer grew, so it was taking very few time points. A copy
-of the clamp testbench with the same sources and gear, stopped at 24 us, had not finished after
-16 minutes either. The plain retention testbench with gear took 7 to 18 minutes in earlier runs.
+of the clamp testbench with the same sources and gear, stopped at 24 us, was stopped
+after 21 minutes without a result either. The plain retention testbench with gear took 7 to 18 minutes in earlier runs.
 The cause is not known, and the table per block stays open.
