@@ -331,9 +331,9 @@ pfet one, so fast pfets against a slow follower gave the lowest level and the re
 highest. At 0 C the entry discharge carries most of the follower's current, and both are
 nfets, so the levels there stayed within 0.613 to 0.630 V.
 
-Sizes alone do not close this. With the follower's current from
-``benches/blocks/pwr_replica.sp`` and the domain's leakage at each level, the best VREF and
-follower width left about 10 mV at each end of the window, and a wider follower only moves
+Sizes alone do not close this. With the follower's and the discharge's DC curves at each corner
+and temperature (a scratch block testbench, schematic) and the domain's leakage at each level,
+the best VREF and follower width left about 10 mV at each end of the window, and a wider follower only moves
 every level by the same amount. A larger entry discharge compresses the spread at 70 C, but
 twice the present one adds about 90 nA at ff, 70 C.
 
@@ -357,5 +357,6 @@ A diagnostic copy of ``benches/retention.sp`` with a zero-volt source in series 
 block's supply pins, integrated with gear, was stopped at ff, 70 C after 32 minutes of run time
 without a result, and its memory no longer grew, so it was taking very few time points. A copy
 of the clamp testbench with the same sources and gear, stopped at 24 us, was stopped
-after 21 minutes without a result either. The plain retention testbench with gear took 7 to 18 minutes in earlier runs.
+after 21 minutes without a result either. The plain retention testbench with gear took 7 to 18
+minutes in earlier runs.
 The cause is not known, and the table per block stays open.
