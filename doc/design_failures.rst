@@ -66,6 +66,12 @@ copy now gives 74.0 uW, and ``signoff sim signoff/apurel.toml power --corner tt`
 76.0 uW with no errors, on the schematic. The plan's aim of 72 uW is not reached. The
 user guide page "Active energy" holds the table per block and supply and the next cuts.
 
+The power bench wrote the same word at every write, because its word was taken from the cycle
+number, which is even for every write. It now alternates the word, so every bit of DL and Q
+toggles, and ``signoff sim`` of ``power`` at tt gives 86.1 uW against 76.4 uW with the same
+word (schematic, the netlists after the cuts). The row is open again. The toggling share is not
+yet split by block. This is the second recorded attempt.
+
 Noise sources in the SNM bench
 ------------------------------
 

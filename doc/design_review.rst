@@ -291,3 +291,77 @@ where the plan was wrong.
      - blocks
      - The decap sits on VVDD itself.
      - ``vvdd_droop`` at ss and sf
+
+Fifth review, closing the corners
+---------------------------------
+
+These cases were found by the runs that brought active power and the clamp level to their rows,
+by the crossings, and by the work on the sign-off run's time. Each names the run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - WDE drove 20 um of gate in each of 17 columns at 1.8 V, 783 fC a write (0.71 pJ a
+       cycle), and PCH_B drew 286 fC a cycle (``signoff sim`` of a diagnostic copy of
+       ``power`` at tt, schematic).
+     - blocks
+     - 1 um write enables with a 0.5 um high side and 2 um data devices, 4 um precharge. PCH_B
+       now waits for WDE to fall, because it fell 0.21 to 0.27 ns before WDE at fs, 0 C.
+     - ``active_power``; ``function`` at every corner; ``write_restore``; the slice rows
+   * - C2
+     - ACT and RD reached every row select, 324 fC a read, and the completion nodes drew
+       337 fC a read (same run).
+     - blocks
+     - ACT is combined with RD and with WR once in the row decoder, and the completion devices
+       are 1 um.
+     - ``active_power``; ``access_extracted`` (10.07 ns at ss with the change)
+   * - C3
+     - The power bench wrote and read the same word in every access, so DL, DO and Q never
+       toggled and the level shifters' contention and the Q loads were never counted.
+     - margin
+     - The written word now alternates. ``signoff sim`` of ``power`` at tt gives 86.1 uW against
+       76.4 uW with the same word, so the row is open again.
+     - ``active_power``
+   * - C4
+     - The clamp level spread over 85 mV of the 100 mV window, 0.576 V at fs, 70 C and
+       0.661 V at sf, 70 C, because the domain's load at 70 C is pfet leakage (514 nA at fs,
+       32 nA at sf) that the nfet follower's VGS does not track.
+     - blocks
+     - A leakage replica of twenty narrow off pfets, mirrored 4 to 150 um into VVDD, and VREF at
+       1.22 V. The level holds 0.624 to 0.674 V at fs, sf and ff, 0 and 70 C.
+     - ``clamp_startup_level``, ``clamp_level_max``; ``make clamp-vref``
+   * - C5
+     - The bench writer printed times with six significant digits, so past 100 us input edges
+       collapsed, setup times moved by up to 0.5 ns and the wake deck's step train became
+       pairs of equal times. With a shorter deck the first read after the wake read 0 on every
+       bit at ss.
+     - blocks
+     - Times are printed with ten significant digits.
+     - ``wake_time``, ``wake_data_intact`` at ss
+   * - C6
+     - The operating point of the clamp deck took 340 s of one core, ten times over in each
+       sign-off run, because ngspice clears the matrix row of every ``.ic`` node in every
+       iteration.
+     - margin
+     - The array state is set on Q alone (140 s). ``.nodeset`` left every cell metastable.
+     - the sign-off run's time
+   * - C7
+     - The column block bench wrote with a stand-in cell of the old sizing and swung WDE to VDDA,
+       and failed a write at fs at the crossing fs, 0 C, VDDL 1.71 V.
+     - minor
+     - The bench uses ``apurel_bit`` and swings WDE to VDDL. It writes at fs in 0.117 ns.
+     - ``make crossings``
+   * - C8
+     - The res and cap settings of the crossings move only the kit's resistors and capacitors,
+       which the macro does not use, so the passive crossings repeat the device corners. The
+       wire loads are fixed estimates.
+     - minor
+     - None yet. The extracted array will replace the estimate of the array's wires.
+     - ``make crossings``

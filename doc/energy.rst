@@ -326,16 +326,18 @@ cells of this page's commit (schematic), against 80 uW. The trapezoidal rule rea
 gear on the first cells (108.4 against 107.8 uW in the diagnostic copy) and 2.0 uW above it on
 the present ones.
 
-What the power bench does not exercise
---------------------------------------
+Data that toggles
+-----------------
 
-The bench writes 0xAAAA at every write and reads it back, so after the first write and the
-first read of the window DL, DO, DOB and Q do not change. The level shifters' contention, the
-DL and DL-complement gates of the write drivers and the Q loads therefore stand at their idle
-cost in the table. A read that flips every
-output adds the level shifter and Q load charge of each changed bit, and a write that changes
-every data bit adds the DL and DL-complement gates of the changed columns (now 3.9 and 2.5 um of
-gate in each column, from 15.4 and 14 um).
+The table above was measured with the power bench as it then stood, which wrote 0xAAAA at every
+write and read it back, so DL, DO, DOB and Q did not change after the first access of the
+window. The bench now alternates 0xAAAA and 0x5555 between writes, so every bit of DL toggles in
+each write and every bit of Q in each read. ``signoff sim signoff/apurel.toml power --corner tt``
+on the netlists of this page gives 86.1 uW with the toggling data, against 76.4 uW with the same
+word in every access (both schematic, trapezoidal rule as the locked bench). The 9.7 uW, about
+0.49 pJ a cycle, are the level shifters' contention, the Q loads, the sense amplifier outputs and
+the DL and DL-complement gates of the write drivers (3.9 and 2.5 um of gate in each column). It
+is not yet split by block, and ``active_power`` stands open at 86.1 uW.
 
 How the energy was cut
 ----------------------

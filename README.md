@@ -4,8 +4,9 @@ Apurel is a 16-word by 16-bit SRAM hard macro on SKY130 (sky130A) for the always
 of a low-power processor. The array and its periphery run from an array supply VDDA of 0.85 to
 0.95 V through a PMOS power header, and the logic, the control and the output level shifters run
 from the logic supply VDDL of 1.71 to 1.89 V. In retention the header is off and an NMOS
-source-follower clamp holds the virtual array supply VVDD near 0.6 V from a reference VREF. One
-row is one word, so there is no column multiplexer.
+source-follower clamp holds the virtual array supply VVDD at 0.62 to 0.68 V from a reference
+VREF, helped by a replica of the domain's pfet leakage. One row is one word, so there is no
+column multiplexer.
 
 The cell is the differential 8T cell with EN-gated stacked transistors of "A Novel Low Power
 8T-cell Sub-threshold SRAM with Improved Read-SNM" (section III). A read pulls EN low before WL
@@ -56,7 +57,7 @@ and the entry discharge does not have to empty it.
 | VDDA | supply | 0.85 to 0.95 V | array supply, fed to VVDD through the header |
 | VDDL | supply | 1.71 to 1.89 V | logic, control, level shifters and outputs |
 | VSS | ground | | common ground |
-| VREF | input | analog | clamp reference, 1.2 V in the benches; draws no DC current |
+| VREF | input | analog | clamp reference, 1.22 V; draws no DC current |
 | CLK | input | VDDL | a rising edge starts an access and clocks the sequencer |
 | RST_N | input | VDDL | asynchronous reset of the logic, active low |
 | CS | input | VDDL | access request, sampled at the rising edge of CLK |
@@ -135,6 +136,8 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 |---|---|
 | `make demo` | installs the Python packages, builds the logic netlist, writes and reads four words at the typical corner, and plots the run to `build/func_tt.png` |
 | `make test` | installs the Python packages, builds everything, runs the unit tests and then `signoff run signoff/apurel.toml` |
+| `make crossings` | runs each block's shortest bench and func at the crossings of the ranges, and writes `doc/crossings.rst` (`JOBS`, and `MACRO_JOBS` whole-macro runs at once) |
+| `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
 
 A whole `signoff run` took 88 minutes of spec checks with five whole-macro runs at once on
 8 cores (the run above), and five is the most that fits in 23 GB. While you work, run one bench at one corner,
@@ -151,7 +154,7 @@ for example `signoff sim signoff/apurel.toml func --corner ss`.
 | `model/` | the Python SNM extractor |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review and the notes on design failures |
+| `doc/` | the design review, the notes on design failures, and the pages on active energy, retention, the crossings and the sign-off run's time |
 
 `apurel_array`, `apurel_rowdec`, `apurel_wires`, the macro top and the whole-macro decks are
 typed out by the scripts beside them, and `signoff run` checks that a fresh run of each script
