@@ -29,8 +29,8 @@ VREF
 
 You must supply VREF at 1.22 V. It draws no DC current: it only charges the follower's gate
 through a transmission gate. The table gives the range of VREF over which the level stays
-within 0.6 to 0.7 V. The search has not been run yet, so the datasheet cannot state a tolerance
-until it has.
+within 0.6 to 0.7 V at the corners that set each end, so VREF may lie within -51 mV and
++39 mV of its nominal value.
 
 .. list-table::
    :header-rows: 1
@@ -43,11 +43,11 @@ until it has.
      - 1.22 V
      - the value in every whole-macro testbench
    * - VREF, lowest
-     - not run yet
-     - ``make clamp-vref``, fs, 70 C, schematic (VVDD reaches 0.6 V)
+     - 1.169 V
+     - ``make clamp-vref`` on the netlists of 5f5dcc8, fs, 70 C, schematic (VVDD reaches 0.6 V)
    * - VREF, highest
-     - not run yet
-     - ``make clamp-vref``, sf, 70 C, schematic (VVDD reaches 0.7 V)
+     - 1.259 V
+     - ``make clamp-vref`` on the netlists of 5f5dcc8, sf, 70 C, schematic (VVDD reaches 0.7 V)
 
 ``make clamp-vref`` runs the clamp testbench twice, at the corner and temperature that give
 the lowest and the highest level (``CLAMP_LOW`` and ``CLAMP_HIGH``, by default ``fs:70`` and
@@ -117,16 +117,34 @@ The table gives the clamp testbench at every corner that was run with the replic
      - 0.6366
      - 10.7
      - ``--corner ff``
-   * - tt, ss
-     - 0 C, 70 C
-     - not run
-     - not run
-     - not run
-     -
+   * - tt (VDDA 0.9 V)
+     - 0 C
+     - 0.6369
+     - 0.6369
+     - 39.5
+     - ``--corner tt``
+   * - tt
+     - 70 C
+     - 0.6605
+     - 0.6605
+     - 19.7
+     - ``--corner tt``
+   * - ss (VDDA 0.85 V)
+     - 0 C
+     - 0.6362
+     - 0.6362
+     - 56.5
+     - ``--corner ss``
+   * - ss
+     - 70 C
+     - 0.6664
+     - 0.6664
+     - 27.3
+     - ``--corner ss``
 
 The lowest level is at fs, 70 C (24.2 mV above 0.6 V) and the highest at sf, 70 C (26.1 mV
-below 0.7 V). tt and ss have not been run with the replica yet, so the
-``clamp_startup_level`` and ``clamp_level_max`` rows are not confirmed there.
+below 0.7 V). The tt and ss rows come from the same command on the netlists after the active
+energy cuts and the bench changes of the same session, whose supply block is unchanged.
 
 Retention current
 -----------------
