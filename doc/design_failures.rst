@@ -488,3 +488,26 @@ of the clamp testbench with the same sources and gear, stopped at 24 us, was sto
 after 21 minutes without a result either. The plain retention testbench with gear took 7 to 18
 minutes in earlier runs.
 The cause is not known, and the table per block stays open.
+
+Sign-off run time
+-----------------
+
+The whole ``signoff run`` must end within 45 minutes on 8 cores and 23 GB. The run of 9800fdd
+took 88 minutes of spec checks, and the run of 6f9f0ef took 69 minutes (``bash .ci/run``
+on a clean clone, five runs at once). The attempts so far:
+
+1. The KLU solver, which gives the same waveforms at 0.47 times the analysis time, and at most
+   five whole-macro runs at once, the most that fits in memory (earlier runs).
+2. A maximum time step of 2 ns in the access decks, which read wrong bits and was dropped (the
+   note above).
+3. A start-up of three cycles instead of five, the wake deck started with its words in the
+   array instead of sixteen writes, and the array state set on Q alone, which cut the operating
+   point of the clamp deck from 340 s to 140 s (the notes above). ``.nodeset`` was tried in
+   place of ``.ic`` and left every cell metastable.
+
+The floor is set by memory and by the march. A whole-macro run holds about 3.9 GB, so only five
+run at once and three cores stand idle while they do. The march needs 64 accesses at every
+corner, about 1400 s of one core each, and the whole-macro benches together need about
+249 minutes of one core, so the run cannot end much before 50 minutes without a cut in the work
+of each access. The run time stays on ``signoff/pending``, and the user guide page "Sign-off run
+time" gives the time of every bench.

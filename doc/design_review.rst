@@ -335,7 +335,8 @@ by the crossings, and by the work on the sign-off run's time. Each names the run
        32 nA at sf) that the nfet follower's VGS does not track.
      - blocks
      - A leakage replica of twenty narrow off pfets, mirrored 4 to 150 um into VVDD, and VREF at
-       1.22 V. The level holds 0.624 to 0.674 V at fs, sf and ff, 0 and 70 C.
+       1.22 V. The whole sign-off run of 6f9f0ef gives 0.629 to 0.675 V at every corner, 0 and
+       70 C.
      - ``clamp_startup_level``, ``clamp_level_max``; ``make clamp-vref``
    * - C5
      - The bench writer printed times with six significant digits, so past 100 us input edges

@@ -146,6 +146,44 @@ The lowest level is at fs, 70 C (24.2 mV above 0.6 V) and the highest at sf, 70 
 below 0.7 V). The tt and ss rows come from the same command on the netlists after the active
 energy cuts and the bench changes of the same session, whose supply block is unchanged.
 
+The whole sign-off run of 6f9f0ef (``bash .ci/run`` on a clean clone, schematic) gives these
+levels in the same bench, the figures that the rows are judged on:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Level at 0 C (V)
+     - Settle at 0 C (us)
+     - Level at 70 C (V)
+     - Settle at 70 C (us)
+   * - tt
+     - 0.6369
+     - 39.5
+     - 0.6605
+     - 19.7
+   * - ss
+     - 0.6362
+     - 56.5
+     - 0.6664
+     - 27.3
+   * - ff
+     - 0.6378
+     - 28.3
+     - 0.6430
+     - 11.7
+   * - sf
+     - 0.6418
+     - 21.7
+     - 0.6745
+     - 13.2
+   * - fs
+     - 0.6305
+     - 70.1
+     - 0.6286
+     - 16.4
+
 Retention current
 -----------------
 
@@ -153,9 +191,10 @@ The budget of the retention current at ff, 70 C (VDDA 0.95 V, VDDL 1.89 V, clock
 given below. The measured column is empty because the measurement per block has not completed.
 It is taken from a diagnostic copy of the retention testbench with a zero-volt source in series
 with each block's supply pins, integrated with gear once VVDD has settled, and that copy did not
-finish within 32 minutes (see the design failure notes). The last figure of the
-``retention_current`` row, 0.537 uA, was made before the replica was added and is not valid for
-the present netlist.
+finish within 32 minutes (see the design failure notes). The whole sign-off run of 6f9f0ef gives 0.553 uA for the
+``retention_current`` row (VDDA 0.546 uA, VDDL 0.007 uA, gear, settling ratio 0.32 %, schematic),
+which also meets the 0.6 uA stretch row. With the clock running in retention the same run gives
+2.78 uA, and VVDD stays at 0.646 V or more.
 
 .. list-table::
    :header-rows: 1

@@ -76,7 +76,7 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 ## Results
 
 The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
-(`bash .ci/run` on a clean clone of 9800fdd, with an empty HOME and `-j 5`). Every figure comes
+(`bash .ci/run` on a clean clone of 6f9f0ef, with an empty HOME and `-j 5`). Every figure comes
 from the schematic netlist with estimated wire loads. The array is not drawn yet, so the rows
 named "extracted" are judged on the schematic, and no figure comes from an extracted layout.
 Open rows stand on `signoff/pending` with their figure.
@@ -88,37 +88,42 @@ Open rows stand on `signoff/pending` with their figure.
 | function_fs_hot | 0 errors | 0 | fs, 70 C | met |
 | march_all_rows | 0 errors | 0 at every corner | all | met |
 | march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted | at most 20 ns | 9.50 ns worst (ss), 4.28 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted_stretch | at most 12 ns | 9.50 ns worst (schematic) | all | stretch, met |
+| access_extracted | at most 20 ns | 10.03 ns worst (ss), 4.50 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted_stretch | at most 12 ns | 10.03 ns worst (schematic) | all | stretch, met |
 | read_snm | at least 100 mV, mean minus 3 sigma | 281.8 mV worst (fs) | all, 0.85 V | met |
 | hold_snm_retention | at least 50 mV, mean minus 3 sigma | 100.5 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
 | write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 81.9 mV | fs, 70 C | met |
-| retention_current | at most 1.5 uA | 0.537 uA (VDDA 0.530, VDDL 0.007, gear, settling ratio 0.29 %) | ff, 70 C | met |
-| retention_current_stretch | at most 0.6 uA | 0.537 uA | ff, 70 C | stretch, met |
-| wake_time | at most 300 ns | 209.3 ns | ss | met |
+| retention_current | at most 1.5 uA | 0.553 uA (VDDA 0.546, VDDL 0.007, gear, settling ratio 0.32 %) | ff, 70 C | met |
+| retention_current_stretch | at most 0.6 uA | 0.553 uA | ff, 70 C | stretch, met |
+| wake_time | at most 300 ns | 210.0 ns | ss | met |
 | wake_data_intact | 0 errors | 0 | ss | met |
-| wake_from_settled_retention | at most 10 mV | 2.54 mV | ss | met |
-| active_power | at most 80 uW | 106.5 uW | tt | open |
-| clamp_startup_level | at least 0.6 V | 0.576 V at fs, 70 C; 0.613 V or more elsewhere | all, 0 and 70 C | open |
-| clamp_startup_settled | at most 1000 us | 84.9 us worst (fs, 0 C) | all, 0 and 70 C | met |
-| clamp_level_max | at most 0.7 V | 0.661 V worst (sf, 70 C) | all, 0 and 70 C | met |
-| sa_offset_sigma | at most 10 mV sigma | 8.6 mV at tt, 7.6 mV at fs | tt and fs | met |
-| sense_split | at least 39 mV | 139.9 mV, the smallest over every bit of every read | fs | met |
-| vvdd_droop | at most 30 mV | 19.9 mV worst (ff), 11.8 mV best (ss) | all | met |
-| vvdd_recovery | at most 5 mV | 0.67 mV worst (sf) | all | met |
-| write_restore | at least 90 % | 99.8 % worst (sf) | all | met |
-| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 146.5 mV | fs, 70 C, 30 seeds | met |
-| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 147.2 mV | ss, 30 seeds | met |
+| wake_from_settled_retention | at most 10 mV | 0.83 mV | ss | met |
+| active_power | at most 80 uW | 86.0 uW, every bit of DL and Q toggling in each access | tt | open |
+| clamp_startup_level | at least 0.6 V | 0.629 V worst (fs, 70 C) | all, 0 and 70 C | met |
+| clamp_startup_settled | at most 1000 us | 70.1 us worst (fs, 0 C) | all, 0 and 70 C | met |
+| clamp_level_max | at most 0.7 V | 0.675 V worst (sf, 70 C) | all, 0 and 70 C | met |
+| sa_offset_sigma | at most 10 mV sigma | 8.3 mV at tt, 7.4 mV at fs | tt and fs | met |
+| sense_split | at least 39 mV | 159.5 mV, the smallest over every bit of every read | fs | met |
+| vvdd_droop | at most 30 mV | 12.8 mV worst (ff), 8.7 mV best (fs) | all | met |
+| vvdd_recovery | at most 5 mV | 0.55 mV worst (sf) | all | met |
+| write_restore | at least 90 % | 99.79 % worst (sf) | all | met |
+| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 147.3 mV | fs, 70 C, 30 seeds | met |
+| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 151.9 mV | ss, 30 seeds | met |
 | slice_writes_fs_hot | 0 errors in every sample | 0 | fs, 70 C, 30 seeds | met |
 | slice_writes_ss_cold | 0 errors in every sample | 0 | ss, 30 seeds | met |
 | model_access_agreement | at most 15 % | no model bench in the configuration | all | open |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset_unknowns | 0 | 0 unknown outputs | RTL | met |
 | flow_route_violations | 0 | 0 | slow and fast Liberty | met |
-| flow setup and hold slack | at least 0 ns | setup 14.35 ns slow, 14.85 ns fast; hold 0.395 ns slow, 0.286 ns fast (5% derate) | slow and fast Liberty | met |
+| flow setup and hold slack | at least 0 ns | setup 14.51 ns slow, 14.85 ns fast; hold 0.335 ns slow, 0.281 ns fast (5% derate) | slow and fast Liberty | met |
 
 Both planted faults were caught in the same run: the sense enable gated by WEL gives 32 wrong
 bits in func at tt, and the wake with one wait cycle fails the logic bench.
+
+The energy per block and supply at tt is on the user guide page "Active energy" (`doc/energy.rst`),
+the retention level, the VREF range and the retention budget on "Retention" (`doc/retention.rst`),
+the crossings on "Crossings" (`doc/crossings.rst`) and the time of every bench on "Sign-off run
+time" (`doc/run_time.rst`). The retention current per block is not measured yet.
 
 func at tt with gear integration, against the default trapezoidal rule, was run once with
 `signoff sim` on the netlists of a6e1483, before the control rework (schematic): every Q strobe agreed within
@@ -139,8 +144,9 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make crossings` | runs each block's shortest bench and func at the crossings of the ranges, and writes `doc/crossings.rst` (`JOBS`, and `MACRO_JOBS` whole-macro runs at once) |
 | `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
 
-A whole `signoff run` took 88 minutes of spec checks with five whole-macro runs at once on
-8 cores (the run above), and five is the most that fits in 23 GB. While you work, run one bench at one corner,
+A whole `signoff run` took 69 minutes of spec checks with five whole-macro runs at once on
+8 cores (the run above), and five is the most that fits in 23 GB. The 45 minute limit is not
+met, and the run time stands on `signoff/pending`. While you work, run one bench at one corner,
 for example `signoff sim signoff/apurel.toml func --corner ss`.
 
 ## Layout of the project
