@@ -3,7 +3,10 @@
 import argparse
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
+
+from make_benches import settled_level_lines
 
 LEVEL_MIN_V = 0.6
 LEVEL_MAX_V = 0.7
@@ -14,15 +17,7 @@ STEPS = 6
 # waits longer because the entry discharge and the leakage are weaker there.
 HOLD_US = {0: (100.0, 30.0), 70: (40.0, 12.0)}
 
-CONFIG = """include = "signoff/apurel.limits.toml"
-
-[spice]
-options = "klu"
-
-[library]
-cells = ["apurel_bit", "apurel_rowdec", "apurel_ctrl", "apurel_col", "apurel_sa", "apurel_ls", "apurel_pwr", "apurel_wires", "apurel_write_replica"]
-schematic = "cells/{{cell}}.spice"
-{benches}"""
+SIGNOFF_CONFIG = Path("signoff/apurel.toml")
 
 BENCH = """
 [[bench]]
@@ -30,6 +25,17 @@ name = "{name}"
 deck = "{deck}"
 minutes = 60
 """
+
+
+def configuration(benches):
+    """The sign-off configuration's limits, solver and cells, with the search benches."""
+    with SIGNOFF_CONFIG.open("rb") as handle:
+        signoff = tomllib.load(handle)
+    cells = ", ".join(f'"{cell}"' for cell in signoff["library"]["cells"])
+    return (f'include = "{signoff["include"]}"\n\n'
+            f'[spice]\noptions = "{signoff["spice"]["options"]}"\n\n'
+            f'[library]\ncells = [{cells}]\nschematic = "{signoff["library"]["schematic"]}"\n'
+            + benches)
 
 
 def base_deck(clamp_deck):
@@ -79,24 +85,17 @@ def search_deck(body, vref, direction, limit, temp):
               "set num_threads=1",
               "run"]
 
-    # measure each step
+    # measure each step, sampled on whole nanoseconds
     for k in range(STEPS + 1):
         length = (ends[k] - ends[k - 1]) if k else ends[0] - start
         t3 = ends[k]
         t2 = t3 - 0.3 * length
         t1 = t2 - 0.3 * length
-        lines += [f"meas tran level_{k}_1 find v(xmacro.VVDD) at={t1:.0f}n",
-                  f"meas tran level_{k}_2 find v(xmacro.VVDD) at={t2:.0f}n",
-                  f"meas tran level_{k}_3 find v(xmacro.VVDD) at={t3:.0f}n",
-                  f"let curve_{k} = level_{k}_1 + level_{k}_3 - 2*level_{k}_2",
-                  f"let level_{k} = level_{k}_3",
-                  f"if abs(curve_{k}) > 1e-6",
-                  f"  let level_{k} = level_{k}_3 - (level_{k}_3 - level_{k}_2)^2/curve_{k}",
-                  "end",
-                  f'echo "step {k}: VREF {values[k]:.4f} V, level $&level_{k} V"']
+        lines += settled_level_lines(round(t1), round(t2), round(t3), f"level_{k}")
+        lines.append(f'echo "step {k}: VREF {values[k]:.4f} V, level $&level_{k} V"')
 
     # interpolate the first step that crosses the limit
-    beyond = "gt" if limit > 0.65 else "lt"
+    beyond = "gt" if direction > 0 else "lt"
     lines += ["let found = 0",
               "let vref_edge = 0",
               f"if level_0 {beyond} {limit}",
@@ -140,7 +139,7 @@ def main():
         benches += BENCH.format(name=f"clamp_vref_{name}", deck=deck)
         print(f"clamp_vref: wrote {deck}")
     config = out / "clamp_vref.toml"
-    config.write_text(CONFIG.format(benches=benches))
+    config.write_text(configuration(benches))
 
     # run each end, one whole-macro run at a time
     results = {}
