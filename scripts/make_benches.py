@@ -43,6 +43,14 @@ class Sequence:
         return [k for k, c in enumerate(self.cycles) if c.cs and not c.ret]
 
 
+def number(value):
+    """A time or a quantity for a deck, with ten significant digits.
+
+    Six digits, the default of :g, moves a time past 100 us by up to 0.5 ns.
+    """
+    return f"{value:.10g}"
+
+
 def edge_time(k):
     """Rising CLK edge of cycle k (ns); cycle 0 starts after a settle time."""
     return 20.0 + k * PERIOD_NS
@@ -54,8 +62,8 @@ def pwl(points):
     for t, value in points:
         if value == level:
             continue
-        text.append(f"{t:.10g}n {{{level}*vddl}}")
-        text.append(f"{t + EDGE_NS:.10g}n {{{value}*vddl}}")
+        text.append(f"{number(t)}n {{{level}*vddl}}")
+        text.append(f"{number(t + EDGE_NS)}n {{{value}*vddl}}")
         level = value
     return " ".join(text)
 
@@ -86,7 +94,7 @@ def step_train(windows):
     for start, stop in windows:
         count = int(round((stop - start) / STEP_NS))
         points += [start + i * STEP_NS for i in range(count + 1)]
-    values = [f"{t:.10g}n {i % 2}" for i, t in enumerate(points)]
+    values = [f"{number(t)}n {i % 2}" for i, t in enumerate(points)]
     lines = ["Vstep step 0 pwl("]
     for i in range(0, len(values), 12):
         lines.append("+ " + " ".join(values[i:i + 12]))
@@ -154,7 +162,7 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     if initial_words is not None:
         lines += array_state_lines(initial_words) + [""]
     lines += [".param vref=1.22"] + list(options) + [
-              f".tran 0.1n {stop:.10g}n 0 {max_step_ns:.10g}n",
+              f".tran 0.1n {number(stop)}n 0 {number(max_step_ns)}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
                                   + [f"v(Q{i})" for i in range(BITS)] + list(extra_save)),
               ".control",
@@ -178,7 +186,7 @@ def check_lines(seq):
         strobe = edge_time(k + 1) - 5.0
         for i in range(BITS):
             bit = (c.expect >> i) & 1
-            lines.append(f"meas tran q_{k}_{i} find v(Q{i}) at={strobe:.10g}n")
+            lines.append(f"meas tran q_{k}_{i} find v(Q{i}) at={number(strobe)}n")
             wrong = f"(q_{k}_{i} gt halfl)" if bit == 0 else f"(1 - (q_{k}_{i} gt halfl))"
             lines.append(f"let errors = errors + {wrong}")
     return lines
@@ -201,12 +209,12 @@ def wl_pulse_lines(seq):
             if seq.cycles[k].address != row:
                 continue
             start, stop = edge_time(k), edge_time(k + 1)
-            lines += [f"let own = mean(rises*(later ge {start * 1e-9:.10g})*(later lt {stop * 1e-9:.10g}))"
+            lines += [f"let own = mean(rises*(later ge {number(start * 1e-9)})*(later lt {number(stop * 1e-9)}))"
                       "*(points-1)",
                       "let stray = stray - own",
                       "let wl_pulse_errors = wl_pulse_errors + abs(own - 1)",
                       "if abs(own - 1) gt 0.5",
-                      f'  echo "WL{row} pulses $&own times in the access at {start:.10g} ns"',
+                      f'  echo "WL{row} pulses $&own times in the access at {number(start)} ns"',
                       "end"]
         lines += ["let wl_pulse_errors = wl_pulse_errors + stray",
                   "if stray gt 0.5",
@@ -226,8 +234,8 @@ def vvdd_lines(seq):
              "let recovery = 0"]
     for k in seq.accesses():
         start, stop = edge_time(k), edge_time(k + 1)
-        lines += [f"meas tran vvdd_min_{k} min v(xmacro.VVDD) from={start:.10g}n to={stop:.10g}n",
-                  f"meas tran vvdd_end_{k} find v(xmacro.VVDD) at={stop - 1:.10g}n",
+        lines += [f"meas tran vvdd_min_{k} min v(xmacro.VVDD) from={number(start)}n to={number(stop)}n",
+                  f"meas tran vvdd_end_{k} find v(xmacro.VVDD) at={number(stop - 1)}n",
                   f"let droop = max(droop, vdda_level - vvdd_min_{k})",
                   f"let recovery = max(recovery, abs(vdda_level - vvdd_end_{k}))"]
     lines += ["let vvdd_droop_mv = droop*1000",
@@ -245,7 +253,7 @@ def split_lines(seq):
         if c.expect is None:
             continue
         lines.append(f"meas tran tsae_{k} when v(xmacro.SAE)=halfa rise=1 "
-                     f"from={edge_time(k):.10g}n to={edge_time(k + 1):.10g}n")
+                     f"from={number(edge_time(k))}n to={number(edge_time(k + 1))}n")
         for i in range(BITS):
             lines.append(f"meas tran bl_{k}_{i} find v(xmacro.BL{i}) at=tsae_{k}")
             lines.append(f"meas tran blb_{k}_{i} find v(xmacro.BLB{i}) at=tsae_{k}")
@@ -324,8 +332,8 @@ def edge():
             for i in range(BITS):
                 direction = "rise" if (c.expect >> i) & 1 else "fall"
                 lines.append(f"meas tran tq_{k}_{i} when v(Q{i})=halfl {direction}=1 "
-                             f"from={edge_time(k):.10g}n to={edge_time(k + 1):.10g}n")
-                lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {edge_time(k) * 1e-9:.10g})")
+                             f"from={number(edge_time(k))}n to={number(edge_time(k + 1))}n")
+                lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {number(edge_time(k) * 1e-9)})")
         previous_read = c.expect is not None
     lines += ["let t_access_ns = t_access*1e9", 'echo "t_access_ns = $&t_access_ns"']
     return deck(seq, lines)
@@ -346,11 +354,11 @@ def power():
     start, stop = edge_time(first), edge_time(len(seq.cycles))
     lines = check_lines(seq) + [ECHO_ERRORS] + [
         "* both macro supplies over whole cycles; the input buffers have their own supply",
-        f"meas tran e_vdda integ i(Vvdda) from={start:.10g}n to={stop:.10g}n",
-        f"meas tran e_vddl integ i(Vvddl) from={start:.10g}n to={stop:.10g}n",
+        f"meas tran e_vdda integ i(Vvdda) from={number(start)}n to={number(stop)}n",
+        f"meas tran e_vddl integ i(Vvddl) from={number(start)}n to={number(stop)}n",
         "let vdda_level = v(vdda_source)[0]",
         "let vddl_level = v(vddl_source)[0]",
-        f"let p_active_uw = -(e_vdda*vdda_level + e_vddl*vddl_level)/{(stop - start) * 1e-9:.10g}*1e6",
+        f"let p_active_uw = -(e_vdda*vdda_level + e_vddl*vddl_level)/{number((stop - start) * 1e-9)}*1e6",
         'echo "p_active_uw = $&p_active_uw"']
     return deck(seq, lines, extra_save=["v(vdda_source)", "v(vddl_source)"])
 
@@ -376,14 +384,14 @@ def settled_current_lines(start, stop, name, settling=False):
     """Average current of both supplies over a window, and the C dV/dt share of it."""
     seconds = (stop - start) * 1e-9
     lines = [
-        f"meas tran q_vdda_{name} integ i(Vvdda) from={start:.10g}n to={stop:.10g}n",
-        f"meas tran q_vddl_{name} integ i(Vvddl) from={start:.10g}n to={stop:.10g}n",
-        f"meas tran v_start_{name} find v(xmacro.VVDD) at={start:.10g}n",
-        f"meas tran v_stop_{name} find v(xmacro.VVDD) at={stop:.10g}n",
-        f"let {name}_vdda_ua = -q_vdda_{name}/{seconds:.10g}*1e6",
-        f"let {name}_vddl_ua = -q_vddl_{name}/{seconds:.10g}*1e6",
+        f"meas tran q_vdda_{name} integ i(Vvdda) from={number(start)}n to={number(stop)}n",
+        f"meas tran q_vddl_{name} integ i(Vvddl) from={number(start)}n to={number(stop)}n",
+        f"meas tran v_start_{name} find v(xmacro.VVDD) at={number(start)}n",
+        f"meas tran v_stop_{name} find v(xmacro.VVDD) at={number(stop)}n",
+        f"let {name}_vdda_ua = -q_vdda_{name}/{number(seconds)}*1e6",
+        f"let {name}_vddl_ua = -q_vddl_{name}/{number(seconds)}*1e6",
         f"let {name}_ua = {name}_vdda_ua + {name}_vddl_ua",
-        f"let dvdt_{name} = (v_stop_{name} - v_start_{name})/{seconds:.10g}",
+        f"let dvdt_{name} = (v_stop_{name} - v_start_{name})/{number(seconds)}",
         f"let settling_{name}_pct = 100*abs({VVDD_CAPACITANCE_PF}e-12*dvdt_{name})/({name}_ua*1e-6)",
         "",
         "* drop a figure whose supply share integrates below zero",
@@ -414,7 +422,7 @@ def retention():
     lines = settled_current_lines(stopped_end - 4000, stopped_end, "i_ret", settling=True)
     lines += settled_current_lines(stop - 1000, stop, "i_ret_clocked")
     lines += [
-        f"meas tran v_min_clocked min v(xmacro.VVDD) from={stopped_end:.10g}n to={stop:.10g}n",
+        f"meas tran v_min_clocked min v(xmacro.VVDD) from={number(stopped_end)}n to={number(stop)}n",
         'echo "v_ret_min_clocked_v = $&v_min_clocked"',
     ]
 
@@ -428,9 +436,9 @@ def retention():
 def settled_level_lines(t1, t2, t3, name):
     """Final level of an exponential settle from three equally spaced samples (Aitken)."""
     return [
-        f"meas tran {name}_1 find v(xmacro.VVDD) at={t1:.10g}n",
-        f"meas tran {name}_2 find v(xmacro.VVDD) at={t2:.10g}n",
-        f"meas tran {name}_3 find v(xmacro.VVDD) at={t3:.10g}n",
+        f"meas tran {name}_1 find v(xmacro.VVDD) at={number(t1)}n",
+        f"meas tran {name}_2 find v(xmacro.VVDD) at={number(t2)}n",
+        f"meas tran {name}_3 find v(xmacro.VVDD) at={number(t3)}n",
         f"let {name}_curve = {name}_1 + {name}_3 - 2*{name}_2",
         f"let {name} = {name}_3",
         f"if abs({name}_curve) > 1e-6",
@@ -448,11 +456,11 @@ def clamp():
     stop = edge_time(len(seq.cycles))
     span = (stop - entry) / 3
     lines = settled_level_lines(stop - 2 * span, stop - span, stop, "v_final") + [
-        f"meas tran v_min_transient min v(xmacro.VVDD) from={entry:.10g}n to={stop:.10g}n",
+        f"meas tran v_min_transient min v(xmacro.VVDD) from={number(entry)}n to={number(stop)}n",
         "let v_ret_min = min(v_min_transient, v_final)",
         "let band = v_final + 0.01",
-        f"meas tran t_band when v(xmacro.VVDD)=band fall=last from={entry:.10g}n to={stop:.10g}n",
-        f"let t_settle_us = (t_band - {entry * 1e-9:.10g})*1e6",
+        f"meas tran t_band when v(xmacro.VVDD)=band fall=last from={number(entry)}n to={number(stop)}n",
+        f"let t_settle_us = (t_band - {number(entry * 1e-9)})*1e6",
         'echo "v_ret_min_v = $&v_ret_min"',
         'echo "v_ret_final_v = $&v_final"',
         'echo "t_settle_us = $&t_settle_us"',
@@ -491,7 +499,7 @@ def wake():
     span = (held - entry) / 3
     lines = check_lines(seq) + settled_level_lines(held - 2 * span, held - span, held, "v_settled")
     lines += [ECHO_ERRORS,
-              f"meas tran v_at_wake find v(xmacro.VVDD) at={held:.10g}n",
+              f"meas tran v_at_wake find v(xmacro.VVDD) at={number(held)}n",
               "let vvdd_over_settled_mv = abs(v_at_wake - v_settled)*1000",
               'echo "vvdd_over_settled_mv = $&vvdd_over_settled_mv"',
               "",
@@ -504,10 +512,10 @@ def wake():
     start, stop = edge_time(first), edge_time(first + 1)
     for i in range(BITS):
         wrong = f"(q_{first}_{i} gt halfl)" if not (words[0] >> i) & 1 else f"(1 - (q_{first}_{i} gt halfl))"
-        lines += [f"meas tran wake_low_{i} min v(Q{i}) from={start:.10g}n to={stop:.10g}n",
-                  f"meas tran wake_high_{i} max v(Q{i}) from={start:.10g}n to={stop:.10g}n",
+        lines += [f"meas tran wake_low_{i} min v(Q{i}) from={number(start)}n to={number(stop)}n",
+                  f"meas tran wake_high_{i} max v(Q{i}) from={number(start)}n to={number(stop)}n",
                   f"if (wake_low_{i} lt halfl) * (wake_high_{i} gt halfl) * (1 - {wrong}) gt 0.5",
-                  f"  meas tran tw_{i} when v(Q{i})=halfl cross=last from={start:.10g}n to={stop:.10g}n",
+                  f"  meas tran tw_{i} when v(Q{i})=halfl cross=last from={number(start)}n to={number(stop)}n",
                   f"  let t_last = max(t_last, tw_{i})",
                   "else",
                   "  let wake_failed_bits = wake_failed_bits + 1",
@@ -517,7 +525,7 @@ def wake():
               "if wake_failed_bits gt 0",
               '  echo "t_wake_ns is not given: $&wake_failed_bits bits fail the first read"',
               "else",
-              f"  let t_wake_ns = (t_last - {edge_time(wake_edge) * 1e-9:.10g})*1e9",
+              f"  let t_wake_ns = (t_last - {number(edge_time(wake_edge) * 1e-9)})*1e9",
               '  echo "t_wake_ns = $&t_wake_ns"',
               "end"]
     return deck(seq, lines, max_step_ns=20, step_windows=access_windows(seq),
