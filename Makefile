@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings clamp-vref
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings clamp-vref supply-split
 
 all: logic netlists
 
@@ -84,3 +84,11 @@ CLAMP_HIGH ?= sf:70
 
 clamp-vref: logic
 	$(PYTHON) scripts/clamp_vref.py --low $(CLAMP_LOW) --high $(CLAMP_HIGH)
+
+# Split the supply charge of a whole-macro bench by block, with gear integration
+# SPLIT_BENCH is power (charge a read and a write cycle) or retention (current a block).
+SPLIT_BENCH ?= power
+SPLIT_CORNER ?= tt
+
+supply-split: logic
+	$(PYTHON) scripts/supply_split.py $(SPLIT_BENCH) --corner $(SPLIT_CORNER)
