@@ -10,18 +10,21 @@ XHDR VVDD hdr_gate VDDA VDDA sky130_fd_pr__pfet_01v8 w=2000 l=0.15 nf=200 as=292
 * VVDD decap
 * About 85 pF of gate, which supplies the access itself. A read draws up to 2.35 pC at ss and
 * sf, 0 C and VVDD droops 12.5 mV, and 30 mV is reached only at about 3.7 pC.
-XDC dcap_b VVDD dcap_b VSS sky130_fd_pr__nfet_01v8 w=2560 l=4 nf=256 as=374.1 ad=371.2 ps=2654.82 pd=2634.24
+XDC VSS dcap_top VSS VSS sky130_fd_pr__nfet_01v8 w=2560 l=4 nf=256 as=374.1 ad=371.2 ps=2654.82 pd=2634.24
 
-* Switch the decap's channel side to VSS while the header is on. In retention dcap_b floats,
-* so the entry discharge sees its junctions in series with the gate and not 85 pF. At 50 um
-* the switch adds 0.2 mV to the droop of a 2.5 pC access at sf, and 2.5 mV at 20 um.
-XDSW dcap_b hdr_b VSS VSS sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=5 as=8.7 ad=8.7 ps=61.74 pd=61.74
+* Switch the decap's gate off VVDD in retention, so that it keeps its charge and neither loads
+* the entry discharge nor feeds VVDD. With the switch on the channel side instead, the floating
+* channel relaxed for milliseconds and sourced 60 nA into VVDD at ff, 70 C while the retention
+* current was measured. With its source on VVDD the switch has about half the gate drive of a
+* grounded one: at 300 um it adds 2.2 mV at ss and 0.4 mV at sf to the droop of a 2.5 pC access.
+XDSW VVDD hdr_b dcap_top VSS sky130_fd_pr__nfet_01v8 w=300 l=0.15 nf=30 as=46.4 ad=43.5 ps=329.28 pd=308.7
 * header gate driver
 * The sequencer's flop cannot drive the 2000 um gate (about 6 pF) by itself: at sf, 0 C its
 * output had not risen by the next clock edge, the sequencer read it back as low and the header
 * never turned off. Two VDDL inverters drive the gate, and the first one also switches the decap.
-XHB_N hdr_b HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XHB_P hdr_b HDR_OFF VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* hdr_b also carries the decap switch's 0.55 pF of gate, and switches only on a mode change
+XHB_N hdr_b HDR_OFF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XHB_P hdr_b HDR_OFF VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XHG_N hdr_gate hdr_b VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XHG_P hdr_gate hdr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=0.87 ad=0.58 ps=7.74 pd=5.16 nf=2
 

@@ -485,9 +485,36 @@ A diagnostic copy of ``benches/retention.sp`` with a zero-volt source in series 
 block's supply pins, integrated with gear, was stopped at ff, 70 C after 32 minutes of run time
 without a result, and its memory no longer grew, so it was taking very few time points. A copy
 of the clamp testbench with the same sources and gear, stopped at 24 us, was stopped
-after 21 minutes without a result either. The plain retention testbench with gear took 7 to 18
-minutes in earlier runs.
-The cause is not known, and the table per block stays open.
+after 21 minutes without a result either. That copy was not kept, so the cause of the stall is
+not known. ``scripts/supply_split.py`` (``make supply-split SPLIT_BENCH=retention
+SPLIT_CORNER=ff``) writes such a copy afresh, with one source for each kind of block and one for
+each part of ``apurel_pwr``. On the netlists of dbd7522 it finished in 7 minutes and gave
+0.553 uA, the figure of the plain testbench, so the split changes nothing that the row reads.
+
+Decap relaxing into VVDD in retention
+-------------------------------------
+
+That first split showed the VVDD decap sourcing 60.2 nA into VVDD while the retention current
+was integrated (16.5 to 20.5 us at ff, 70 C, schematic). The decap's channel side was switched
+to VSS while the header was on and floated in retention. When VVDD fell to the clamp level, the
+85 pF gate pushed the floating channel below VSS, and the channel then crept back through its
+junctions for milliseconds. A block testbench of ``apurel_pwr`` alone at ff, 70 C (a scratch
+copy of ``benches/blocks/pwr_entry.sp`` held for 3 ms, schematic) gave 67 nA from the decap at
+20 us, 13 nA at 100 us and 2.5 nA at 1 ms. VVDD itself had settled (the retention testbench
+printed a ratio of C_VVDD dV/dt to the current of 0.32 %), so its settling check could not see
+the decap, and the row read the retention current about 9 % low.
+
+The switch now sits on the decap's gate side, between VVDD and the gate, and the channel side
+is tied to VSS. In retention the decap keeps its charge and is cut off VVDD, so nothing in the
+domain relaxes slowly, the entry discharge no longer sees the decap's junctions, and at the wake
+the charged decap lifts VVDD at once. With its source on VVDD the switch has about half the
+gate drive of the grounded one. In ``benches/blocks/pwr_access.sp`` (2.5 pC an access,
+schematic) 300 um adds 2.2 mV at ss and 0.4 mV at sf to the droop (18.8 and 20.3 mV), where
+100 um added 7.0 and 5.3 mV. The settling of ``benches/blocks/pwr_entry.sp`` fell from 29.7 to
+15.3 us at ff and from 71.6 to 37.6 us at ss. The supply split of the retention testbench at
+ff, 70 C then gives no current from the decap and the same figure in both halves of the window,
+and the retention current reads 0.603 uA, against 0.553 uA before. The 0.6 uA stretch row is
+no longer met.
 
 Sign-off run time
 -----------------

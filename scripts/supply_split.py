@@ -29,7 +29,7 @@ BLOCKS = [
 # Devices of apurel_pwr by part, and the supply nets that each part draws from
 POWER_PARTS = [
     ("header", r"XHDR$", ["VDDA"]),
-    ("decap", r"XDC$", ["VVDD"]),
+    ("decap", r"XDSW$", ["VVDD"]),
     ("clamp", r"XCLAMP$", ["VDDA", "VVDD"]),
     ("replica", r"XL[SDO]\d*$", ["VDDA", "VVDD"]),
     ("discharge", r"XDIS_D$", ["VVDD"]),
@@ -38,7 +38,7 @@ POWER_PARTS = [
 # Bench windows: (name, kind, start in ns, length in ns)
 WINDOWS = {
     "power": [(f"w{k}", "write" if k % 2 == 0 else "read", 170 + 50 * k, 50) for k in range(8)],
-    "retention": [("hold", "retention", 16520, 4000)],
+    "retention": [("early", "first half", 16520, 2000), ("late", "second half", 18520, 2000)],
 }
 
 SUPPLY_OF = {"VDDL": "vddl", "VVDD": "vdd", "VDDA": "vdd"}
@@ -150,7 +150,7 @@ def parse_charges(log_text, bench):
 
 def table(charges, bench, supplies):
     """Rows of mean charge by window kind (fC), or mean current (nA) for a retention window."""
-    kinds = sorted({kind for _, kind, *_ in WINDOWS[bench]})
+    kinds = list(dict.fromkeys(kind for _, kind, *_ in WINDOWS[bench]))
     rows = []
     for block, supply, _ in measured_sources():
         row = {"block": block, "supply": supply}
@@ -160,7 +160,7 @@ def table(charges, bench, supplies):
                 values = [charges[(block, supply, w)] for w, _ in windows]
             except KeyError as missing:
                 raise SystemExit(f"supply_split: no charge for {missing}")
-            if kind == "retention":
+            if kind not in ("read", "write"):
                 row[kind] = float(np.mean([q / (length * 1e-9) for q, (_, length) in zip(values, windows)])) * 1e9
             else:
                 row[kind] = float(np.mean(values)) * 1e15
@@ -216,7 +216,7 @@ def main():
         supplies[key] = float(found.group(1))
 
     kinds, rows = table(charges, args.bench, supplies)
-    unit = "nA" if kinds == ["retention"] else "fC"
+    unit = "fC" if "read" in kinds else "nA"
     header = ["block", "supply"] + [f"{k} ({unit})" for k in kinds] + (["pJ a cycle"] if "read" in kinds else [])
     print("  ".join(f"{h:>16}" for h in header))
     for row in rows:
