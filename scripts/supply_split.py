@@ -150,7 +150,7 @@ def parse_charges(log_text, bench):
 
 def table(charges, bench, supplies):
     """Rows of mean charge by window kind (fC), or mean current (nA) for a retention window."""
-    kinds = list(dict.fromkeys(kind for _, kind, *_ in WINDOWS[bench]))
+    kinds = sorted({kind for _, kind, *_ in WINDOWS[bench]})
     rows = []
     for block, supply, _ in measured_sources():
         row = {"block": block, "supply": supply}
