@@ -87,8 +87,11 @@ clamp-vref: logic
 
 # Split the supply charge of a whole-macro bench by block, with gear integration
 # SPLIT_BENCH is power (charge a read and a write cycle) or retention (current a block).
+# SPLIT_DEVICES=ctrl splits that block device by device as well, into build/split_ctrl.
 SPLIT_BENCH ?= power
 SPLIT_CORNER ?= tt
+SPLIT_DEVICES ?=
 
 supply-split: logic
-	$(PYTHON) scripts/supply_split.py $(SPLIT_BENCH) --corner $(SPLIT_CORNER)
+	$(PYTHON) scripts/supply_split.py $(SPLIT_BENCH) --corner $(SPLIT_CORNER) \
+		$(if $(SPLIT_DEVICES),--devices $(SPLIT_DEVICES) --build build/split_$(SPLIT_DEVICES))

@@ -43,6 +43,11 @@ WINDOWS = {
 
 SUPPLY_OF = {"VDDL": "vddl", "VVDD": "vdd", "VDDA": "vdd"}
 
+# Devices of one block split one by one, filled in by --devices
+DEVICE_BLOCK = {"ctrl": ("apurel_ctrl", "Xctrl")}
+DEVICE_PARTS = []
+DEVICE_SPLIT = [None]
+
 
 def source_name(block, supply):
     return f"vsplit_{block}_{supply.lower()}"
@@ -86,19 +91,46 @@ def split_subckt(text, name, new_name, parts):
     return body + sources + [f".ends {new_name}"]
 
 
-def split_netlist(top_text, power_text):
+def device_parts(text, name):
+    """One part a device of a subcircuit, for each device on a supply net."""
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
+    if not match:
+        raise SystemExit(f"supply_split: no subcircuit {name}")
+    parts = []
+    for line in match.group(0).splitlines()[1:-1]:
+        tokens = line.split()
+        if not tokens or not tokens[0].startswith("X"):
+            continue
+        supplies = [s for s in ("VDDL", "VVDD") if s in tokens[1:-1]]
+        if supplies:
+            parts.append((tokens[0].lower(), rf"{re.escape(tokens[0])}$", supplies))
+    return parts
+
+
+def split_netlist(top_text, power_text, device_text=None, device_block=None):
     lines = ["* Apurel macro top with a 0 V source in each block's supply",
              "* Written by scripts/supply_split.py into build/; never committed."]
     lines += split_subckt(power_text, "apurel_pwr", "apurel_pwr_split", POWER_PARTS)
+    renames = {"Xpwr": (" apurel_pwr", " apurel_pwr_split")}
+    if device_block:
+        name, instance = DEVICE_BLOCK[device_block]
+        lines += split_subckt(device_text, name, f"{name}_split", DEVICE_PARTS)
+        renames[instance] = (f" {name}", f" {name}_split")
     top = split_subckt(top_text, "apurel", "apurel_split", BLOCKS)
-    lines += [line.replace(" apurel_pwr", " apurel_pwr_split") if line.startswith("Xpwr") else line
-              for line in top]
+    for line in top:
+        head = line.split()[0] if line.strip() else ""
+        if head in renames and line.endswith(renames[head][0]):
+            line = line[: -len(renames[head][0])] + renames[head][1]
+        lines.append(line)
     return "\n".join(lines) + "\n"
 
 
 def measured_sources():
     names = [(b, s, f"v.xmacro.{source_name(b, s)}") for b, _, ss in BLOCKS for s in ss]
     names += [(f"pwr.{p}", s, f"v.xmacro.xpwr.{source_name(p, s)}") for p, _, ss in POWER_PARTS for s in ss]
+    for block, (_, instance) in DEVICE_BLOCK.items():
+        names += [(f"{block}.{p}", s, f"v.xmacro.{instance.lower()}.{source_name(p, s)}")
+                  for p, _, ss in DEVICE_PARTS if block == DEVICE_SPLIT[0] for s in ss]
     return names
 
 
@@ -177,27 +209,39 @@ def main():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--build", default="build/split")
     parser.add_argument("--table-only", action="store_true", help="read the last run instead of running")
+    parser.add_argument("--devices", choices=sorted(DEVICE_BLOCK), help="split this block device by device")
     args = parser.parse_args()
 
     build = (ROOT / args.build / args.bench).resolve()
     build.mkdir(parents=True, exist_ok=True)
 
     print(f"supply_split: writing the split macro top and the {args.bench} deck into {build}")
+    device_text = None
+    if args.devices:
+        # Split the block's devices too, which adds one source a device
+        name = DEVICE_BLOCK[args.devices][0]
+        device_text = (ROOT / f"cells/{name}.spice").read_text()
+        DEVICE_PARTS[:] = device_parts(device_text, name)
+        DEVICE_SPLIT[0] = args.devices
+        print(f"supply_split: splitting {len(DEVICE_PARTS)} devices of {args.devices}")
     (build / "apurel_split.spice").write_text(
-        split_netlist((ROOT / "cells/apurel.spice").read_text(), (ROOT / "cells/apurel_pwr.spice").read_text()))
+        split_netlist((ROOT / "cells/apurel.spice").read_text(), (ROOT / "cells/apurel_pwr.spice").read_text(),
+                      device_text, args.devices))
     deck = build / f"{args.bench}.sp"
     deck.write_text(split_deck((ROOT / f"benches/{args.bench}.sp").read_text(), args.bench, build))
     config = build / "split.toml"
     config.write_text(split_config((ROOT / "signoff/apurel.toml").read_text(), args.bench,
                                    deck.relative_to(ROOT)))
 
-    logs_glob = f"split.sim.{args.bench}/spec/{args.bench}/{args.corner}*/run.log"
+    # Give each build folder its own run folder, so that two splits can run at once
+    out = Path("build/signoff") / f"{Path(args.build).name}.sim.{args.bench}"
+    logs_glob = f"{out.name}/spec/{args.bench}/{args.corner}*/run.log"
     if args.table_only:
         print(f"supply_split: reading the last {args.bench} run at {args.corner}")
     else:
         print(f"supply_split: running {args.bench} at {args.corner}")
         run = subprocess.run(["signoff", "sim", str(config.relative_to(ROOT)), args.bench, "--corner",
-                              args.corner, "-j", "1"], cwd=ROOT, capture_output=True, text=True)
+                              args.corner, "-j", "1", "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
         (build / "signoff.log").write_text(run.stdout + run.stderr)
         # signoff sim exits 1 when a row of the bench is missed, which still leaves a whole log
         if run.returncode not in (0, 1):

@@ -111,3 +111,23 @@ def test_garbled_charge_fails():
 def test_empty_log_fails():
     with pytest.raises(SystemExit):
         supply_split.parse_charges("", "power")
+
+
+CTRL = """* block
+.subckt apurel_ctrl ACC SAE VVDD VDDL VSS
+* a comment with VDDL in it
+XA_N acc_b ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XA_P acc_b ACC VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25
+XSAE_NU VVDD acc_b SAE VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15
+CWIRE SAE VSS 10f
+.ends apurel_ctrl
+"""
+
+
+def test_devices_on_a_supply_get_their_own_branch():
+    parts = supply_split.device_parts(CTRL, "apurel_ctrl")
+    assert [(name, supplies) for name, _, supplies in parts] == [("xa_p", ["VDDL"]), ("xsae_nu", ["VVDD"])]
+    lines = supply_split.split_subckt(CTRL, "apurel_ctrl", "apurel_ctrl_split", parts)
+    assert "XA_P acc_b ACC VDDL_xa_p VDDL_xa_p sky130_fd_pr__pfet_01v8 w=0.42 l=0.25" in lines
+    assert "XA_N acc_b ACC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15" in lines
+    assert "vsplit_xsae_nu_vvdd VVDD VVDD_xsae_nu 0" in lines
