@@ -69,8 +69,21 @@ user guide page "Active energy" holds the table per block and supply and the nex
 The power bench wrote the same word at every write, because its word was taken from the cycle
 number, which is even for every write. It now alternates the word, so every bit of DL and Q
 toggles, and ``signoff sim`` of ``power`` at tt gives 86.1 uW against 76.4 uW with the same
-word (schematic, the netlists after the cuts). The row is open again. The toggling share is not
-yet split by block. This is the second recorded attempt.
+word (schematic, the netlists after the cuts). The row is open again. This is the second
+recorded attempt.
+
+``make supply-split SPLIT_DEVICES=ctrl`` (gear, tt, schematic) then split the toggling bench by
+block, and the control block device by device: 84.3 uW on the cells of fe2f157. The level
+shifters took 378 fC a read, half of it the fight between the input pair and the mirror and the
+recharge of the diode's drain from about 0.8 V at every rise of Q. The sense amplifiers took
+810 fC a read, much of it the lvt pair's channel and the latch refilled through the resets, and
+SAE 305 fC. In the control block no device drew more than 53 fC from VDDL, and 1 to 1.5 um
+pfets on nodes that drive a few minimum gates made up about a tenth of its 720 fC a read. The
+level shifter was rebuilt so that DO pulls the output node directly, the amplifier's pair became
+3.5/0.35 um nfet_01v8 with a smaller latch and resets, and those pfets became 0.42 um. The same
+split gives 75.6 uW on the cells of 77d7e0b, and ``signoff sim signoff/apurel.toml power
+--corner tt -j 1`` gives 76.06 uW with no errors (schematic). This is the third recorded attempt,
+and the row is met. The user guide page "Active energy" holds the tables.
 
 Noise sources in the SNM bench
 ------------------------------

@@ -366,3 +366,41 @@ by the crossings, and by the work on the sign-off run's time. Each names the run
      - minor
      - None yet. The extracted array will replace the estimate of the array's wires.
      - ``make crossings``
+   * - C9
+     - The VVDD decap's switch sat on its channel side, so in retention the floating channel
+       relaxed for milliseconds and sourced 60 nA into VVDD while the retention current was
+       measured: the whole-macro figure read about 9 % low (the block supply bench, 67 nA at
+       20 us and 2.5 nA at 1 ms, schematic).
+     - margin
+     - The switch moved to the gate side, so the decap keeps its charge in retention.
+       ``make supply-split SPLIT_BENCH=retention SPLIT_CORNER=ff`` now gives 0.0 nA for the
+       decap and 0.609 uA in all.
+     - ``retention_current``; ``vvdd_droop`` and ``vvdd_recovery`` at every corner
+   * - C10
+     - With toggling data the level shifters took 378 fC a read, the sense amplifiers 810 fC and
+       SAE 305 fC, and the control block 720 fC from VDDL, spread over many 1 to 1.5 um pfets
+       (``make supply-split SPLIT_DEVICES=ctrl``, tt, cells of fe2f157, schematic: 84.3 uW).
+     - blocks
+     - DO pulls the level shifter's output node directly, the amplifier's pair is 3.5/0.35 um
+       nfet_01v8 with a smaller latch and resets, and the control block's lightly loaded pfets
+       are 0.42 um. The same split gives 75.6 uW on 77d7e0b, and ``signoff sim`` of ``power``
+       at tt 76.06 uW.
+     - ``active_power``; ``sa_offset_sigma`` (6.73 mV at tt, 6.02 mV at fs); ``sense_split``
+       (149.8 mV at fs); ``function`` at ss, sf, fs and ff; ``access_extracted`` (9.82 ns at ss)
+   * - C11
+     - The replica bitline's load still holds the sense amplifier gate of an earlier 10/0.5 um
+       lvt pair, about four times the gate area of the present 3.5/0.35 um pair, so the replica
+       fires later than the real bitlines need and the read split at fs is 150 mV against the
+       39 mV row.
+     - margin
+     - None yet. The read replica's swing is the next change to the read path, and the load
+       will follow the pair there.
+     - ``sense_split``; ``active_power``
+   * - C12
+     - In retention each sense amplifier leaves 13.4 um of 0.15 um pfet off with 0.6 V across it,
+       18.5 nA an amplifier at ff, 70 C and 329 nA in all, over the periphery's budget line of
+       250 nA. At 0.18 um the leak falls to 2.0 nA, but the resolve at sf slows from 2.80 to
+       7.27 ns (amplifier benches on a scratch copy, schematic).
+     - minor
+     - None. ``retention_current`` is met at 0.609 uA, and the 0.6 uA stretch row is missed.
+     - ``retention_current``; ``signoff/pending``

@@ -3,347 +3,324 @@ Active energy
 
 The macro draws its active energy from two supplies. VDDL (1.8 V) feeds the logic, the access
 control, the row select, the write enables and the output level shifters, so a node swung to
-1.8 V costs four times the energy of the same capacitance swung to VVDD. VDDA (0.9 V at tt) feeds VVDD through
-the header, and carries the bitlines, the wordlines and EN, the sense amplifiers and the
-VVDD-swing PCH_B and SAE wires. The specification holds the macro to 80 uW at tt, 25 C, with
-reads and writes alternating at 20 MHz, which is 4.0 pJ a cycle.
+1.8 V costs four times the energy of the same capacitance swung to VVDD. VDDA (0.9 V at tt)
+feeds VVDD through the header, and carries the bitlines, the wordlines and EN, the sense
+amplifiers and the VVDD-swing PCH_B and SAE wires. The specification holds the macro to 80 uW
+at tt, 25 C, with reads and writes alternating at 20 MHz, which is 4.0 pJ a cycle.
 
 Measured energy at tt
 ---------------------
 
-The table gives the charge that each block draws from each supply in one read cycle and in one
-write cycle, and the energy per cycle (charge times supply, averaged over a read and a write).
-Each figure is the mean of the four reads and four writes of ``benches/power.sp`` (cycles
-starting at 270 to 620 ns), from the schematic with estimated wire loads.
+``benches/power.sp`` alternates writes and reads at 20 MHz and alternates the written word
+between 0xAAAA and 0x5555, so every bit of DL toggles in each write and every bit of DO, DOB
+and Q in each read. The tables give the charge that each block draws from each supply in one
+read cycle and in one write cycle, the mean of the bench's four reads and four writes (cycles
+starting at 270 to 620 ns), and the energy per cycle (charge times supply, averaged over a read
+and a write). All figures are from the schematic with estimated wire loads.
 
-The figures come from two runs of a diagnostic copy of the power bench and of the macro top,
-which puts a 0 V source in series with every block's VDDL and VVDD pins, with VDDA into the
-header and with every input pin, and splits the control block and the logic into groups the same
-way. The copy integrates with gear, because the trapezoidal rule rings through the supplies'
-0.5 ohm. It is a scratch copy and is not committed.
+You make the split with ``make supply-split`` (``SPLIT_BENCH=power SPLIT_CORNER=tt``, the
+defaults). ``scripts/supply_split.py`` writes a copy of the macro top into ``build/split`` with a
+0 V source in series with each block's VDDL and VVDD pins and with VDDA into the header, and a
+copy of the power bench that integrates each source's current with gear over each cycle.
+``SPLIT_DEVICES=ctrl`` splits the control block device by device as well. The copy integrates
+with gear, because the trapezoidal rule rings through the supplies' 0.5 ohm.
 
-.. list-table:: Runs behind the energy table
+.. list-table:: Runs behind the energy tables
    :header-rows: 1
-   :widths: 10 50 20 20
+   :widths: 8 52 20 20
 
    * - Run
      - Command
      - Netlist
-     - p_active_uw
-   * - B
-     - ``signoff sim build/scratch/energy/d1/diag.toml power --corner tt -j 1`` (diagnostic copy,
-       gear), tt, schematic
-     - cells of d24e4c9
-     - 107.8
-   * - A
-     - ``signoff sim build/scratch/energy/final_gear/diag.toml power --corner tt -j 1``
-       (diagnostic copy, gear), tt, schematic
-     - cells of this page's commit
-     - 74.0
+     - p_active_uw (gear)
+   * - C
+     - ``make supply-split SPLIT_DEVICES=ctrl``, tt, schematic
+     - cells of fe2f157
+     - 84.3
+   * - D
+     - ``make supply-split SPLIT_DEVICES=ctrl``, tt, schematic
+     - cells of 77d7e0b
+     - 75.6
 
-.. list-table:: Charge per cycle (fC) and energy per cycle (pJ) at tt, runs B and A, schematic
+The locked row is judged on the bench itself, which integrates with the trapezoidal rule.
+``signoff sim signoff/apurel.toml power --corner tt -j 1`` on the cells of 77d7e0b gives
+76.06 uW with no errors (schematic), against 80 uW.
+
+.. list-table:: Charge per cycle (fC) and energy per cycle (pJ) at tt, runs C and D, schematic
    :header-rows: 1
    :widths: 16 8 28 8 8 8 8 8 8
 
    * - Block
      - Supply
      - Budget line
-     - Read, B
-     - Write, B
-     - Read, A
-     - Write, A
-     - pJ, B
-     - pJ, A
-   * - logic (registers, clock gates, sequencer, predecode)
+     - Read, C
+     - Write, C
+     - Read, D
+     - Write, D
+     - pJ, C
+     - pJ, D
+   * - logic
      - VDDL
      - registers, clock gates, clock input, sequencer
-     - 250
-     - 675
+     - 156
+     - 637
      - 155
-     - 498
-     - 0.832
-     - 0.588
-   * - pwr (header gate driver)
-     - VDDL
-     - none
-     - 0
-     - 0
-     - 0
-     - 0
-     - 0.000
-     - 0.000
+     - 633
+     - 0.713
+     - 0.709
    * - ctrl
      - VDDL
-     - WL, EN, row gates, ctrl and replica bitline (see below)
-     - 1072
-     - 1311
-     - 721
-     - 519
-     - 2.145
-     - 1.116
+     - three lines, see the control block table
+     - 720
+     - 517
+     - 632
+     - 460
+     - 1.113
+     - 0.984
    * - ctrl
      - VVDD
-     - WL, EN, row gates, ctrl and replica bitline (see below)
-     - 854
-     - 453
-     - 695
-     - 305
-     - 0.588
-     - 0.450
+     - three lines, see the control block table
+     - 696
+     - 307
+     - 641
+     - 302
+     - 0.451
+     - 0.425
    * - write_replica
      - VDDL
      - WL, EN, row gates, ctrl and replica bitline
      - 0
      - 18
      - 0
-     - 18
+     - 16
      - 0.016
-     - 0.016
+     - 0.014
    * - write_replica
      - VVDD
      - WL, EN, row gates, ctrl and replica bitline
      - 3
-     - 50
+     - 51
      - 3
      - 51
      - 0.024
      - 0.024
-   * - col of the write replica
+   * - col_replica
      - VVDD
      - bitlines
-     - 70
-     - 120
      - 62
      - 85
-     - 0.086
+     - 62
+     - 85
+     - 0.066
      - 0.066
    * - rowdec
      - VDDL
      - WL, EN, row gates, ctrl and replica bitline
-     - 85
-     - 112
      - 146
      - 121
-     - 0.177
+     - 146
+     - 121
+     - 0.240
      - 0.240
    * - rowdec
      - VVDD
      - WL, EN, row gates, ctrl and replica bitline
-     - 158
-     - 162
-     - 180
-     - 144
-     - 0.144
+     - 198
+     - 126
+     - 183
+     - 133
      - 0.146
+     - 0.142
    * - array
      - VVDD
      - bitlines
-     - 90
-     - 200
-     - 94
-     - 200
-     - 0.130
-     - 0.132
+     - 142
+     - 159
+     - 135
+     - 164
+     - 0.135
+     - 0.135
    * - col x16
      - VDDL
      - bitlines
+     - -0
+     - 44
      - 0
-     - -2
-     - 0
-     - -2
-     - -0.002
-     - -0.002
+     - 44
+     - 0.040
+     - 0.040
    * - col x16
      - VVDD
      - bitlines
-     - 520
-     - 1341
-     - 528
-     - 665
-     - 0.837
-     - 0.537
+     - 526
+     - 688
+     - 493
+     - 671
+     - 0.547
+     - 0.524
    * - sa x16
      - VVDD
      - sense amplifiers and SR latches
-     - 791
+     - 811
+     - 10
+     - 637
      - 13
-     - 704
-     - 11
-     - 0.362
-     - 0.321
+     - 0.369
+     - 0.292
    * - ls x16
      - VDDL
      - level shifters and Q loads
-     - 54
-     - 1
-     - 55
-     - 1
-     - 0.050
-     - 0.050
-   * - macro, all blocks
+     - 379
+     - 3
+     - 189
+     - 2
+     - 0.344
+     - 0.172
+   * - pwr, decap switch
+     - VVDD
+     - none (the VVDD decap switch)
+     - 14
+     - 13
+     - 17
+     - 8
+     - 0.012
+     - 0.011
+   * - pwr, header
      - VDDA
-     -
-     - 2498
-     - 2329
-     - 2287
-     - 1477
-     - 2.172
-     - 1.694
-   * - macro, all blocks
-     - VDDL
-     -
-     - 1461
-     - 2115
-     - 1076
-     - 1155
-     - 3.218
-     - 2.008
+     - none (VVDD's whole charge, drawn through the header)
+     - 2452
+     - 1440
+     - 2171
+     - 1428
+     - 1.751
+     - 1.620
 
-The columns' VDDL share (the DL inverter, which does not switch in this bench) integrates to
--2 fC in a write. It is coupling through the write driver gates and lies inside the noise of
-the integral.
+The header's VDDA charge is the whole VVDD charge of the blocks above it, so it is left out of
+the sums. The write replica's column is counted in ``write_replica``.
 
-The control block holds parts of three budget lines, so its groups are split out below (run A,
-fC, read and write). The rows give the line that each group is counted in.
+The control block holds parts of three budget lines, so its devices are grouped below. Each
+group is the sum of the 0 V sources of its devices.
 
-.. list-table:: Control block groups, run A, schematic
+.. list-table:: Control block groups (fC, read and write), runs C and D, schematic
    :header-rows: 1
-   :widths: 40 10 25 12 12
+   :widths: 34 22 11 11 11 11
 
    * - Group
-     - Supply
      - Budget line
-     - Read
-     - Write
+     - Read, C
+     - Write, C
+     - Read, D
+     - Write, D
    * - ACC delay chain and start pulse
-     - VDDL
      - rows, ctrl, replica
+     - 75
+     - 74
+     - 70
+     - 69
+   * - busy, ACT and the done and fired latches
+     - rows, ctrl, replica
+     - 164
+     - 148
+     - 129
      - 114
-     - 111
-   * - busy and ACT
-     - VDDL
-     - rows, ctrl, replica
-     - 76
-     - 71
-   * - done and fired latches
-     - VDDL
-     - rows, ctrl, replica
-     - 50
-     - 41
-   * - RD and WEL inverters
-     - VDDL
+   * - RD and WEL drivers
      - rows, ctrl, replica
      - 61
      - -3
-   * - replica row select and RWL gate
-     - VDDL
+     - 57
+     - -2
+   * - replica row select, EN, RWL and replica bitline
      - rows, ctrl, replica
-     - 101
-     - 79
+     - 106 and 249 (VVDD)
+     - 84 and 171 (VVDD)
+     - 106 and 251 (VVDD)
+     - 84 and 170 (VVDD)
    * - replica detector
-     - VDDL
      - rows, ctrl, replica
      - 47
      - -2
+     - 44
+     - -2
    * - write completion
-     - VDDL
      - rows, ctrl, replica
-     - 6
-     - 25
-   * - replica EN, RWL and replica bitline
-     - VVDD
-     - rows, ctrl, replica
-     - 248
-     - 170
+     - 1
+     - 21
+     - 1
+     - 16
    * - WDE and WR
-     - VDDL
      - bitlines
      - 4
-     - 152
+     - 150
+     - 3
+     - 146
    * - PCH_B logic and driver
-     - VDDL and VVDD
      - bitlines
-     - 37 and 137
-     - 37 and 136
+     - 37 and 137 (VVDD)
+     - 37 and 136 (VVDD)
+     - 28 and 138 (VVDD)
+     - 28 and 133 (VVDD)
    * - SAE logic and driver
-     - VDDL and VVDD
      - sense amplifiers and SR latches
-     - 54 and 310
-     - 7 and 0
+     - 54 and 310 (VVDD)
+     - 7
+     - 53 and 252 (VVDD)
+     - 5
    * - read completion (DONE nodes)
-     - VDDL
      - sense amplifiers and SR latches
      - 171
+     - 1
+     - 142
      - 1
 
 Per budget line, with the control block's groups placed as above, the energy per cycle is:
 
-.. list-table:: Energy per cycle against the plan's budget (pJ), runs B and A, schematic
+.. list-table:: Energy per cycle against the plan's budget (pJ), runs C and D, schematic
    :header-rows: 1
    :widths: 50 12 12 12
 
    * - Budget line
      - Budget
-     - B
-     - A
+     - C
+     - D
    * - bitlines (precharge, write drivers and WDE, PCH_B, the array's own supply)
      - 0.3
-     - 2.098
-     - 1.064
+     - 1.116
+     - 1.071
    * - WL, EN, row gates, ctrl and replica bitline
      - 0.5
-     - 1.550
      - 1.313
+     - 1.228
    * - sense amplifiers and SR latches (with SAE and read completion)
      - 0.2
-     - 0.860
-     - 0.670
+     - 0.718
+     - 0.587
    * - level shifters and Q loads
      - 0.6
-     - 0.050
-     - 0.050
+     - 0.344
+     - 0.172
    * - registers, clock gates, clock input, sequencer
      - 1.7
-     - 0.832
-     - 0.588
+     - 0.713
+     - 0.709
    * - margin
      - 0.4
      -
      -
    * - total (the sum of the block shares)
      - 4.0
-     - 5.390
-     - 3.686
+     - 4.205
+     - 3.767
 
-The input pins are charged from the bench's own supply, which ``p_active_uw`` leaves out. They
-took 43.7 fC a cycle in run B and 22.9 fC in run A (0.079 and 0.041 pJ at 1.8 V), most of it
-CLK, against a budget line of 0.3 pJ. CLK lost the sequencer's nine flop clocks with its clock
-gate.
-
-The locked row is judged on the bench itself, which integrates with the trapezoidal rule.
-``signoff sim signoff/apurel.toml power --corner tt -j 1`` gives 76.0 uW with no errors for the
-cells of this page's commit (schematic), against 80 uW. The trapezoidal rule reads 0.6 uW above
-gear on the first cells (108.4 against 107.8 uW in the diagnostic copy) and 2.0 uW above it on
-the present ones.
-
-Data that toggles
------------------
-
-The table above was measured with the power bench as it then stood, which wrote 0xAAAA at every
-write and read it back, so DL, DO, DOB and Q did not change after the first access of the
-window. The bench now alternates 0xAAAA and 0x5555 between writes, so every bit of DL toggles in
-each write and every bit of Q in each read. ``signoff sim signoff/apurel.toml power --corner tt``
-on the netlists of this page gives 86.1 uW with the toggling data, against 76.4 uW with the same
-word in every access (both schematic, trapezoidal rule as the locked bench). The 9.7 uW, about
-0.49 pJ a cycle, are the level shifters' contention, the Q loads, the sense amplifier outputs and
-the DL and DL-complement gates of the write drivers (3.9 and 2.5 um of gate in each column). It
-is not yet split by block, and ``active_power`` stands open at 86.1 uW.
+The plan's lines for the bitlines, the rows and the sense amplifiers are each over by two to
+four times, and the level shifters and the registers are under. The total is under the plan's
+4.0 pJ with 0.23 pJ to spare.
 
 How the energy was cut
 ----------------------
 
-Each cut removed a measured charge at its cause. The design failure notes give the run behind
-each one.
+Each cut removed a measured charge at its cause. The first rows were measured in two earlier
+runs of a scratch copy of the split (the design failure notes give each run); the last three
+come from runs C and D.
 
 .. list-table::
    :header-rows: 1
@@ -351,7 +328,7 @@ each one.
 
    * - Cause
      - Change
-     - Charge in run B, then run A
+     - Charge before and after
    * - WDE driving 20 um of gate in each of 17 columns at 1.8 V
      - write enables 8 to 1 um, high side 2 to 0.5 um, data devices 12 to 2 um, WDE driver halved
      - 783 to 152 fC a write
@@ -382,13 +359,27 @@ each one.
    * - 4x ANDs in the clock gates
      - 1x AND for ACC and the sequencer, 2x for the write data clock
      - access gate 54 to 38 fC a cycle
+   * - level shifter contention: DO's branch pulled the output node through a NOR with ISO,
+       and the cut device sat at the rail, so the diode's drain was recharged at every rise
+     - DO pulls the output node, Q is one inverter of it, the cut device sits below the diode,
+       ISO parks x low; input, mirror and output devices sized from the charge per toggle and
+       the fs contention
+     - 378 to 189 fC a read (16 shifters), runs C and D
+   * - sense amplifier pair and latch: the lvt 5/0.5 um pair's channel and the 3 um latch were
+       refilled through the resets at every read
+     - nfet_01v8 pair of 3.5/0.35 um, latch 2/0.2 um and 1 um, resets on xp and xn and the
+       equalisers 1 um and one finger
+     - amplifiers 810 to 637 fC a read, SAE driver 305 to 252 fC a read, runs C and D
+   * - control block pfets of 1 to 1.5 um on nodes that drive a few minimum gates
+     - 0.42 um pfets there and in the latches' NOR stacks
+     - control block VDDL 720 to 633 fC a read and 517 to 460 fC a write, runs C and D
 
 Next cuts
 ---------
 
-The largest share left is the read bitline swing. At tt a read takes about 33 fC from each
-column, because WL stays high for about a dozen stages after the replica bitline trips. An earlier
-trip does little against that latency. A shorter path from the detector to the row, or a
-wordline that the replica itself turns off, is the next cut. After it come the DL registers
-(231 fC in each write for 16 flop clocks) and the control block's 1.8 V logic (the ACC delay
-chain, the replica row and the latches, about 0.45 pJ a cycle together).
+The largest share left is the bitlines: the columns take 493 fC a read and 671 fC a write from
+VVDD (run D), because WL stays high for about a dozen stages after the replica bitline trips
+and the read split reaches 150 mV at fs against the 39 mV that the amplifiers need. A wordline
+that the replica itself turns off is the next cut. After it come the replica row (106 fC from
+VDDL and 251 fC from VVDD a read), the DL registers (about 480 fC in each write for 16 flops
+whose data toggles) and the completion nodes (142 fC a read).

@@ -187,46 +187,87 @@ levels in the same bench, the figures that the rows are judged on:
 Retention current
 -----------------
 
-The budget of the retention current at ff, 70 C (VDDA 0.95 V, VDDL 1.89 V, clock stopped) is
-given below. The measured column is empty because the measurement per block has not completed.
-It is taken from a diagnostic copy of the retention testbench with a zero-volt source in series
-with each block's supply pins, integrated with gear once VVDD has settled, and that copy did not
-finish within 32 minutes (see the design failure notes). The whole sign-off run of 6f9f0ef gives 0.553 uA for the
-``retention_current`` row (VDDA 0.546 uA, VDDL 0.007 uA, gear, settling ratio 0.32 %, schematic),
-which also meets the 0.6 uA stretch row. With the clock running in retention the same run gives
-2.78 uA, and VVDD stays at 0.646 V or more.
+``make supply-split SPLIT_BENCH=retention SPLIT_CORNER=ff`` measures the retention current per
+block at ff, 70 C (VDDA 0.95 V, VDDL 1.89 V, clock stopped). It runs a copy of the retention
+testbench with a 0 V source in series with each block's supply pins, integrates with gear, and
+gives each source's mean current over the two halves of the window that ``retention_current``
+is measured in, 16.52 to 20.52 us, once VVDD has settled. The two halves agree to 0.1 nA on
+every line. The table gives the run on the cells of 77d7e0b (schematic), against the plan's
+budget.
 
-.. list-table::
+.. list-table:: Retention current at ff, 70 C (nA), ``make supply-split SPLIT_BENCH=retention SPLIT_CORNER=ff``, cells of 77d7e0b, schematic
    :header-rows: 1
-   :widths: 60 20 20
+   :widths: 50 14 14 22
 
-   * - Block
-     - Budget (nA)
-     - Measured (nA)
+   * - Line
+     - Budget
+     - Measured
+     - Supply and note
    * - array, 256 cells at the retention level
      - 500
-     - not run
-   * - VVDD periphery (rowdec, columns, sense amplifiers, ctrl, replicas)
-     - 250
-     - not run
-   * - header in super cut-off, follower, VREF switch and leakage replica
-     - 50
-     - not run
+     - 125.0
+     - VVDD
+   * - VVDD periphery: sense amplifiers
+     - 250 (the whole periphery)
+     - 329.0
+     - VVDD; 13.4 um of off pfet in each amplifier
+   * - VVDD periphery: columns, row decoder, control block, both replicas
+     -
+     - 7.8
+     - VVDD (columns 4.6, write replica 2.0, row decoder 0.9, control 0.2, column replica 0.1)
+   * - header in super cut-off
+     - 50 (with the follower and replica)
+     - 0.0
+     - VDDA through the header
+   * - follower
+     -
+     - 0.0
+     - VDDA: 434.7 nA, all of it fed into VVDD for the lines above and below
+   * - leakage replica, its own share
+     -
+     - 7.0
+     - VDDA: 166.8 nA, of which 159.8 nA is fed into VVDD
    * - entry discharge, standing at the retention level
      - 50
-     - not run
+     - 132.9
+     - VVDD
    * - 16 level shifters with ISO high
      - 200
-     - not run
-   * - logic with the sequencer (VDDL)
+     - 1.0
+     - VDDL
+   * - logic with the sequencer
      - 300
-     - not run
+     - 5.8
+     - VDDL
+   * - row decoder, control block, columns and header driver at VDDL
+     -
+     - 1.1
+     - VDDL (row decoder 0.4, control 0.5, columns 0.1, header driver 0.1)
    * - margin
      - 150
      -
+     -
    * - total (limit 1500, stretch 600)
      - 1500
-     - not run
+     - 609.4
+     - VDDA 601.5, VDDL 7.9
+
+The same run prints the bench's own figures: ``i_ret_ua`` 0.6094 (VDDA 0.6015, VDDL 0.0079) with
+a settling ratio of 0.0003 %, and 2.83 uA with the clock running in retention. The
+``retention_current`` row (1.5 uA) is met. The stretch row (0.6 uA) is missed by 9 nA.
+
+Two lines are over their budget. The sense amplifiers' outputs leave one of DO and DOB low and
+both inverted latch nodes low, so two 4 um inverter pfets, one 5 um output pfet and a 0.42 um
+keeper are off with 0.6 V across them, 13.4 um in all, which leak about 1.4 nA/um at 0.15 um
+and ff, 70 C. The sense amplifier retention bench (``signoff sim benches/blocks/supply.toml sa_ret --corner ff
+--at temp=70``, schematic) gives 18.5 nA an amplifier, and 2.0 nA with the inverter and output
+pfets at 0.18 um in a scratch copy of the cell. That change slowed the resolve at ss from 2.50 to 4.63 ns and at sf from 2.80 to
+7.27 ns in the amplifier bench (``signoff sim benches/blocks/datapath.toml sa``), so it is not
+taken. The entry discharge carries 133 nA at ff, 70 C because it also sets the level at 0 C;
+see the clamp level above.
+
+The tail switch is not the leak: at 8/0.25 um lvt, 8/0.15 um nfet_01v8 and 12/0.15 um
+nfet_01v8 (scratch copies) the retention bench gave 18.3, 18.3 and 18.2 nA.
 
 The block testbench ``benches/blocks/pwr_replica.sp`` gives the replica's own share at
 0.62 V, the current that it draws from VDDA beyond what it feeds into VVDD: 7.0 nA at ff, 70 C
