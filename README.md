@@ -123,7 +123,9 @@ bits in func at tt, and the wake with one wait cycle fails the logic bench.
 The energy per block and supply at tt is on the user guide page "Active energy" (`doc/energy.rst`),
 the retention level, the VREF range and the retention budget on "Retention" (`doc/retention.rst`),
 the crossings on "Crossings" (`doc/crossings.rst`) and the time of every bench on "Sign-off run
-time" (`doc/run_time.rst`). The retention current per block is not measured yet.
+time" (`doc/run_time.rst`). The retention page also holds the retention current per block at
+ff, 70 C, measured against its budget with `make supply-split SPLIT_BENCH=retention
+SPLIT_CORNER=ff`.
 
 func at tt with gear integration, against the default trapezoidal rule, was run once with
 `signoff sim` on the netlists of a6e1483, before the control rework (schematic): every Q strobe agreed within
@@ -143,6 +145,7 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make test` | installs the Python packages, builds everything, runs the unit tests and then `signoff run signoff/apurel.toml` |
 | `make crossings` | runs each block's shortest bench and func at the crossings of the ranges, and writes `doc/crossings.rst` (`JOBS`, and `MACRO_JOBS` whole-macro runs at once) |
 | `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
+| `make supply-split` | splits the charge of the power bench (`SPLIT_BENCH=power`) or the current of the retention bench (`SPLIT_BENCH=retention`) by block and supply at `SPLIT_CORNER`; `SPLIT_DEVICES=ctrl` splits the control block device by device |
 
 A whole `signoff run` took 69 minutes of spec checks with five whole-macro runs at once on
 8 cores (the run above), and five is the most that fits in 23 GB. The 45 minute limit is not
