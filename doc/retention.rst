@@ -67,122 +67,50 @@ and ``t_settle_us`` the time from CLAMP_EN until VVDD stays within 10 mV of that
 specification requires at least 0.6 V and at most 1000 us, and the project holds the level to at
 most 0.7 V.
 
-The table gives the clamp testbench at every corner that was run with the replica and VREF at
-1.22 V (``signoff sim signoff/apurel.toml clamp --corner CORNER -j 1``, which runs 0 C and
-70 C, schematic). The corners' supplies are those of the sign-off configuration.
+The whole sign-off run of 2bbfe2d (``bash .ci/run`` on a clean clone, schematic, VREF at
+1.22 V) gives these levels in the clamp testbench, the figures that the rows are judged on.
+``v_ret_min_v`` equals the settled level within 0.3 mV at every corner, so VVDD never dips below
+it on the way down. The corners' supplies are those of the sign-off configuration.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 10 18 18 18 20
-
-   * - Corner
-     - Temperature
-     - ``v_ret_min_v`` (V)
-     - ``v_ret_final_v`` (V)
-     - ``t_settle_us``
-     - Run
-   * - fs (VDDA 0.85 V)
-     - 0 C
-     - 0.6300
-     - 0.6300
-     - 71.6
-     - ``--corner fs``
-   * - fs
-     - 70 C
-     - 0.6242
-     - 0.6242
-     - 14.1
-     - ``--corner fs``
-   * - sf (VDDA 0.85 V)
-     - 0 C
-     - 0.6418
-     - 0.6418
-     - 22.1
-     - ``--corner sf``
-   * - sf
-     - 70 C
-     - 0.6739
-     - 0.6739
-     - 13.3
-     - ``--corner sf``
-   * - ff (VDDA 0.95 V)
-     - 0 C
-     - 0.6376
-     - 0.6376
-     - 28.8
-     - ``--corner ff``
-   * - ff
-     - 70 C
-     - 0.6366
-     - 0.6366
-     - 10.7
-     - ``--corner ff``
-   * - tt (VDDA 0.9 V)
-     - 0 C
-     - 0.6369
-     - 0.6369
-     - 39.5
-     - ``--corner tt``
-   * - tt
-     - 70 C
-     - 0.6605
-     - 0.6605
-     - 19.7
-     - ``--corner tt``
-   * - ss (VDDA 0.85 V)
-     - 0 C
-     - 0.6362
-     - 0.6362
-     - 56.5
-     - ``--corner ss``
-   * - ss
-     - 70 C
-     - 0.6664
-     - 0.6664
-     - 27.3
-     - ``--corner ss``
-
-The lowest level is at fs, 70 C (24.2 mV above 0.6 V) and the highest at sf, 70 C (26.1 mV
-below 0.7 V). The tt and ss rows come from the same command on the netlists after the active
-energy cuts and the bench changes of the same session, whose supply block is unchanged.
-
-The whole sign-off run of 6f9f0ef (``bash .ci/run`` on a clean clone, schematic) gives these
-levels in the same bench, the figures that the rows are judged on:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
+   :widths: 24 19 19 19 19
 
    * - Corner
      - Level at 0 C (V)
      - Settle at 0 C (us)
      - Level at 70 C (V)
      - Settle at 70 C (us)
-   * - tt
-     - 0.6369
-     - 39.5
-     - 0.6605
-     - 19.7
-   * - ss
-     - 0.6362
-     - 56.5
-     - 0.6664
-     - 27.3
-   * - ff
-     - 0.6378
-     - 28.3
-     - 0.6430
-     - 11.7
-   * - sf
+   * - tt (VDDA 0.9 V)
+     - 0.6368
+     - 8.8
+     - 0.6590
+     - 4.8
+   * - ss (VDDA 0.85 V)
+     - 0.6364
+     - 12.7
+     - 0.6654
+     - 6.7
+   * - ff (VDDA 0.95 V)
+     - 0.6374
+     - 6.2
      - 0.6418
-     - 21.7
+     - 2.6
+   * - sf (VDDA 0.85 V)
+     - 0.6418
+     - 5.0
      - 0.6745
-     - 13.2
-   * - fs
-     - 0.6305
-     - 70.1
-     - 0.6286
-     - 16.4
+     - 3.3
+   * - fs (VDDA 0.85 V)
+     - 0.6311
+     - 16.2
+     - 0.6273
+     - 4.1
+
+The lowest level is at fs, 70 C (27.3 mV above 0.6 V) and the highest at sf, 70 C (25.5 mV
+below 0.7 V). The settling times are about a quarter of those before the decap's switch moved to
+its gate side (70.1 us at fs, 0 C in the run of 6f9f0ef), because in retention the switch cuts
+the decap off VVDD, so the entry discharge no longer pulls the decap down with VVDD.
 
 Retention current
 -----------------

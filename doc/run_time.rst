@@ -7,9 +7,11 @@ wake, power and split) and about 600 small runs of one cell or one column with m
 ngspice run uses one thread. A whole-macro run holds about 3.9 GB, so at most five run at once
 on 23 GB, and ``make test`` takes its job count from ``scripts/jobs.py``.
 
-The last whole run, ``bash .ci/run`` on a clean clone of 6f9f0ef with an empty HOME, CI=true and
-five jobs, spent 4148 s (69 minutes) in the spec checks, against 5276 s (88 minutes) for 9800fdd.
-The limit is 45 minutes and the aim 30, so the run time stays on ``signoff/pending``.
+The last whole run, ``bash .ci/run`` on a clean clone of 2bbfe2d with an empty HOME, CI=true and
+four jobs (the count that ``scripts/jobs.py`` gave with other runs holding memory), spent 3933 s
+(66 minutes) in the spec checks and 65.8 minutes in all, against 4148 s (69 minutes) for
+6f9f0ef with five jobs. The limit is 45 minutes and the aim 30, and the whole run must also fit
+in 120 minutes on a machine of two cores, so the run time stays on ``signoff/pending``.
 
 Time per bench
 --------------
@@ -17,7 +19,7 @@ Time per bench
 The table is printed by ``python3 scripts/run_times.py build/signoff/apurel/spec`` from the
 folders of that run. For a deck that prints it, the time is ngspice's analysis time of one core.
 The single-cell and column benches print none, so their time is the wall time of each run while
-four other runs shared the machine.
+three other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -30,74 +32,74 @@ four other runs shared the machine.
      - Time
    * - march
      - 5
-     - 6914
-     - 1482
-     - ngspice analysis
-   * - clamp
-     - 10
-     - 3303
-     - 388
+     - 5141
+     - 1074
      - ngspice analysis
    * - snm
      - 480
-     - 2802
-     - 36
+     - 2418
+     - 29
      - wall, under load
+   * - clamp
+     - 10
+     - 2301
+     - 253
+     - ngspice analysis
    * - slice
      - 65
-     - 1999
+     - 1395
      - 36
      - wall, under load
    * - edge
      - 5
-     - 1522
-     - 310
+     - 1155
+     - 239
      - ngspice analysis
    * - func
      - 6
-     - 1286
-     - 224
+     - 1084
+     - 197
      - ngspice analysis
    * - wake
      - 1
-     - 976
-     - 976
+     - 782
+     - 782
      - ngspice analysis
    * - retention
      - 1
-     - 495
-     - 495
+     - 359
+     - 359
      - ngspice analysis
    * - split
      - 1
-     - 218
-     - 218
+     - 162
+     - 162
      - ngspice analysis
    * - power
      - 1
-     - 217
-     - 217
+     - 152
+     - 152
      - ngspice analysis
    * - flow
      - 1
-     - 95
-     - 95
+     - 70
+     - 70
      - wall, under load
    * - sa_offset
      - 60
-     - 67
+     - 43
      - 1
      - wall, under load
    * - logic
      - 1
-     - 11
-     - 11
+     - 6
+     - 6
      - wall, under load
 
 The march is the longest bench. It needs 64 accesses at every corner, and one whole-macro
-access costs about 20 s of one core at a 0.5 ns maximum step, so each march run takes about
-1400 s. The whole-macro benches together need 14931 s of one core, which on five cores is 50
-minutes before any single-cell run.
+access costs about 15 s of one core at a 0.5 ns maximum step, so each march run takes up to
+1074 s (at fs). The whole-macro benches together need 11136 s of one core, which on four cores
+is 46 minutes before any single-cell run.
 
 What shortened the run
 ----------------------
