@@ -43,10 +43,9 @@ WINDOWS = {
 
 SUPPLY_OF = {"VDDL": "vddl", "VVDD": "vdd", "VDDA": "vdd"}
 
-# Devices of one block split one by one, filled in by --devices
+# Blocks that --devices can split one device at a time: subcircuit and instance in the macro top.
+# A device split is passed around as (block, parts), with parts as in POWER_PARTS.
 DEVICE_BLOCK = {"ctrl": ("apurel_ctrl", "Xctrl")}
-DEVICE_PARTS = []
-DEVICE_SPLIT = [None]
 
 
 def source_name(block, supply):
@@ -61,12 +60,17 @@ def split_nets(line, supplies, suffix):
     return " ".join([head] + nets + [tail])
 
 
-def split_subckt(text, name, new_name, parts):
-    """Copy one subcircuit with each part on its own supply branches, and a 0 V source a branch."""
+def subckt_lines(text, name):
+    """The lines of one subcircuit, from .subckt to .ends."""
     match = re.search(rf"^\.subckt {name} .*?^\.ends[^\n]*", text, re.S | re.M)
     if not match:
         raise SystemExit(f"supply_split: no subcircuit {name}")
-    lines = match.group(0).splitlines()
+    return match.group(0).splitlines()
+
+
+def split_subckt(text, name, new_name, parts):
+    """Copy one subcircuit with each part on its own supply branches, and a 0 V source a branch."""
+    lines = subckt_lines(text, name)
     body, sources, found = [], [], set()
     for line in lines:
         if line.startswith(".subckt"):
@@ -93,11 +97,8 @@ def split_subckt(text, name, new_name, parts):
 
 def device_parts(text, name):
     """One part a device of a subcircuit, for each device on a supply net."""
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.S | re.M)
-    if not match:
-        raise SystemExit(f"supply_split: no subcircuit {name}")
     parts = []
-    for line in match.group(0).splitlines()[1:-1]:
+    for line in subckt_lines(text, name)[1:-1]:
         tokens = line.split()
         if not tokens or not tokens[0].startswith("X"):
             continue
@@ -107,14 +108,15 @@ def device_parts(text, name):
     return parts
 
 
-def split_netlist(top_text, power_text, device_text=None, device_block=None):
+def split_netlist(top_text, power_text, device_text=None, devices=None):
     lines = ["* Apurel macro top with a 0 V source in each block's supply",
              "* Written by scripts/supply_split.py into build/; never committed."]
     lines += split_subckt(power_text, "apurel_pwr", "apurel_pwr_split", POWER_PARTS)
     renames = {"Xpwr": (" apurel_pwr", " apurel_pwr_split")}
-    if device_block:
-        name, instance = DEVICE_BLOCK[device_block]
-        lines += split_subckt(device_text, name, f"{name}_split", DEVICE_PARTS)
+    if devices:
+        block, parts = devices
+        name, instance = DEVICE_BLOCK[block]
+        lines += split_subckt(device_text, name, f"{name}_split", parts)
         renames[instance] = (f" {name}", f" {name}_split")
     top = split_subckt(top_text, "apurel", "apurel_split", BLOCKS)
     for line in top:
@@ -125,16 +127,17 @@ def split_netlist(top_text, power_text, device_text=None, device_block=None):
     return "\n".join(lines) + "\n"
 
 
-def measured_sources():
+def measured_sources(devices=None):
     names = [(b, s, f"v.xmacro.{source_name(b, s)}") for b, _, ss in BLOCKS for s in ss]
     names += [(f"pwr.{p}", s, f"v.xmacro.xpwr.{source_name(p, s)}") for p, _, ss in POWER_PARTS for s in ss]
-    for block, (_, instance) in DEVICE_BLOCK.items():
-        names += [(f"{block}.{p}", s, f"v.xmacro.{instance.lower()}.{source_name(p, s)}")
-                  for p, _, ss in DEVICE_PARTS if block == DEVICE_SPLIT[0] for s in ss]
+    if devices:
+        block, parts = devices
+        instance = DEVICE_BLOCK[block][1].lower()
+        names += [(f"{block}.{p}", s, f"v.xmacro.{instance}.{source_name(p, s)}") for p, _, ss in parts for s in ss]
     return names
 
 
-def split_deck(deck_text, bench, build):
+def split_deck(deck_text, bench, build, devices=None):
     """The bench with the split top, gear integration and one charge integral a source and window."""
     if ".include $ROOT/cells/apurel.spice" not in deck_text:
         raise SystemExit("supply_split: the deck does not include the macro top")
@@ -142,7 +145,7 @@ def split_deck(deck_text, bench, build):
     text, count = re.subn(r"^(Xmacro .*) apurel$", r"\1 apurel_split", text, flags=re.M)
     if count != 1:
         raise SystemExit("supply_split: no single macro instance in the deck")
-    sources = measured_sources()
+    sources = measured_sources(devices)
     saves = " ".join(f"i({path})" for _, _, path in sources)
     measures = ["* charge of each branch in each window"]
     for block, supply, path in sources:
@@ -165,7 +168,7 @@ def split_config(config_text, bench, deck):
     return text
 
 
-def parse_charges(log_text, bench):
+def parse_charges(log_text, bench, devices=None):
     """Charges (C) by (block, supply, window) from the echo lines of a run."""
     charges = {}
     for block, supply, window, value in re.findall(r"^split (\S+) (\S+) (\S+) = (\S+)$", log_text, re.M):
@@ -173,18 +176,18 @@ def parse_charges(log_text, bench):
             charges[(block, supply, window)] = float(value)
         except ValueError:
             raise SystemExit(f"supply_split: unreadable charge {value} for {block} {supply} {window}")
-    expected = {(b, s, w) for b, s, _ in measured_sources() for w, *_ in WINDOWS[bench]}
+    expected = {(b, s, w) for b, s, _ in measured_sources(devices) for w, *_ in WINDOWS[bench]}
     missing = sorted(expected - set(charges))
     if missing:
         raise SystemExit(f"supply_split: the run printed no charge for {len(missing)} branches, first {missing[0]}")
     return charges
 
 
-def table(charges, bench, supplies):
+def table(charges, bench, supplies, devices=None):
     """Rows of mean charge by window kind (fC), or mean current (nA) for a retention window."""
     kinds = sorted({kind for _, kind, *_ in WINDOWS[bench]})
     rows = []
-    for block, supply, _ in measured_sources():
+    for block, supply, _ in measured_sources(devices):
         row = {"block": block, "supply": supply}
         for kind in kinds:
             windows = [(w, length) for w, k, _, length in WINDOWS[bench] if k == kind]
@@ -216,19 +219,18 @@ def main():
     build.mkdir(parents=True, exist_ok=True)
 
     print(f"supply_split: writing the split macro top and the {args.bench} deck into {build}")
-    device_text = None
+    device_text, devices = None, None
     if args.devices:
         # Split the block's devices too, which adds one source a device
         name = DEVICE_BLOCK[args.devices][0]
         device_text = (ROOT / f"cells/{name}.spice").read_text()
-        DEVICE_PARTS[:] = device_parts(device_text, name)
-        DEVICE_SPLIT[0] = args.devices
-        print(f"supply_split: splitting {len(DEVICE_PARTS)} devices of {args.devices}")
+        devices = (args.devices, device_parts(device_text, name))
+        print(f"supply_split: splitting {len(devices[1])} devices of {args.devices}")
     (build / "apurel_split.spice").write_text(
         split_netlist((ROOT / "cells/apurel.spice").read_text(), (ROOT / "cells/apurel_pwr.spice").read_text(),
-                      device_text, args.devices))
+                      device_text, devices))
     deck = build / f"{args.bench}.sp"
-    deck.write_text(split_deck((ROOT / f"benches/{args.bench}.sp").read_text(), args.bench, build))
+    deck.write_text(split_deck((ROOT / f"benches/{args.bench}.sp").read_text(), args.bench, build, devices))
     config = build / "split.toml"
     config.write_text(split_config((ROOT / "signoff/apurel.toml").read_text(), args.bench,
                                    deck.relative_to(ROOT)))
@@ -251,7 +253,7 @@ def main():
     if not logs:
         raise SystemExit(f"supply_split: no run log at build/signoff/{logs_glob}")
     log_text = logs[0].read_text()
-    charges = parse_charges(log_text, args.bench)
+    charges = parse_charges(log_text, args.bench, devices)
     supplies = {}
     for key in ("vdd", "vddl"):
         found = re.search(rf"^\.param {key}=(\S+)$", (logs[0].parent / "run.sp").read_text(), re.M)
@@ -259,7 +261,7 @@ def main():
             raise SystemExit(f"supply_split: no {key} in the run's deck")
         supplies[key] = float(found.group(1))
 
-    kinds, rows = table(charges, args.bench, supplies)
+    kinds, rows = table(charges, args.bench, supplies, devices)
     unit = "fC" if "read" in kinds else "nA"
     header = ["block", "supply"] + [f"{k} ({unit})" for k in kinds] + (["pJ a cycle"] if "read" in kinds else [])
     print("  ".join(f"{h:>16}" for h in header))
