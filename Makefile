@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings clamp-vref supply-split
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings clamp-vref supply-split rail-scan
 
 all: logic netlists
 
@@ -95,3 +95,10 @@ SPLIT_DEVICES ?=
 supply-split: logic
 	$(PYTHON) scripts/supply_split.py $(SPLIT_BENCH) --corner $(SPLIT_CORNER) \
 		$(if $(SPLIT_DEVICES),--devices $(SPLIT_DEVICES) --build build/split_$(SPLIT_DEVICES))
+
+# Save every node of the func bench at one corner and list the nodes that leave VSS or their own
+# supply by more than 0.2 V. The raw file of one run takes about 280 MB under build/signoff.
+RAIL_CORNER ?= tt
+
+rail-scan: logic
+	$(PYTHON) scripts/rail_scan.py --corner $(RAIL_CORNER)
