@@ -1,6 +1,6 @@
 Apurel one-column slice
-* One column of the macro with the real control block, row decoder, write replica, column,
-* sense amplifier and level shifter. The other fifteen columns and rows are gate and wire
+* One column of the macro with the real control block, row decoder, column, sense amplifier
+* and level shifter. The other fifteen columns and rows are gate and wire
 * loads. Row 3 starts at 0 and row 6 at 1, so that both writes flip their cell.
 .include $ROOT/build/logic/bench_cells.spice
 
@@ -28,12 +28,10 @@ Xb9 0 0 0 VDDL VDDL PA1 sky130_fd_sc_hd__buf_2
 Xb10 0 0 0 VDDL VDDL PB2 sky130_fd_sc_hd__buf_2
 Xb11 0 0 0 VDDL VDDL PB3 sky130_fd_sc_hd__buf_2
 
-* control, row decoder and write replica
+* control and row decoder
 * The other seven completion nodes are held at VSS, as if their amplifiers had resolved.
-Xctrl ACC WEL DONE0 0 0 0 0 0 0 0 WDONE ACT RD WR WDE SAE PCH_B RWL VVDD VDDL 0 apurel_ctrl
-Xwrite_replica WRBL WRBLB RWL WDE PCH_B WDONE VVDD VDDL 0 apurel_write_replica
-Xcol_replica WRBL WRBLB PCH_B WDE VDDL VVDD VDDL 0 apurel_col
-Xrow PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ACT RD WR WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 VVDD VDDL 0 apurel_rowdec
+Xctrl ACC WEL DONE0 0 0 0 0 0 0 0 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL VVDD VDDL 0 apurel_ctrl
+Xrow PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ACT RD WR STOP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL VVDD VDDL 0 apurel_rowdec
 
 * the column
 XC0 BL BLB WL0 EN0 VVDD 0 apurel_bit
@@ -78,7 +76,7 @@ CLWDE WDE 0 380f
 
 .ic v(xc3.q)=0 v(xc3.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0
 .tran 10p 220n 0 0.1n
-.save v(VVDD) v(VDDL) v(SAE) v(BL) v(BLB) v(Q) v(xc3.q) v(xc3.qb) v(xc6.q) v(xc6.qb) v(WL3) v(WL6) v(RWL) v(WDONE)
+.save v(VVDD) v(VDDL) v(SAE) v(BL) v(BLB) v(Q) v(xc3.q) v(xc3.qb) v(xc6.q) v(xc6.qb) v(WL3) v(WL6) v(RWL)
 .control
 set num_threads=1
 run
@@ -100,6 +98,13 @@ meas tran q6 find v(Q) at=215n
 let read_errors = (q3 lt halfl) + (q6 gt halfl)
 let errors = write_errors + read_errors
 
+* write slack, WL fall less the flip of the cell's rising node
+meas tran tflip3 when v(xc3.q)=halfa rise=1 from=20n to=70n
+meas tran twl3 when v(WL3)=halfa fall=1 from=20n to=70n
+meas tran tflip6 when v(xc6.qb)=halfa rise=1 from=70n to=120n
+meas tran twl6 when v(WL6)=halfa fall=1 from=70n to=120n
+let write_slack_ns = 1e9*min(twl3 - tflip3, twl6 - tflip6)
+
 * split at SAE in each read
 meas tran tsae3 when v(SAE)=halfa rise=1 from=120n to=170n
 meas tran tsae6 when v(SAE)=halfa rise=1 from=170n to=220n
@@ -112,5 +117,6 @@ let split_mv = 1000*min(bl3 - blb3, blb6 - bl6)
 echo "write_high_pct = $&write_high_pct"
 echo "errors = $&errors"
 echo "split_mv = $&split_mv"
+echo "write_slack_ns = $&write_slack_ns"
 .endc
 .end

@@ -1,5 +1,5 @@
 * Apurel access control
-.subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 WDONE ACT RD WR WDE SAE PCH_B RWL VVDD VDDL VSS
+.subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL VVDD VDDL VSS
 * The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
 * edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
 * into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load about
@@ -58,27 +58,30 @@ XDQB_P1 dqb_k1 rdone VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 a
 XDQB_P2 dqb_k2 wset dqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDQB_P3 done_b done dqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
-* fired latch, set by the read replica in a read and the write replica in a write
-* fired = nor(clr, fired_b), fired_b = not(fired or RD and rdet or WEL and WDONE)
+* fired latch, set by the read replica in a read and by the fall of ACC in a write
+* fired = nor(clr, fired_b), fired_b = not(fired or RD and STOP or WEL and accb)
 XFQ_N1 fired clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XFQ_N2 fired fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XFQ_P1 fq_k clr VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XFQ_P2 fired fired_b fq_k VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XFQB_N1 fired_b fired VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XFQB_N2 fired_b RD fqb_r VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XFQB_N3 fqb_r rdet VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_N3 fqb_r STOP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XFQB_N4 fired_b WEL fqb_w VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XFQB_N5 fqb_w WDONE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XFQB_N5 fqb_w accb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XFQB_P1 fqb_k1 fired VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XFQB_P2 fqb_k2 RD fqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XFQB_P3 fqb_k2 rdet fqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XFQB_P3 fqb_k2 STOP fqb_k1 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XFQB_P4 fired_b WEL fqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XFQB_P5 fired_b WDONE fqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XFQB_P5 fired_b accb fqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
-* access in progress, busy = accd and not done
+* access in progress, busy = not done and (accd or busy)
+* busy is a latch that only done clears, so a read runs to its completion whatever CLK does.
 XBSB_N1 busy_b accd bsb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBSB_N3 busy_b busy bsb_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBSB_N2 bsb_x done_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XBSB_P1 busy_b accd VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XBSB_P1 bsb_k accd VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XBSB_P3 busy_b busy bsb_k VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBSB_P2 busy_b done_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBS_N busy busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBS_P busy busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
@@ -109,61 +112,13 @@ XWRS_P wrs_b WDE VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.
 XWR_N WR wrs_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XWR_P WR wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
-* replica row, built as a row of apurel_rowdec with PA and PB held high
-* the row decoder's gating of ACT with the mode, with a light driver for one select
-XRMRD_N1 rmrd_b ACT rmrd_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRMRD_N2 rmrd_x RD VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRMRD_P1 rmrd_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMRD_P2 rmrd_b RD VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMRDI_N rmrd rmrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMRDI_P rmrd rmrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMWR_N1 rmwr_b ACT rmwr_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRMWR_N2 rmwr_x WR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRMWR_P1 rmwr_b ACT VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMWR_P2 rmwr_b WR VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMWRI_N rmwr rmwr_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRMWRI_P rmwr rmwr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSRD_N0 rsrd_b rmrd rsrd_x0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRSRD_N1 rsrd_x0 VDDL rsrd_x1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRSRD_N2 rsrd_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRSRD_P0 rsrd_b rmrd VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSWR_N0 rswr_b rmwr rswr_x0 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRSWR_N1 rswr_x0 VDDL rswr_x1 VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRSWR_N2 rswr_x1 VDDL VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRSWR_P0 rswr_b rmwr VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSRDI_N rsrd rsrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRSRDI_P rsrd rsrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-
-* replica EN
-XREN_N1 ren rsrd VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XREN_N2 ren RD ren_m VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XREN_N3 ren_m RWL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XREN_P1 ren RD VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XREN_P2 ren_k rsrd VVDD VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XREN_P3 ren RWL ren_k VVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XREN_N4 VVDD rsrd_b ren_u VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-XREN_N5 ren_u rwll ren VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-XRWLL_P rwll RWL VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRWLL_N rwll RWL VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-* 32 EN switches of 1.68 um as one gate load, and a real row's wire
-XREN_LOAD VSS ren VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 as=15.59 ad=15.59 ps=108.1 pd=108.1 nf=1
-CREN_WIRE ren VSS 11f
-
-* replica WL gate and driver
-XRWLG_P1 rwlg rswr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRWLG_P2 rwlg_k rsrd_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRWLG_P3 rwlg ren rwlg_k VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRWLG_N1 rwlg rswr_b rwlg_m VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XRWLG_N2 rwlg_m rsrd_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRWLG_N3 rwlg_m ren VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
-XRWLGB_N rwlg_b rwlg VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRWLGB_P rwlg_b rwlg VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRWL_NU VVDD rwlg RWL VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 as=1.74 ad=1.74 ps=12.58 pd=12.58 nf=1
-XRWL_PU RWL rwlg_b VVDD VVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XRWL_ND RWL rwlg_b VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 as=0.87 ad=0.87 ps=6.58 pd=6.58 nf=1
-* 32 access gates of 2 um as one gate load, less the three read replica stacks below and the
-* write replica's eight access gates, and a real row's wire
-XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=42 l=0.15 as=12.18 ad=12.18 ps=84.58 pd=84.58 nf=1
+* replica row loads
+* The replica row itself is the seventeenth row of apurel_rowdec, with PA and PB held high, so
+* RWL rises with the addressed WL. Here it carries a real row's loads: 32 EN switches of
+* 1.68 um on REN, and 32 access gates of 2 um on RWL less the three replica stacks below.
+XREN_LOAD VSS REN VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 as=15.59 ad=15.59 ps=108.1 pd=108.1 nf=1
+CREN_WIRE REN VSS 11f
+XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=58 l=0.15 as=16.82 ad=16.82 ps=116.6 pd=116.6 nf=1
 CRWL_WIRE RWL VSS 11f
 
 * replica bitline
@@ -176,28 +131,37 @@ XRAC1 RBL RWL rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 XRPD1 rbl_s1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
 XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
-* a real bitline's loads: 13 more access junctions, the equaliser and write driver
-* junctions (1 and 0.5 um), and the sense amplifier's input gate, which is the largest of them
+* a real bitline's loads and no more: 13 more access junctions, the equaliser and write driver
+* junctions (1 and 0.5 um), and one input gate of the sense amplifier's pair
 XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 as=7.54 ad=7.54 ps=52.58 pd=52.58 nf=1
 XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
-XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 as=2.9 ad=2.9 ps=20.58 pd=20.58 nf=1
+XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 as=1.015 ad=0.5075 ps=8.16 pd=4.08 nf=2
 * bitline wire, the estimate of apurel_wires
-CRBL RBL VSS 9f
+CRBL RBL VSS 8f
 
 * replica detector
-* RBL turns off an nfet that holds rdn low against a weak VDDL pfet, so the fired edge
-* rises at VDDL with a 1.8 V gate drive and no 0.85 V pfet in its path. The pfet is on only
-* while busy, and the nfet's trip near 0.4 V sets how far RBL falls.
+* RBL turns off an nfet that holds rdn low against a VDDL pfet, so the trip edge rises at
+* VDDL with a 1.8 V gate drive and no 0.85 V pfet in its path. The pfet conducts only while
+* the replica row is up in a read, so it can be four times the 0.42/1 um that it was when
+* it conducted through the whole access, for the same charge. It trips near 0.5 V of RBL.
 XRDN_N rdn RBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XRDN_P rdn busy_b rdn_k VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-* Open the detector in reads only. In a write the replica row rises for the write replica,
-* and the detector drew 45 fC a write at tt fighting RBL and toggling the fired path.
+XRDN_P rdn RWLL rdn_k VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+* Open the detector in reads only. In a write the replica row still rises, because RWLL
+* times the precharge, and the detector drew 45 fC a write at tt fighting RBL.
 XRDN_PW rdn_k WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+* Hold rdn high once tripped, and low outside a read. Left floating after a read with RBL
+* still low, it was lifted to 2.2 V at tt by the rising gate of its pfet.
+XRDN_KH rdn rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDN_KI rdn busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDN_KW rdn WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDB_P rdet_b rdn VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XRDET_N rdet rdet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRDET_P rdet rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* STOP pulls the WL gate of every row low at once, which ends the read WL without waiting for
+* fired, ACT and the row select. It loads 17 gates of 1 um and the row decoder's wire.
+XRDET_N STOP rdet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
+XRDET_P STOP rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+CSTOP_WIRE STOP VSS 10f
 
 * sense enable, busy and fired and RD; 16 sense amplifier tails
 XSAEB_N1 sae_b busy saeb_x VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
@@ -249,10 +213,10 @@ XRDB_P2 rdone_b dnor1 VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 
 XRDONE_N rdone rdone_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRDONE_P rdone rdone_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
-* completion of a write, once the write replica has flipped and the replica WL is low
+* completion of a write, once ACC has fallen and the replica WL is low
 * wset = nor(fired_b, welb, rwll_b)
-XRWLLB_N rwll_b rwll VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRWLLB_P rwll_b rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRWLLB_N rwll_b RWLL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRWLLB_P rwll_b RWLL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWSET_N1 wset fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XWSET_N2 wset welb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XWSET_N3 wset rwll_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
@@ -264,10 +228,10 @@ XWSET_P3 wset rwll_b wset_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 
 * pch_off = nand(rwll, busy_b, wrs_b)
 * PCH_B fell about 0.2 ns before WDE crossed half of VDDL at the end of each write at fs, 0 C,
 * so the precharge briefly fought the write drivers that held the bitline at VSS.
-XPCH_N1 pch_off rwll pch_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_N1 pch_off RWLL pch_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_N2 pch_x busy_b pch_y VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_N3 pch_y wrs_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XPCH_P1 pch_off rwll VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XPCH_P1 pch_off RWLL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_P2 pch_off busy_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_P3 pch_off wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XPCHB_N pch_on pch_off VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1

@@ -18,7 +18,7 @@ ROOT = Path(__file__).resolve().parents[1]
 BLOCKS = [
     ("Cell", "apurel_bit", ["snm"]),
     ("Row decoder", "apurel_rowdec", ["rowdec"]),
-    ("Control", "apurel_ctrl, apurel_write_replica", ["ctrl", "write"]),
+    ("Control", "apurel_ctrl", ["ctrl"]),
     ("Column", "apurel_col", ["col"]),
     ("Sense amplifier", "apurel_sa", ["sa"]),
     ("Level shifter", "apurel_ls", ["ls"]),
@@ -30,7 +30,6 @@ CHOICES = {
     "snm": "the only bench of the cell alone",
     "rowdec": "the only bench of the decoder",
     "ctrl": "one read through the control",
-    "write": "the only bench of the write replica",
     "col": "three writes, each followed by a precharge",
     "sa": "reads into a level shifter; sa_ret measures only leakage and sa_offset needs samples",
     "ls": "one rise, one fall and ISO; ls_static takes 1 us for leakage",

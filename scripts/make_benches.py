@@ -245,20 +245,44 @@ def vvdd_lines(seq):
     return lines
 
 
-def split_lines(seq):
-    """Smallest bitline split at the rise of SAE over every bit of every read."""
+def read_bitline_lines(seq):
+    """Bitline split at the rise of SAE, and the lowest bitline level, over every bit of every read."""
+    # A read whose SAE never rises prints no split, so that errors still decides func; each
+    # tsae measure is listed in may_fail.
     lines = ["* bitline split when SAE, a VVDD-swing signal, crosses half VDDA",
-             "let halfa = v(vdda_source)[0]/2", "let split_min = 10"]
+             "let halfa = v(vdda_source)[0]/2",
+             "let split_min = 10",
+             "let split_max = 0",
+             "let bitline_low = 10",
+             "let sae_missing = 0"]
     for k, c in enumerate(seq.cycles):
         if c.expect is None:
             continue
-        lines.append(f"meas tran tsae_{k} when v(xmacro.SAE)=halfa rise=1 "
-                     f"from={number(edge_time(k))}n to={number(edge_time(k + 1))}n")
+        start, stop = number(edge_time(k)), number(edge_time(k + 1))
+        lines += [f"let tsae_{k} = -1",
+                  f"meas tran tsae_{k} when v(xmacro.SAE)=halfa rise=1 from={start}n to={stop}n",
+                  f"if tsae_{k} lt 0",
+                  "  let sae_missing = sae_missing + 1",
+                  "else"]
         for i in range(BITS):
-            lines.append(f"meas tran bl_{k}_{i} find v(xmacro.BL{i}) at=tsae_{k}")
-            lines.append(f"meas tran blb_{k}_{i} find v(xmacro.BLB{i}) at=tsae_{k}")
-            lines.append(f"let split_min = min(split_min, abs(bl_{k}_{i} - blb_{k}_{i}))")
-    lines += ["let split_min_mv = split_min*1000", 'echo "split_min_mv = $&split_min_mv"']
+            lines += [f"  meas tran bl_{k}_{i} find v(xmacro.BL{i}) at=tsae_{k}",
+                      f"  meas tran blb_{k}_{i} find v(xmacro.BLB{i}) at=tsae_{k}",
+                      f"  let split_min = min(split_min, abs(bl_{k}_{i} - blb_{k}_{i}))",
+                      f"  let split_max = max(split_max, abs(bl_{k}_{i} - blb_{k}_{i}))"]
+        lines.append("end")
+        for i in range(BITS):
+            lines += [f"meas tran bllow_{k}_{i} min v(xmacro.BL{i}) from={start}n to={stop}n",
+                      f"meas tran blblow_{k}_{i} min v(xmacro.BLB{i}) from={start}n to={stop}n",
+                      f"let bitline_low = min(bitline_low, min(bllow_{k}_{i}, blblow_{k}_{i}))"]
+    lines += ["let split_min_mv = split_min*1000",
+              "let split_max_mv = split_max*1000",
+              "if sae_missing gt 0",
+              '  echo "split: SAE did not rise in $&sae_missing reads"',
+              "else",
+              '  echo "split_min_mv = $&split_min_mv"',
+              '  echo "split_max_mv = $&split_max_mv"',
+              "end",
+              'echo "bitline_low_v = $&bitline_low"']
     return lines
 
 
@@ -283,16 +307,11 @@ def four_words():
 def func():
     seq = four_words()
     lines = (check_lines(seq) + wl_pulse_lines(seq) + [ECHO_ERRORS] + vvdd_lines(seq)
+             + read_bitline_lines(seq)
              + ["* waveforms for the plot of the typical run",
                 "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"])
-    return deck(seq, lines, extra_save=["v(vdda_source)"] + [f"v(xmacro.WL{row})" for row in range(16)])
-
-
-def split():
-    # The split has a bench of its own, because a read without SAE must fail func, not void it.
-    seq = four_words()
-    seq.title = "Apurel bitline split at the sense enable"
-    return deck(seq, split_lines(seq), extra_save=["v(vdda_source)", "v(xmacro.SAE)"]
+    return deck(seq, lines, extra_save=["v(vdda_source)", "v(xmacro.SAE)"]
+                + [f"v(xmacro.WL{row})" for row in range(16)]
                 + [f"v(xmacro.BL{i})" for i in range(BITS)]
                 + [f"v(xmacro.BLB{i})" for i in range(BITS)])
 
@@ -534,7 +553,7 @@ def wake():
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
-    for name, build in [("func", func), ("split", split), ("march", march), ("edge", edge), ("power", power),
+    for name, build in [("func", func), ("march", march), ("edge", edge), ("power", power),
                         ("retention", retention), ("clamp", clamp), ("wake", wake)]:
         text = build()
         (folder / f"{name}.sp").write_text("\n".join(text))

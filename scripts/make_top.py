@@ -57,12 +57,10 @@ def top():
                    + ["RDY", "ISO", "CLAMP_EN", "HDR_OFF", "VDDL", "VSS"])
     lines.append(f"Xlogic {' '.join(logic_ports)} apurel_logic")
     lines.append("Xpwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS apurel_pwr")
-    lines.append(f"Xctrl ACC WEL {' '.join(bus('DONE', BITS // 2))} WDONE ACT RD WR WDE SAE PCH_B RWL "
-                 "VVDD VDDL VSS apurel_ctrl")
-    lines.append("Xwrite_replica WRBL WRBLB RWL WDE PCH_B WDONE VVDD VDDL VSS apurel_write_replica")
-    lines.append("Xcol_replica WRBL WRBLB PCH_B WDE VDDL VVDD VDDL VSS apurel_col")
-    lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR "
-                 f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} VVDD VDDL VSS apurel_rowdec")
+    lines.append(f"Xctrl ACC WEL {' '.join(bus('DONE', BITS // 2))} ACT RD WR WDE SAE PCH_B STOP "
+                 "RWL REN RWLL VVDD VDDL VSS apurel_ctrl")
+    lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR STOP "
+                 f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} RWL REN RWLL VVDD VDDL VSS apurel_rowdec")
 
     print("make_top: array and wire loads")
     lines.append(f"Xarray {' '.join(array_nets)} VVDD VSS apurel_array")

@@ -17,8 +17,6 @@ BLOCKS = [
     ("logic", r"Xlogic", ["VDDL"]),
     ("pwr", r"Xpwr", ["VDDL"]),
     ("ctrl", r"Xctrl", ["VDDL", "VVDD"]),
-    ("write_replica", r"Xwrite_replica", ["VDDL", "VVDD"]),
-    ("col_replica", r"Xcol_replica", ["VDDL", "VVDD"]),
     ("rowdec", r"Xrowdec", ["VDDL", "VVDD"]),
     ("array", r"Xarray", ["VVDD"]),
     ("col", r"Xcol\d+", ["VDDL", "VVDD"]),
