@@ -76,6 +76,7 @@ module apurel_logic (
     logic       sequence_clock;
     logic       sequence_step;
     logic [3:0] address;
+    logic       rows_enabled;
 
     // Clock the sequencer only where an edge can move it
     // RDY is high only in the active state and HDR_OFF only in retention, and
@@ -136,8 +137,22 @@ module apurel_logic (
             DL <= D;
     end
 
+    // Hold every predecoded line low from reset to the next access
+    // RST_N can fall while the control block still holds ACT high, and the
+    // cleared address would then open row 0. With PA and PB low the open row
+    // closes, and none opens again until ACC registers a new address.
+    // D takes RST_N, which is high at every rise of ACC, instead of a
+    // constant. A constant maps to a conb_1 tie cell, and the SPICE writer
+    // rejects the cell's open LO output.
+    always_ff @(posedge ACC or negedge RST_N) begin
+        if (!RST_N)
+            rows_enabled <= 1'b0;
+        else
+            rows_enabled <= RST_N;
+    end
+
     // Predecode the row address
-    assign PA = 4'd1 << address[1:0];
-    assign PB = 4'd1 << address[3:2];
+    assign PA = rows_enabled ? 4'd1 << address[1:0] : 4'd0;
+    assign PB = rows_enabled ? 4'd1 << address[3:2] : 4'd0;
 
 endmodule

@@ -56,6 +56,7 @@ module logic_tb;
     logic        model_rdy, model_iso, model_clamp, model_hdr;
     logic        model_wel;
     logic [3:0]  model_address;
+    logic        model_rows_enabled;
     logic [15:0] model_dl;
     logic        model_accepted;
     logic        model_written;
@@ -78,6 +79,7 @@ module logic_tb;
         model_hdr = 1'b0;
         model_wel = 1'b0;
         model_address = 4'd0;
+        model_rows_enabled = 1'b0;
         model_dl = 16'd0;
         model_accepted = 1'b0;
         model_written = 1'b0;
@@ -105,6 +107,7 @@ module logic_tb;
             if (model_accepted) begin
                 accepted_count = accepted_count + 1;
                 model_address = A;
+                model_rows_enabled = 1'b1;
                 model_wel = WE;
                 if (WE) begin
                     model_dl = D;
@@ -177,8 +180,8 @@ module logic_tb;
         case (group)
             0: return {15'd0, CLK & model_accepted};
             1: return {15'd0, model_wel};
-            2: return {12'd0, 4'd1 << model_address[1:0]};
-            3: return {12'd0, 4'd1 << model_address[3:2]};
+            2: return {12'd0, model_rows_enabled ? 4'd1 << model_address[1:0] : 4'd0};
+            3: return {12'd0, model_rows_enabled ? 4'd1 << model_address[3:2] : 4'd0};
             4: return model_dl;
             5: return {15'd0, model_rdy};
             6: return {15'd0, model_iso};
@@ -275,8 +278,12 @@ module logic_tb;
         end
 
         // Check the predecode and the access pulse count
-        if (!$onehot(PA) || !$onehot(PB))
+        // From reset to the first access every predecoded line must be low, so
+        // that a reset in the middle of an access opens no row.
+        if (model_rows_enabled && (!$onehot(PA) || !$onehot(PB)))
             fail($sformatf("PA %b or PB %b is not one-hot", PA, PB));
+        if (!model_rows_enabled && (PA !== 4'd0 || PB !== 4'd0))
+            fail($sformatf("PA %b or PB %b is not low before the first access", PA, PB));
         if (acc_rises != accepted_count && failed_cycle[ACC_GROUP] != cycle) begin
             failed_cycle[ACC_GROUP] = cycle;
             fail($sformatf("%0d ACC pulses for %0d accepted accesses", acc_rises, accepted_count));

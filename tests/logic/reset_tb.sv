@@ -9,7 +9,8 @@ module reset_tb;
     localparam int MAX_MESSAGES = 40;
 
     // Expect these outputs in reset (ACC WEL PA PB DL RDY ISO CLAMP_EN HDR_OFF)
-    localparam logic [WIDTH-1:0] RESET_VALUE = {1'b0, 1'b0, 4'b0001, 4'b0001, 16'd0,
+    // Every predecoded line is low, so that no row can open during reset.
+    localparam logic [WIDTH-1:0] RESET_VALUE = {1'b0, 1'b0, 4'b0000, 4'b0000, 16'd0,
                                                 1'b0, 1'b1, 1'b0, 1'b0};
 
     // Instantiate one DUT per case, each starting with every register unknown
