@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Whole-macro bench writer: func, march, edge, wake and power decks."""
+"""Whole-macro bench writer: func, march, edge, reset, wake and power decks."""
 from dataclasses import dataclass, field
 import sys
 from pathlib import Path
@@ -28,6 +28,7 @@ class Sequence:
     title: str
     cycles: list = field(default_factory=list)
     reset_cycles: int = 1
+    resets: list = field(default_factory=list)  # (fall, rise) of RST_N in ns after start-up
 
     def idle(self, count=1, **keys):
         self.cycles += [Cycle(**keys) for _ in range(count)]
@@ -73,6 +74,8 @@ def input_waves(seq):
     waves = {name: [] for name in ["CLK", "RST_N", "CS", "WE", "RET"]
              + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]}
     waves["RST_N"].append((edge_time(seq.reset_cycles) - PERIOD_NS / 4, 1))
+    for fall, rise in seq.resets:
+        waves["RST_N"] += [(fall, 0), (rise, 1)]
     for k, c in enumerate(seq.cycles):
         setup = edge_time(k) - PERIOD_NS / 4
         waves["CS"].append((setup, c.cs))
@@ -226,6 +229,55 @@ def wl_pulse_lines(seq):
     return lines
 
 
+def reset_in_access(seq, delay_ns):
+    """Pull RST_N low delay_ns after the edge of the last cycle, and release it before the next."""
+    k = len(seq.cycles) - 1
+    fall = edge_time(k) + delay_ns
+    seq.resets.append((fall, edge_time(k + 1) - PERIOD_NS / 4))
+    return k, fall
+
+
+def reset_wl_lines(seq, interrupted):
+    """WL rises through half VVDD, split into those of a row inside its own accesses and the rest."""
+    lines = ["* count WL rises through half VVDD, each against the accesses to its own row",
+             "let points = length(time)",
+             "let later = time[1,points-1]",
+             "let unaddressed = 0"]
+    for row in range(16):
+        lines += [f"let high = v(xmacro.WL{row}) gt v(xmacro.VVDD)/2",
+                  "let rises = high[1,points-1] gt high[0,points-2]",
+                  "let all_rises = floor(mean(rises)*(points-1) + 0.5)",
+                  "let own = 0"]
+        windows = [(edge_time(k), edge_time(k + 1)) for k in seq.accesses() if seq.cycles[k].address == row]
+        for start, stop in windows:
+            lines.append(f"let own = own + mean(rises*(later ge {number(start * 1e-9)})*(later lt {number(stop * 1e-9)}))"
+                         "*(points-1)")
+        lines += ["let own = floor(own + 0.5)",
+                  "let unaddressed = unaddressed + all_rises - own",
+                  "if all_rises - own gt 0.5",
+                  f'  echo "WL{row} rises $&all_rises times, $&own of them in its own accesses"',
+                  "end"]
+        if windows:
+            lines += [f"let wl{row}_pulses = own", f'echo "wl{row}_pulses = $&wl{row}_pulses"']
+    lines += ['echo "unaddressed_wl_pulses = $&unaddressed"', "",
+              "* level of the addressed WL as RST_N falls, and how long it stays above half VVDD"]
+    for name, (k, fall) in interrupted.items():
+        row = seq.cycles[k].address
+        lines += [f"meas tran t_reset_{name} when v(RST_N)=halfl fall=1 from={number(fall - 1)}n "
+                  f"to={number(fall + 1)}n",
+                  f"meas tran wl_{name} find v(xmacro.WL{row}) at=t_reset_{name}",
+                  f"meas tran vvdd_{name} find v(xmacro.VVDD) at=t_reset_{name}",
+                  f'echo "wl_at_{name}_reset_v = $&wl_{name}"',
+                  f"let half_{name} = vvdd_{name}/2",
+                  f"if wl_{name} gt half_{name}",
+                  f"  meas tran t_close_{name} when v(xmacro.WL{row})=half_{name} fall=1 "
+                  f"from={number(fall)}n to={number(edge_time(k + 1))}n",
+                  f"  let wl_close_{name}_ns = (t_close_{name} - t_reset_{name})*1e9",
+                  f'  echo "wl_close_{name}_ns = $&wl_close_{name}_ns"',
+                  "end"]
+    return lines
+
+
 def vvdd_lines(seq):
     """Deepest VVDD droop in an access, and what is left of it 1 ns before the next edge."""
     lines = ["* measure VVDD against the VDDA source in every access",
@@ -295,6 +347,34 @@ def split():
     return deck(seq, split_lines(seq), extra_save=["v(vdda_source)", "v(xmacro.SAE)"]
                 + [f"v(xmacro.BL{i})" for i in range(BITS)]
                 + [f"v(xmacro.BLB{i})" for i in range(BITS)])
+
+
+# RST_N falls this long after the access edge, while the addressed WL is up at tt and sf
+WRITE_RESET_NS = 3.0
+READ_RESET_NS = 3.5
+
+
+def reset():
+    seq = Sequence("Apurel reset in the middle of a write and of a read")
+    words = distinct_words()
+    startup(seq)
+
+    # Interrupt a write that flips every bit, then a read
+    seq.write(9, words[9] ^ 0xFFFF)
+    interrupted = {"write": reset_in_access(seq, WRITE_RESET_NS)}
+    seq.idle(2)
+    seq.cycles.append(Cycle(cs=1, we=0, address=6))
+    interrupted["read"] = reset_in_access(seq, READ_RESET_NS)
+    seq.idle(2)
+
+    # Write and read once more, and read row 0, which the cleared address pointed at
+    seq.write(12, words[12] ^ 0xFFFF)
+    seq.read(12, words[12] ^ 0xFFFF)
+    seq.read(0, words[0])
+
+    lines = check_lines(seq) + [ECHO_ERRORS] + reset_wl_lines(seq, interrupted)
+    return deck(seq, lines, extra_save=["v(RST_N)"] + [f"v(xmacro.WL{row})" for row in range(16)],
+                initial_words=words)
 
 
 def checkerboard(row, inverse=False):
@@ -535,7 +615,7 @@ def wake():
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
     for name, build in [("func", func), ("split", split), ("march", march), ("edge", edge), ("power", power),
-                        ("retention", retention), ("clamp", clamp), ("wake", wake)]:
+                        ("retention", retention), ("clamp", clamp), ("wake", wake), ("reset", reset)]:
         text = build()
         (folder / f"{name}.sp").write_text("\n".join(text))
         print(f"make_benches: wrote {folder / name}.sp ({len(text)} lines)")
