@@ -1,5 +1,5 @@
 * Apurel access control
-.subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL VVDD VDDL VSS
+.subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL VSS
 * The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
 * edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
 * into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load about
@@ -9,6 +9,8 @@
 * the latches' NORs are 0.42 um too. With 1 to 1.5 um pfets there, the block drew 720 fC a read
 * and 517 fC a write from VDDL at tt, against 632 and 460 fC (power bench split device by
 * device), and its end of access at ss came 0.35 ns later in the control block bench.
+* A read ends on its completion and a write when ACC falls. The replica row is the
+* seventeenth row of apurel_rowdec, which hands its WL, EN, WL-low sense and driver input here.
 
 * mode drivers
 * RD loads the rows' EN hold devices, about 20 um of gate
@@ -118,7 +120,7 @@ XWR_P WR wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2
 * 1.68 um on REN, and 32 access gates of 2 um on RWL less the three replica stacks below.
 XREN_LOAD VSS REN VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 as=15.59 ad=15.59 ps=108.1 pd=108.1 nf=1
 CREN_WIRE REN VSS 11f
-XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=58 l=0.15 as=16.82 ad=16.82 ps=116.6 pd=116.6 nf=1
+XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 as=16.24 ad=16.24 ps=112.6 pd=112.6 nf=1
 CRWL_WIRE RWL VSS 11f
 
 * replica bitline
@@ -131,9 +133,11 @@ XRAC1 RBL RWL rbl_s1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4
 XRPD1 rbl_s1 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
 XRAC2 RBL RWL rbl_s2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRPD2 rbl_s2 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
+XRAC3 RBL RWL rbl_s3 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XRPD3 rbl_s3 VVDD VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 as=0.3654 ad=0.3654 ps=3.1 pd=3.1 nf=1
 * a real bitline's loads and no more: 13 more access junctions, the equaliser and write driver
 * junctions (1 and 0.5 um), and one input gate of the sense amplifier's pair
-XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=26 l=0.15 as=7.54 ad=7.54 ps=52.58 pd=52.58 nf=1
+XRBL_LOAD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=24 l=0.15 as=6.96 ad=6.96 ps=48.58 pd=48.58 nf=1
 XRBL_EQ RBL VVDD VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRBL_WD RBL VSS VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
 XRBL_SA VSS RBL VSS VSS sky130_fd_pr__nfet_01v8 w=3.5 l=0.35 as=1.015 ad=0.5075 ps=8.16 pd=4.08 nf=2
@@ -143,24 +147,25 @@ CRBL RBL VSS 8f
 * replica detector
 * RBL turns off an nfet that holds rdn low against a VDDL pfet, so the trip edge rises at
 * VDDL with a 1.8 V gate drive and no 0.85 V pfet in its path. The pfet conducts only while
-* the replica row is up in a read, so it can be four times the 0.42/1 um that it was when
-* it conducted through the whole access, for the same charge. It trips near 0.5 V of RBL.
+* the replica row's driver is on in a read, so it can be eight times the 0.42/1 um that it
+* was when it conducted through the whole access. Its gate is the driver's own input, because
+* RWLL, a ratioed sense of RWL at 0.9 V, fell 0.5 ns after RWL and held the trip back.
 XRDN_N rdn RBL VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
-XRDN_P rdn RWLL rdn_k VDDL sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 as=0.2436 ad=0.2436 ps=2.26 pd=2.26 nf=1
+XRDN_P rdn RWLG_B rdn_k VDDL sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 as=0.4872 ad=0.4872 ps=3.94 pd=3.94 nf=1
 * Open the detector in reads only. In a write the replica row still rises, because RWLL
 * times the precharge, and the detector drew 45 fC a write at tt fighting RBL.
-XRDN_PW rdn_k WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDN_PW rdn_k WEL VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 * Hold rdn high once tripped, and low outside a read. Left floating after a read with RBL
 * still low, it was lifted to 2.2 V at tt by the rising gate of its pfet.
-XRDN_KH rdn rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=1 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRDN_KI rdn busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRDN_KH rdn rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDN_KI rdn busy_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XRDN_KW rdn WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRDB_P rdet_b rdn VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 * STOP pulls the WL gate of every row low at once, which ends the read WL without waiting for
 * fired, ACT and the row select. It loads 17 gates of 1 um and the row decoder's wire.
 XRDET_N STOP rdet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
-XRDET_P STOP rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+XRDET_P STOP rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 CSTOP_WIRE STOP VSS 10f
 
 * sense enable, busy and fired and RD; 16 sense amplifier tails
@@ -214,7 +219,7 @@ XRDONE_N rdone rdone_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 a
 XRDONE_P rdone rdone_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 
 * completion of a write, once ACC has fallen and the replica WL is low
-* wset = nor(fired_b, welb, rwll_b)
+* wset = nor(fired_b, welb, rwll_b), rwll_b = not(RWLL)
 XRWLLB_N rwll_b RWLL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XRWLLB_P rwll_b RWLL VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XWSET_N1 wset fired_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
@@ -225,7 +230,7 @@ XWSET_P2 wset_k2 welb wset_k1 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435
 XWSET_P3 wset rwll_b wset_k2 VDDL sky130_fd_pr__pfet_01v8 w=1.5 l=0.25 as=0.435 ad=0.435 ps=3.58 pd=3.58 nf=1
 
 * precharge, held off while busy, until the replica WL is low again and until WDE is low
-* pch_off = nand(rwll, busy_b, wrs_b)
+* pch_off = nand(RWLL, busy_b, wrs_b)
 * PCH_B fell about 0.2 ns before WDE crossed half of VDDL at the end of each write at fs, 0 C,
 * so the precharge briefly fought the write drivers that held the bitline at VSS.
 XPCH_N1 pch_off RWLL pch_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1

@@ -58,9 +58,9 @@ def top():
     lines.append(f"Xlogic {' '.join(logic_ports)} apurel_logic")
     lines.append("Xpwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS apurel_pwr")
     lines.append(f"Xctrl ACC WEL {' '.join(bus('DONE', BITS // 2))} ACT RD WR WDE SAE PCH_B STOP "
-                 "RWL REN RWLL VVDD VDDL VSS apurel_ctrl")
+                 "RWL REN RWLL RWLG_B VVDD VDDL VSS apurel_ctrl")
     lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR STOP "
-                 f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} RWL REN RWLL VVDD VDDL VSS apurel_rowdec")
+                 f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} RWL REN RWLL RWLG_B VVDD VDDL VSS apurel_rowdec")
 
     print("make_top: array and wire loads")
     lines.append(f"Xarray {' '.join(array_nets)} VVDD VSS apurel_array")

@@ -8,12 +8,12 @@ Vacc acc_source 0 pwl(0 0 5n 0 5.2n {vddl} 30n {vddl} 30.2n 0)
 Vwel wel_source 0 0
 Racc acc_source ACC 500
 Rwel wel_source WEL 500
-Xdut ACC WEL done done done done done done done done ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL VVDD VDDL 0 apurel_ctrl
+Xdut ACC WEL done done done done done done done done ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_ctrl
 
 * row decoder with no row selected, for the replica row
 Xrow 0 0 0 0 0 0 0 0 ACT RD WR STOP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL VVDD VDDL 0 apurel_rowdec
++ EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_rowdec
 Xresolve done SAE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 Csae SAE 0 580f
 Cpch PCH_B 0 450f

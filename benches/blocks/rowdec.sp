@@ -24,7 +24,7 @@ Rz6 PB3 0 1k
 
 Xdut PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ACT RD WR 0
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL VVDD VDDL 0 apurel_rowdec
++ EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_rowdec
 Cwl WL5 0 45f
 Cen EN5 0 60f
 .tran 10p 50n
