@@ -232,7 +232,7 @@ def control_deck(corner, benches):
     seq.idle(seq.reset_cycles + 3)
     seq.read(READ_ROW, 0)
     waves = benches.input_waves(seq)
-    stop = benches.edge_time(len(seq.cycles) - 1) + 30.0
+    stop = seq.edge_time(len(seq.cycles) - 1) + 30.0
     lines = header(seq.title, corner) + [
         f".include {ROOT}/build/logic/apurel_logic.spice",
         "Vvvdd VVDD 0 {vdd}",
@@ -262,7 +262,7 @@ def control_deck(corner, benches):
         lines.append(f"Xsa{i} bl_hold blb_hold SAE do{i} dob{i} done{i} 0 VVDD 0 apurel_sa")
     vectors = ["v(VDDL)", "v(VVDD)", "v(ACT)", "v(xctrl.rbl)", "v(SAE)"]
     lines += [f".tran 0.1n {stop:g}n 0 0.5n", ".save " + " ".join(vectors)]
-    read_edge = benches.edge_time(len(seq.cycles) - 1)
+    read_edge = seq.edge_time(len(seq.cycles) - 1)
     return lines + control(["run"], "control.txt", vectors), read_edge
 
 
@@ -276,7 +276,7 @@ def macro_deck(corner, benches):
     seq.read(15, second)
     vectors = ["v(VDDL)"] + [f"v(Q{i})" for i in range(BITS)]
     tail = ["set wr_singlescale", "set wr_vecnames", f"wrdata macro.txt {' '.join(vectors)}"]
-    lines = benches.deck(seq, tail, stop=benches.edge_time(len(seq.cycles)))
+    lines = benches.deck(seq, tail, stop=seq.edge_time(len(seq.cycles)))
     lines = [line.replace("$ROOT", str(ROOT)) for line in lines]
     lines[1:1] = header(seq.title, corner)[1:]
     return lines, seq
@@ -336,14 +336,14 @@ def transistor_access(waves, seq, benches):
     """Clock edge to Q at half VDDL, worst bit of every read that follows a read."""
     halfl = waves["v(vddl)"][0] / 2
     times = waves["time"]
-    period = benches.PERIOD_NS * 1e-9
+    period = seq.period_ns * 1e-9
     delays = {}
     previous_read = False
     for k, cycle in enumerate(seq.cycles):
         if cycle.expect is None:
             previous_read = False
             continue
-        edge = benches.edge_time(k) * 1e-9
+        edge = seq.edge_time(k) * 1e-9
         for i in range(BITS):
             bit = (cycle.expect >> i) & 1
             q = waves[f"v(q{i})"]

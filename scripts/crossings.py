@@ -23,7 +23,7 @@ BLOCKS = [
     ("Sense amplifier", "apurel_sa", ["sa"]),
     ("Level shifter", "apurel_ls", ["ls"]),
     ("Supply", "apurel_pwr", ["pwr_access", "pwr_entry"]),
-    ("Whole macro", "apurel", ["func"]),
+    ("Whole macro", "apurel", ["func", "func_phases"]),
 ]
 
 CHOICES = {
@@ -36,10 +36,21 @@ CHOICES = {
     "pwr_access": "the header through three accesses; pwr_dc prints no figure",
     "pwr_entry": "the clamp and the entry discharge through retention entry",
     "func": "four words written and read back, the shortest whole-macro bench",
+    "func_phases": "func with CLK high for the shortest write and low for the shortest recovery",
 }
 
 # A whole-macro run holds about 3.8 GB, so their count is capped apart from the jobs.
-WHOLE_MACRO = {"func"}
+WHOLE_MACRO = {"func", "func_phases"}
+
+# Run func_phases only where PMOS is slow and cold, because the header and the precharge set
+# its low phase there. The rows of func hold its figures.
+ONLY_AT = {"func_phases": ["ss_cold_vddl_low", "sf_cold_vddl_high"]}
+ROWS_OF = {"func_phases": "func"}
+NOT_RUN = "not run here"
+
+
+def runs_at(bench, corner):
+    return corner["name"] in ONLY_AT.get(bench, [corner["name"]])
 
 LIMIT_FILES = ["signoff/apurel.limits.toml", "signoff/apurel.toml", "benches/blocks/*.toml"]
 
@@ -319,7 +330,8 @@ def twins(corners, by_key, label):
             same = all(first.get(key) == second.get(key) for key in ("process", "vdd", "temp", "params"))
             if not same:
                 continue
-            pairs = [(by_key[key], by_key[(key[0], second["name"])]) for key in by_key if key[1] == first["name"]]
+            pairs = [(by_key[key], by_key[(key[0], second["name"])]) for key in by_key
+                     if key[1] == first["name"] and (key[0], second["name"]) in by_key]
             complete = all(not a.problem and not b.problem for a, b in pairs)
             equal = complete and all(a.figures == b.figures for a, b in pairs)
             verdict = "repeats every figure of" if equal else "does not repeat every figure of"
@@ -346,8 +358,11 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
         "specification also allow: slow and cold with VDDL at either end, fast and hot with VDDA at",
         "its lowest, and the kit's resistors and capacitors set against the devices. Each block's",
         "shortest bench and the shortest whole-macro bench (func) are run once at every crossing.",
+        "The same accesses with CLK high for the shortest write and low for the shortest recovery",
+        f"(func_phases) are run only at {' and '.join(f'``{name}``' for name in ONLY_AT['func_phases'])},",
+        "where PMOS is slow at 0 C with VDDL at either end.",
         "",
-        "You run them with ``make crossings JOBS=3``. The eight whole-macro runs take most of the",
+        "You run them with ``make crossings JOBS=3``. The whole-macro runs take most of the",
         "time, so the target is kept out of CI. ``MACRO_JOBS`` (one unless you set it) caps the",
         "whole-macro runs at once, because each holds about 3.8 GB. The runs are left in",
         "``build/crossings``, and",
@@ -403,14 +418,15 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
         "on that figure, its limit is shown and judged here wherever the row's VDDA and",
         "temperature match the crossing, whatever corners the row itself names. Rows judged on",
         "mean minus 3 sigma are held to the nominal figure, so a miss there is a miss, and a pass",
-        "is only a first sign.",
+        "is only a first sign. The figures of func_phases are held to the rows of func.",
         "",
         "Results",
         "-------",
         "",
         "A figure is marked **MISSED** where it misses a row, and **ERRORS** where a count of",
         "errors that no row holds is above zero. **NO FIGURE** stands where a run failed, crashed",
-        "or timed out before it printed that figure.",
+        "or timed out before it printed that figure, and *not run here* where the bench is not",
+        "run at that crossing.",
         "",
     ]
 
@@ -420,9 +436,12 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
         table = []
         for bench in names:
             for figure, row_name, unit in figures[bench]:
-                relevant = rows_for(limits, f"{bench}.{figure}", corners)
+                relevant = rows_for(limits, f"{ROWS_OF.get(bench, bench)}.{figure}", corners)
                 cells = []
                 for corner in corners:
+                    if not runs_at(bench, corner):
+                        cells.append(f"*{NOT_RUN}*")
+                        continue
                     run = by_key[(bench, corner["name"])]
                     if row_name not in run.figures:
                         cells.append("**NO FIGURE**")
@@ -465,7 +484,8 @@ def write_doc(path, corners, benches, figures, runs, limits, wall, jobs, commit)
     table = []
     for title, _, names in BLOCKS:
         for bench in names:
-            table.append([f"``{bench}``"] + [f"{by_key[(bench, corner['name'])].seconds:.0f}" for corner in corners])
+            table.append([f"``{bench}``"] + [f"{by_key[(bench, corner['name'])].seconds:.0f}"
+                                             if runs_at(bench, corner) else f"*{NOT_RUN}*" for corner in corners])
     lines += list_table(["Bench"] + [label[corner["name"]] for corner in corners], table)
 
     path.write_text("\n".join(lines).rstrip() + "\n")
@@ -506,7 +526,8 @@ def main():
 
     # whole-macro runs first, since they set the length of the run
     order = sorted(names, key=lambda name: name not in WHOLE_MACRO)
-    runs = [Run(name, corner["name"], benches[name].get("minutes", 30)) for name in order for corner in corners]
+    runs = [Run(name, corner["name"], benches[name].get("minutes", 30)) for name in order for corner in corners
+            if runs_at(name, corner)]
     jobs = max(1, args.jobs)
     wall = run_all(runs, jobs, args.macro_jobs, ROOT / args.config, ROOT / args.out, figures)
     if args.bench:

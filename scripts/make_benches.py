@@ -4,7 +4,8 @@ from dataclasses import dataclass, field
 import sys
 from pathlib import Path
 
-PERIOD_NS = 50.0
+HIGH_NS = 25.0
+LOW_NS = 25.0
 EDGE_NS = 0.2
 STEP_NS = 0.5
 ACCESS_WINDOW_NS = 20.0
@@ -28,6 +29,19 @@ class Sequence:
     title: str
     cycles: list = field(default_factory=list)
     reset_cycles: int = 1
+    high_ns: float = HIGH_NS
+    low_ns: float = LOW_NS
+
+    @property
+    def period_ns(self):
+        return self.high_ns + self.low_ns
+
+    def edge_time(self, k):
+        """Rising CLK edge of cycle k (ns); cycle 0 starts after a settle time."""
+        return 20.0 + k * self.period_ns
+
+    def fall_time(self, k):
+        return self.edge_time(k) + self.high_ns
 
     def idle(self, count=1, **keys):
         self.cycles += [Cycle(**keys) for _ in range(count)]
@@ -51,11 +65,6 @@ def number(value):
     return f"{value:.10g}"
 
 
-def edge_time(k):
-    """Rising CLK edge of cycle k (ns); cycle 0 starts after a settle time."""
-    return 20.0 + k * PERIOD_NS
-
-
 def pwl(points):
     """PWL text from (time_ns, level) steps with EDGE_NS transitions."""
     text, level = ["0 0"], 0.0
@@ -69,12 +78,12 @@ def pwl(points):
 
 
 def input_waves(seq):
-    """Input steps: inputs change a quarter period before their edge, CLK at its edges."""
+    """Input steps: inputs change halfway through the low phase before their edge, CLK at its edges."""
     waves = {name: [] for name in ["CLK", "RST_N", "CS", "WE", "RET"]
              + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]}
-    waves["RST_N"].append((edge_time(seq.reset_cycles) - PERIOD_NS / 4, 1))
+    waves["RST_N"].append((seq.edge_time(seq.reset_cycles) - seq.low_ns / 2, 1))
     for k, c in enumerate(seq.cycles):
-        setup = edge_time(k) - PERIOD_NS / 4
+        setup = seq.edge_time(k) - seq.low_ns / 2
         waves["CS"].append((setup, c.cs))
         waves["WE"].append((setup, c.we))
         waves["RET"].append((setup, c.ret))
@@ -83,8 +92,8 @@ def input_waves(seq):
         for i in range(BITS):
             waves[f"D{i}"].append((setup, (c.data >> i) & 1))
         if c.clock:
-            waves["CLK"].append((edge_time(k), 1))
-            waves["CLK"].append((edge_time(k) + PERIOD_NS / 2, 0))
+            waves["CLK"].append((seq.edge_time(k), 1))
+            waves["CLK"].append((seq.fall_time(k), 0))
     return waves
 
 
@@ -104,7 +113,7 @@ def step_train(windows):
 
 def access_windows(seq):
     """From just before each access edge to past the end of the slowest access (about 15 ns)."""
-    return [(edge_time(k) - 1.0, edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
+    return [(seq.edge_time(k) - 1.0, seq.edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
 
 
 def array_state_lines(words):
@@ -124,7 +133,7 @@ def array_state_lines(words):
 
 def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
          options=(), step_windows=(), initial_words=None):
-    stop = stop or edge_time(len(seq.cycles) + settle_cycles)
+    stop = stop or seq.edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
             + [f"D{i}" for i in range(BITS)] + ["RET"] + [f"Q{i}" for i in range(BITS)] + ["RDY"])
@@ -183,7 +192,7 @@ def check_lines(seq):
     for k, c in enumerate(seq.cycles):
         if c.expect is None:
             continue
-        strobe = edge_time(k + 1) - 5.0
+        strobe = seq.edge_time(k + 1) - 5.0
         for i in range(BITS):
             bit = (c.expect >> i) & 1
             lines.append(f"meas tran q_{k}_{i} find v(Q{i}) at={number(strobe)}n")
@@ -208,7 +217,7 @@ def wl_pulse_lines(seq):
         for k in seq.accesses():
             if seq.cycles[k].address != row:
                 continue
-            start, stop = edge_time(k), edge_time(k + 1)
+            start, stop = seq.edge_time(k), seq.edge_time(k + 1)
             lines += [f"let own = mean(rises*(later ge {number(start * 1e-9)})*(later lt {number(stop * 1e-9)}))"
                       "*(points-1)",
                       "let stray = stray - own",
@@ -233,7 +242,7 @@ def vvdd_lines(seq):
              "let droop = 0",
              "let recovery = 0"]
     for k in seq.accesses():
-        start, stop = edge_time(k), edge_time(k + 1)
+        start, stop = seq.edge_time(k), seq.edge_time(k + 1)
         lines += [f"meas tran vvdd_min_{k} min v(xmacro.VVDD) from={number(start)}n to={number(stop)}n",
                   f"meas tran vvdd_end_{k} find v(xmacro.VVDD) at={number(stop - 1)}n",
                   f"let droop = max(droop, vdda_level - vvdd_min_{k})",
@@ -242,6 +251,42 @@ def vvdd_lines(seq):
               "let vvdd_recovery_mv = recovery*1000",
               'echo "vvdd_droop_mv = $&vvdd_droop_mv"',
               'echo "vvdd_recovery_mv = $&vvdd_recovery_mv"']
+    return lines
+
+
+def write_recovery_lines(seq):
+    """From the CLK fall of each write until VVDD and every bitline stay in their bands."""
+    # The settle time of a signal is the time point after its last one outside the band, found
+    # with vector operations so that no measure can fail. A signal still outside at the next
+    # edge gives the whole low phase. The last signal to raise the largest time is echoed.
+    lines = ["* settle VVDD and every bitline after the CLK fall of each write",
+             "let vdda_level = v(vdda_source)[0]",
+             "let points = length(time)",
+             "let earlier = time[0,points-2]",
+             "let later = time[1,points-1]",
+             "let after_fall = 0*later",
+             "let in_low = 0*later"]
+    for k, c in enumerate(seq.cycles):
+        if not (c.cs and c.we and not c.ret):
+            continue
+        fall, stop = seq.fall_time(k) * 1e-9, seq.edge_time(k + 1) * 1e-9
+        lines += [f"let window = (earlier ge {number(fall)})*(earlier lt {number(stop)})",
+                  f"let after_fall = after_fall + window*(later - {number(fall)})",
+                  "let in_low = in_low + window"]
+    bands = [("VVDD", "v(xmacro.VVDD)", "vdda_level", 0.005)]
+    bands += [(f"{side}{i}", f"v(xmacro.{side}{i})", "v(xmacro.VVDD)", 0.01)
+              for side in ("BL", "BLB") for i in range(BITS)]
+    lines.append("let write_recovery = 0")
+    for name, wave, level, band in bands:
+        lines += [f"let outside = abs({wave} - {level}) gt {band}",
+                  "let settle = vecmax(after_fall*in_low*outside[0,points-2])",
+                  "if settle gt write_recovery",
+                  "  let write_recovery = settle",
+                  "  let settle_ns = settle*1e9",
+                  f'  echo "write recovery: {name} settles $&settle_ns ns after the CLK fall"',
+                  "end"]
+    lines += ["let write_recovery_ns = write_recovery*1e9",
+              'echo "write_recovery_ns = $&write_recovery_ns"']
     return lines
 
 
@@ -258,7 +303,7 @@ def read_bitline_lines(seq):
     for k, c in enumerate(seq.cycles):
         if c.expect is None:
             continue
-        start, stop = number(edge_time(k)), number(edge_time(k + 1))
+        start, stop = number(seq.edge_time(k)), number(seq.edge_time(k + 1))
         lines += [f"let tsae_{k} = -1",
                   f"meas tran tsae_{k} when v(xmacro.SAE)=halfa rise=1 from={start}n to={stop}n",
                   f"if tsae_{k} lt 0",
@@ -293,8 +338,8 @@ def startup(seq):
     seq.idle(seq.reset_cycles + 2)
 
 
-def four_words():
-    seq = Sequence("Apurel four distinct words")
+def four_words(title="Apurel four distinct words", **phases):
+    seq = Sequence(title, **phases)
     startup(seq)
     words = {3: 0xA5C3, 6: 0x0FF0, 9: 0x3C96, 12: 0xF00F}
     for address, word in words.items():
@@ -304,16 +349,33 @@ def four_words():
     return seq
 
 
+FUNC_SAVES = (["v(vdda_source)", "v(xmacro.SAE)"] + [f"v(xmacro.WL{row})" for row in range(16)]
+              + [f"v(xmacro.BL{i})" for i in range(BITS)] + [f"v(xmacro.BLB{i})" for i in range(BITS)])
+
+
+def func_lines(seq):
+    return (check_lines(seq) + wl_pulse_lines(seq) + [ECHO_ERRORS] + vvdd_lines(seq)
+            + read_bitline_lines(seq) + write_recovery_lines(seq))
+
+
 def func():
     seq = four_words()
-    lines = (check_lines(seq) + wl_pulse_lines(seq) + [ECHO_ERRORS] + vvdd_lines(seq)
-             + read_bitline_lines(seq)
-             + ["* waveforms for the plot of the typical run",
-                "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"])
-    return deck(seq, lines, extra_save=["v(vdda_source)", "v(xmacro.SAE)"]
-                + [f"v(xmacro.WL{row})" for row in range(16)]
-                + [f"v(xmacro.BL{i})" for i in range(BITS)]
-                + [f"v(xmacro.BLB{i})" for i in range(BITS)])
+    lines = func_lines(seq) + ["* waveforms for the plot of the typical run",
+                               "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"]
+    return deck(seq, lines, extra_save=FUNC_SAVES)
+
+
+# Shortest clock phases of the user rules
+# The low phase is write_recovery_ns of func at the locked sf corner (15.4 ns, against 12.8 ns
+# at ss), rounded up to 16 ns, with the rise and fall of the bench clock added.
+WRITE_HIGH_NS = 20.0
+RECOVERY_LOW_NS = 16.0 + 2 * EDGE_NS
+
+
+def func_phases():
+    seq = four_words(f"Apurel four distinct words, CLK high {number(WRITE_HIGH_NS)} ns and low "
+                     f"{number(RECOVERY_LOW_NS)} ns", high_ns=WRITE_HIGH_NS, low_ns=RECOVERY_LOW_NS)
+    return deck(seq, func_lines(seq), extra_save=FUNC_SAVES)
 
 
 def checkerboard(row, inverse=False):
@@ -351,8 +413,8 @@ def edge():
             for i in range(BITS):
                 direction = "rise" if (c.expect >> i) & 1 else "fall"
                 lines.append(f"meas tran tq_{k}_{i} when v(Q{i})=halfl {direction}=1 "
-                             f"from={number(edge_time(k))}n to={number(edge_time(k + 1))}n")
-                lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {number(edge_time(k) * 1e-9)})")
+                             f"from={number(seq.edge_time(k))}n to={number(seq.edge_time(k + 1))}n")
+                lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {number(seq.edge_time(k) * 1e-9)})")
         previous_read = c.expect is not None
     lines += ["let t_access_ns = t_access*1e9", 'echo "t_access_ns = $&t_access_ns"']
     return deck(seq, lines)
@@ -370,7 +432,7 @@ def power():
             seq.write((5 * k) % 16, word)
         else:
             seq.read((5 * (k - 1)) % 16, word)
-    start, stop = edge_time(first), edge_time(len(seq.cycles))
+    start, stop = seq.edge_time(first), seq.edge_time(len(seq.cycles))
     lines = check_lines(seq) + [ECHO_ERRORS] + [
         "* both macro supplies over whole cycles; the input buffers have their own supply",
         f"meas tran e_vdda integ i(Vvdda) from={number(start)}n to={number(stop)}n",
@@ -430,14 +492,14 @@ def retention():
     seq = Sequence("Apurel retention current, clock stopped and then running")
     written = {0: 0x5555, 15: 0xAAAA}
     retention_entry(seq, written)
-    entry_end = edge_time(len(seq.cycles))
-    stopped = int(RETENTION_US * 1000 / PERIOD_NS)
+    entry_end = seq.edge_time(len(seq.cycles))
+    stopped = int(RETENTION_US * 1000 / seq.period_ns)
     seq.idle(stopped, ret=1, clock=0)
-    stopped_end = edge_time(len(seq.cycles))
+    stopped_end = seq.edge_time(len(seq.cycles))
     for k in range(CLOCKED_CYCLES):
         seq.cycles.append(Cycle(cs=k % 2, we=(k // 2) % 2, address=k % 16,
                                 data=0xFFFF if k % 2 else 0, ret=1))
-    stop = edge_time(len(seq.cycles))
+    stop = seq.edge_time(len(seq.cycles))
     lines = settled_current_lines(stopped_end - 4000, stopped_end, "i_ret", settling=True)
     lines += settled_current_lines(stop - 1000, stop, "i_ret_clocked")
     lines += [
@@ -469,10 +531,10 @@ def settled_level_lines(t1, t2, t3, name):
 def clamp():
     seq = Sequence("Apurel clamp start-up and retention level")
     retention_entry(seq, {})
-    entry = edge_time(len(seq.cycles) - 5 + 2)
-    hold = int(CLAMP_US * 1000 / PERIOD_NS)
+    entry = seq.edge_time(len(seq.cycles) - 5 + 2)
+    hold = int(CLAMP_US * 1000 / seq.period_ns)
     seq.idle(hold, ret=1, clock=0)
-    stop = edge_time(len(seq.cycles))
+    stop = seq.edge_time(len(seq.cycles))
     span = (stop - entry) / 3
     lines = settled_level_lines(stop - 2 * span, stop - span, stop, "v_final") + [
         f"meas tran v_min_transient min v(xmacro.VVDD) from={number(entry)}n to={number(stop)}n",
@@ -506,10 +568,10 @@ def wake():
     # the first read after the wake toggles every bit of Q.
     seq.read(1, words[1])
     seq.idle(5, ret=1)
-    entry = edge_time(len(seq.cycles) - 5 + 2)
-    hold = int(WAKE_HOLD_US * 1000 / PERIOD_NS)
+    entry = seq.edge_time(len(seq.cycles) - 5 + 2)
+    hold = int(WAKE_HOLD_US * 1000 / seq.period_ns)
     seq.idle(hold, ret=1, clock=0)
-    held = edge_time(len(seq.cycles))
+    held = seq.edge_time(len(seq.cycles))
     wake_edge = len(seq.cycles)
     seq.idle(4)
     first = len(seq.cycles)
@@ -528,7 +590,7 @@ def wake():
 
     # Every bit toggles in the first read. One that never crosses, or ends wrong, is listed
     # and leaves t_wake_ns unprinted rather than drop out of the maximum.
-    start, stop = edge_time(first), edge_time(first + 1)
+    start, stop = seq.edge_time(first), seq.edge_time(first + 1)
     for i in range(BITS):
         wrong = f"(q_{first}_{i} gt halfl)" if not (words[0] >> i) & 1 else f"(1 - (q_{first}_{i} gt halfl))"
         lines += [f"meas tran wake_low_{i} min v(Q{i}) from={number(start)}n to={number(stop)}n",
@@ -544,7 +606,7 @@ def wake():
               "if wake_failed_bits gt 0",
               '  echo "t_wake_ns is not given: $&wake_failed_bits bits fail the first read"',
               "else",
-              f"  let t_wake_ns = (t_last - {number(edge_time(wake_edge) * 1e-9)})*1e9",
+              f"  let t_wake_ns = (t_last - {number(seq.edge_time(wake_edge) * 1e-9)})*1e9",
               '  echo "t_wake_ns = $&t_wake_ns"',
               "end"]
     return deck(seq, lines, max_step_ns=20, step_windows=access_windows(seq),
@@ -553,8 +615,8 @@ def wake():
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
-    for name, build in [("func", func), ("march", march), ("edge", edge), ("power", power),
-                        ("retention", retention), ("clamp", clamp), ("wake", wake)]:
+    for name, build in [("func", func), ("func_phases", func_phases), ("march", march), ("edge", edge),
+                        ("power", power), ("retention", retention), ("clamp", clamp), ("wake", wake)]:
         text = build()
         (folder / f"{name}.sp").write_text("\n".join(text))
         print(f"make_benches: wrote {folder / name}.sp ({len(text)} lines)")

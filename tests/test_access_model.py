@@ -116,14 +116,14 @@ def test_sense_stages_fail_without_a_read():
 
 def macro_waves(seq, benches, delays):
     """Q waves that follow the expected words, bit i of the second read late by delays[i]."""
-    times = np.arange(0, benches.edge_time(len(seq.cycles)) * NS, 0.05 * NS)
+    times = np.arange(0, seq.edge_time(len(seq.cycles)) * NS, 0.05 * NS)
     waves = {"time": times, "v(vddl)": np.full_like(times, 1.8)}
     reads = [(k, cycle.expect) for k, cycle in enumerate(seq.cycles) if cycle.expect is not None]
     for i in range(16):
         steps = []
         for number, (k, word) in enumerate(reads):
             late = delays[i] if number else 5 * NS
-            steps.append((benches.edge_time(k) * NS + late - 0.1 * NS, 1.8 * ((word >> i) & 1)))
+            steps.append((seq.edge_time(k) * NS + late - 0.1 * NS, 1.8 * ((word >> i) & 1)))
         waves[f"v(q{i})"] = edges(times, 0.0, steps)
     return waves
 
