@@ -30,7 +30,7 @@ Xb11 0 0 0 VDDL VDDL PB3 sky130_fd_sc_hd__buf_2
 
 * control and row decoder
 * The other seven completion nodes are held at VSS, as if their amplifiers had resolved.
-Xctrl ACC WEL DONE0 0 0 0 0 0 0 0 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_ctrl
+Xctrl ACC WEL VDDL DONE0 0 0 0 0 0 0 0 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_ctrl
 Xrow PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ACT RD WR STOP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_rowdec
 
 * the column

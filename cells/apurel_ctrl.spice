@@ -1,5 +1,5 @@
 * Apurel access control
-.subckt apurel_ctrl ACC WEL DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL VSS
+.subckt apurel_ctrl ACC WEL RST_N DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL VSS
 * The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
 * edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
 * into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load about
@@ -48,7 +48,15 @@ XCLRB_P clr_b clr VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0
 XDQB_PC done_b clr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XFQB_PC fired_b clr_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 
-* done latch, done = nor(clr, done_b), done_b = nor(rdone, wset, done)
+* reset
+* RST_N ends an access by setting done. The logic clears WEL at once, so a write cut by a
+* reset turned into a read of no row, whose amplifiers never completed on the bitlines that
+* the write had left, and busy stayed high until the next reset.
+XRSTB_N rst RST_N VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XRSTB_P rst RST_N VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDQB_R done_b rst VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+
+* done latch, done = nor(clr, done_b), done_b = nor(rdone, wset, done, rst)
 XDQ_N1 done clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDQ_N2 done done_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XDQ_P1 dq_k clr VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
@@ -79,9 +87,11 @@ XFQB_P5 fired_b accb fqb_k2 VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218
 
 * access in progress, busy = not done and (accd or busy)
 * busy is a latch that only done clears, so a read runs to its completion whatever CLK does.
-XBSB_N1 busy_b accd bsb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-XBSB_N3 busy_b busy bsb_x VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
-XBSB_N2 bsb_x done_b VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+* Keep done_b next to the output and the set pair next to VSS. In the other order the node
+* between them floated after each read at sf and was lifted to 3.1 V by the rising gates.
+XBSB_N2 busy_b done_b bsb_x VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBSB_N1 bsb_x accd VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XBSB_N3 bsb_x busy VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBSB_P1 bsb_k accd VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBSB_P3 busy_b busy bsb_k VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
 XBSB_P2 busy_b done_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1

@@ -30,6 +30,9 @@ The replica bitline was first loaded with cell junctions and the wire estimate o
 amplifier's input pair (10/0.5 um) and the 16 um precharge devices add about as much again on a
 real bitline, so the replica would have fired early and left less split than planned. The
 replica now carries the same precharge, equaliser, write driver and sense amplifier gate loads.
+The load stayed at the 10/0.5 um lvt gate after the pair was made 3.5/0.35 um nfet_01v8, which
+slowed the replica and widened the read swing (the note on the read bitline swing), and it now
+follows the pair.
 
 Sense amplifier delay at ss and sf
 ----------------------------------
@@ -286,8 +289,98 @@ The attempts above were made with the 0.84 um pull-downs. The four-cell replica 
 macro. In every mismatched run of the one-column slice each write flipped its cell and read
 back. In the write bench every written high node reached 99.8 % of VVDD or more at the next
 edge at ss and fs, but at sf one seed of 30 reached only 88.7 % (94.4 % with the 0.84 um
-pull-downs). Its cell flipped at 11.67 ns, and WL fell 0.74 ns later. The margin stands on
-``signoff/pending``.
+pull-downs). Its cell flipped at 11.67 ns, and WL fell 0.74 ns later.
+
+Write ended by the clock
+------------------------
+
+The write replica is gone, with its column and its block bench. A one-column slice at sf, 0 C
+over 30 seeds (``signoff sim`` of ``slice`` on e52d18a, schematic) left two written nodes at
+92.7 and 95.0 % of VVDD at the next edge, because on a die whose replica came early the
+slowest cells were still flipping when WL fell. A write now holds WL until ACC falls with CLK,
+so the clock's high phase of at least 20 ns times it, and the cells' spread no longer has to be
+matched by a replica's. The control block sets its fired latch from the fall of ACC in a write,
+and ends the write once the replica WL is low, as before. The slice prints the write slack (the
+fall of WL less the time at which the written cell's rising node crosses half of VVDD), and the
+rows ``slice_writes_sf_cold`` and ``write_slack_sf_cold`` hold it at sf, 0 C over 30 seeds.
+The replica row still rises in a write, because its WL-low sense times the precharge and the
+end of the write drivers.
+
+A read must not depend on the clock either. The control block's busy signal was ACC's delayed
+copy gated with the completion, so a high phase shorter than the read cut the read short.
+busy is now a latch that the delayed ACC sets and only the completion clears.
+
+Read bitline swing
+------------------
+
+In func at tt, 70 C on the cells of c688ad3 (a copy of the deck that saves the control block's
+nodes, ``signoff sim``, schematic), the low bitline of a read fell to 0.03 V. The replica WL rose
+0.56 ns before the addressed WL, because the replica row had a light mode gate of its own and a
+0.15 um WL gate pfet where the rows have 0.25 um. The replica bitline fell only 1.5 times as fast
+as a real bitline instead of three times, because its load still held the gate of a 10/0.5 um
+lvt amplifier pair. After the replica fired, WL took 1.1 ns more to fall through ACT and the row
+select, while the bitline slewed at about 0.5 V/ns. The attempts, each with func at tt, 25 C and
+at fs, 0 C in ``signoff sim`` of a scratch copy (schematic):
+
+1. The replica row became a seventeenth row of the row decoder, selected by the mode alone, so
+   RWL rises within 0.02 ns of the addressed WL. The replica bitline carries one input gate of
+   the present 3.5/0.35 um pair. A new signal, STOP, pulls the WL gate of every row low once the
+   detector trips, and the rdn node is held low outside a read. The lowest bitline at tt rose to
+   0.148 V. The detector's 0.42/1 um pfet took 0.8 ns to lift rdn.
+2. Four replica stacks, the detector's pfet at 0.84/0.5 um opened only while RWL is up, a 1 um
+   detector nfet and a 4 um STOP driver: 0.282 V at tt, and a split of 194 mV at fs.
+3. The pfet at 1.68/0.5 um, a pfet that latches rdn once tripped, and a 1 um WL pull-down on
+   STOP in every row: 0.381 V at tt, 178 mV at fs. The control block bench (which now holds the
+   row decoder for its replica row) showed that RWLL, the ratioed sense of RWL at 0.9 V, fell
+   0.5 ns after RWL, and held the detector's pfet off until then.
+4. The detector's pfet takes the replica row driver's own input as its gate, and the nfet is
+   back at 4 um: 0.531 V at tt. func gives a smallest split of 282 mV at tt, 68 mV at fs and
+   126 mV at ss (nominal), and the slice over 30 seeds 76.0 mV at fs, 70 C and 85.1 mV at ss,
+   0 C (mean minus 3 sigma).
+
+The detector still follows the PMOS against the NMOS. In the control block bench it trips at
+0.54 V of the replica bitline at tt, 0.78 V at fs, 0.68 V at ss and 0.37 V at sf, so the fs
+split comes mostly from the latency after the trip, and a read at sf swings further than at tt.
+The row ``read_swing_tt`` holds the lowest bitline at tt to 0.45 V.
+
+Reset in the middle of an access
+--------------------------------
+
+RST_N cleared the address register at once, so the predecoded lines PA and PB jumped to row 0
+while the control block could still hold ACT high, and row 0 opened during a reset in a write
+or a read. The logic now holds every predecoded line low from reset until the next access edge
+(one flop that RST_N clears and ACC sets), so the open row closes and none opens. The address,
+WE and data registers keep their reset, so the Icarus reset test sees no unknown output. The
+reset deck (``benches/reset.sp``) pulls RST_N low 3.0 ns into a write of row 9 and 3.5 ns into a
+read of row 6, and counts WL rises outside each row's own accesses. With the old logic in a copy
+of the deck at tt, WL0 rose once outside its accesses. The row ``reset_opens_no_other_row``
+holds the count to 0 at tt and sf. A write or read cut by a reset leaves that word undefined.
+
+Nodes beyond the rails
+----------------------
+
+``make rail-scan`` saves every node of func at one corner and lists those more than 0.2 V below
+VSS or above their supply (the well of the pfets on the node, else their block's supply). Before
+the detector's keepers, rdn of the replica detector floated after each read with RBL still low,
+and the rising gate of its pfet lifted it to 2.18 V at tt (VDDL 1.8 V) for 6 ns a read and to
+2.03 V at sf (VDDL 1.71 V). It is now held low outside a read and latched high once tripped,
+and it no longer appears. On the cells of the present macro the scan lists these groups, none
+of them a bitline, WL, EN, cell node, sense amplifier or level shifter node:
+
+- Inner nodes of the kit's logic cells, up to 3.2 V and down to -1.6 V. The kit's cell netlists
+  give no diffusion areas, so these nodes have no junction to clamp or load them. They are an
+  artefact of the cell netlists, not a fault of the logic.
+- Inner nodes of NMOS stacks in the row decoder's selects (-0.57 V), the control block's gates
+  (-0.52 V on rdb_x, -0.30 V on pch_y) and the write drivers' enables in the columns (-0.41 V),
+  when their gates fall while the node floats. The dips reach the junction's forward knee and
+  last for the time the stack is off.
+- Inner nodes of PMOS stacks in the control block, the completion NORs (2.32 V) and the NOR
+  latches (2.08 V), lifted by their gates rising while the node floats.
+- actb_x inside the ACT gate, at 2.20 V for 3.2 ns a read, for the same reason.
+
+They are left as they are: a floating stack node is charge-shared on the next transition and
+carries no DC current. The counts and levels at tt and sf are on the user guide page of the
+run below.
 
 Header gate driven by the sequencer's flop
 ------------------------------------------
@@ -446,9 +539,9 @@ most of the access gate's 54 fC a cycle (38 fC now).
 Replica detector in writes
 --------------------------
 
-The replica row rises in every write for the write replica, so the replica bitline fell and the
-detector fought it and toggled the fired path, 52 fC a write from VDDL. The detector's pfet is
-now opened only while WEL is low.
+The replica row rises in every write, so the replica bitline fell and the detector fought it
+and toggled the fired path, 52 fC a write from VDDL. The detector's pfet is now opened only
+while WEL is low, and rdn is held low through a write.
 
 Sense amplifier output pull-ups
 -------------------------------

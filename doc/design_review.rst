@@ -30,8 +30,9 @@ First review
        sense enable also run at VDDL, so only WL, EN, the bitlines and the sense amplifiers
        switch at VVDD. WL is raised by an nfet with a 1.8 V gate. The row driver bench showed
        a 0.85 V pfet pair taking 6 to 9 ns for WL at ss, against 0.7 ns now.
-     - edge: ``t_access_ns`` at every corner (11.95 ns at tt, 4.48 ns at ff, no value at ss,
-       sf and fs, where reads fail); ``benches/blocks/rowdec.sp`` stage delays
+     - edge: ``t_access_ns`` at every corner (``access_extracted``, met at every corner in
+       the whole sign-off run, with its figures in the README); ``benches/blocks/rowdec.sp``
+       stage delays
    * - R2
      - SAE from a gate chain at fs leaves about 40 mV of split, 2.3 offset sigmas.
      - margin
@@ -217,8 +218,9 @@ saved, a reduced retention deck with trap and gear). The plan was revised for ea
      - The clamp level spread by 72 mV over corners and temperatures with a fixed VREF of 1.2 V
        (0.588 V at fs, 70 C).
      - blocks
-     - Not fixed in this revision. The choice of VREF and of the follower is the next step.
-     - ``clamp_startup_level``, on ``signoff/pending``
+     - A leakage replica mirrored into VVDD and VREF at 1.22 V (case C4). The level is
+       0.627 to 0.675 V at every corner, 0 and 70 C.
+     - ``clamp_startup_level`` and ``clamp_level_max``, met in the whole sign-off run
    * - T8
      - The replica row had no wire load on its WL and EN.
      - margin
@@ -404,3 +406,102 @@ by the crossings, and by the work on the sign-off run's time. Each names the run
      - minor
      - None. ``retention_current`` is met at 0.609 uA, and the 0.6 uA stretch row is missed.
      - ``retention_current``; ``signoff/pending``
+
+Sixth review, the write's end and the read replica
+--------------------------------------------------
+
+These cases were found in a review of e52d18a (runs on the landed netlists, waveforms read at tt
+and sf) and in the plan's third review (V1 to V5). Each names the row or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - In the one-column slice at sf, 0 C over 30 seeds, two written nodes reached only 92.7 and
+       95.0 % of VVDD at the next edge, because the four-cell write replica's WDONE came as
+       early as 8.63 ns against a cell flip of 6.99 ns mean and 1.48 ns sigma.
+     - margin
+     - The write ends when ACC falls with CLK, and the write replica and its column are gone.
+     - ``slice_writes_sf_cold`` and ``write_slack_sf_cold`` (30 seeds at sf, 0 C)
+   * - W2
+     - The split at SAE was 614 mV at tt and 655 mV at sf, and the low bitline fell to 0.08 V at
+       tt. The replica WL rose 1.0 to 1.3 ns before the addressed WL, its bitline still carried
+       a 10/0.5 um lvt amplifier gate, and WL fell about 1.2 ns after the replica fired.
+     - margin
+     - The replica row is a row of the row decoder, its bitline carries the present pair's
+       gate, and STOP pulls every WL gate low once the replica trips. Four attempts are in the
+       note on the read bitline swing.
+     - ``read_swing_tt``; ``sense_split``, ``read_split_fs_hot``, ``read_split_ss_cold``;
+       func prints the smallest and largest split and the lowest bitline at every corner
+   * - W3
+     - After every read, rdn in the replica detector floated and was pushed to 2.2 V at tt and
+       2.05 V at sf for 3 to 8 ns.
+     - minor
+     - rdn is held low outside a read and latched high once tripped.
+     - ``make rail-scan`` at tt and sf (the note on nodes beyond the rails)
+   * - W4
+     - The offset bench held the bitlines through 1 kohm, so the kickback of the input pair was
+       absorbed.
+     - margin
+     - The bench precharges, splits and releases the bitlines before SAE, each with the
+       column's measured 34.4 fF (``benches/blocks/bl_cap.sp``). The high bitline then falls
+       83 to 86 mV at tt and 67 to 70 mV at fs after SAE.
+     - ``sa_offset_sigma``
+   * - W5
+     - RST_N cleared the address at once, so row 0 could open while ACT was high.
+     - margin
+     - The predecoded lines are held low from reset to the next access edge.
+     - ``reset_opens_no_other_row`` at tt and sf; the logic bench and reset test
+   * - W6
+     - With the write ended by the clock, a read cut short by a short high phase would return
+       wrong data, and a short low phase after a write would leave the precharge unfinished.
+     - margin
+     - busy is a latch that only the completion clears. func prints ``write_recovery_ns``, and
+       the README gives the minimum phases.
+     - func at every corner; ``func_phases`` at the two slow-PMOS crossings of
+       ``make crossings``
+   * - W7
+     - The review table still said in R1 that reads fail at ss, sf and fs, and in T7 that the
+       clamp level was not fixed.
+     - minor
+     - R1 and T7 are brought up to date.
+     - this page
+   * - V1
+     - The first CI budget of 10,000 CPU-seconds could not be reached by the levers then known.
+     - blocks (CI on two cores)
+     - The run time is built deck by deck from measured CPU-seconds, and stays open until then.
+     - ``run_time`` on ``signoff/pending``; the page "Sign-off run time"
+   * - V2
+     - Event-driven logic in the edge bench would turn the logic stage of the access into a
+       typed delay, while the access row starts at the CLK pin.
+     - margin
+     - The edge, power, retention and wake decks keep the kit-cell logic. No deck uses
+       event-driven logic.
+     - ``access_extracted`` on the kit-cell logic
+   * - V3
+     - A 10 ns high phase at ss ended a read before its amplifiers resolved, and a 40/10 ns duty
+       left 8.5 ns for the post-write precharge and VVDD's return.
+     - margin
+     - A read ends on its own completion. The minimum low phase after a write is measured at ss
+       and sf, 0 C.
+     - ``vvdd_recovery`` at every corner; ``func_phases`` in ``make crossings``
+   * - V4
+     - RST_N falling in a write cleared the address and data registers, so row 0 could open
+       while ACT was high and WDE on.
+     - margin
+     - As W5.
+     - ``reset_opens_no_other_row``
+   * - V5
+     - Adding a column's loads to a replica that already carried an old amplifier gate would
+       slow it and raise the split at every corner.
+     - margin
+     - The replica's loads equal a real column's and no more. The split floor is held at fs and
+       ss with mismatch and the swing at tt.
+     - ``sense_split``, ``read_split_fs_hot``, ``read_split_ss_cold``, ``read_swing_tt``
+

@@ -374,12 +374,40 @@ come from runs C and D.
      - 0.42 um pfets there and in the latches' NOR stacks
      - control block VDDL 720 to 633 fC a read and 517 to 460 fC a write, runs C and D
 
+Read bitline swing
+------------------
+
+A read discharges one bitline of each column by the swing, and the precharge refills it from
+VVDD, with the fall that the amplifier's kickback leaves on the other bitline. The column's VVDD
+charge in a read carries it. Run E is ``make supply-split`` at tt on the cells of this revision
+(schematic, 75.7 uW with gear), after the read replica was made to bound the swing (the note on
+the read bitline swing in the design failure notes).
+
+.. list-table:: Read bitline swing at tt, schematic
+   :header-rows: 1
+   :widths: 30 20 25 25
+
+   * - Run
+     - Lowest bitline (V)
+     - Column VVDD charge a read (fC)
+     - Energy a read (pJ)
+   * - D, cells of 77d7e0b
+     - 0.03 (func at tt, 70 C on c688ad3)
+     - 493
+     - 0.444
+   * - E, this revision
+     - 0.586 (func at tt)
+     - 200.5
+     - 0.180
+
+The same run gives the control block 678 fC a read and 358 fC a write from VDDL, and the row
+decoder, which now holds the replica row, 292 and 239 fC from VDDL and 400 and 260 fC from
+VVDD. The write replica and its column are gone. ``signoff sim signoff/apurel.toml power
+--corner tt -j 1`` on the same cells gives 77.14 uW with the trapezoidal rule, against 80 uW.
+
 Next cuts
 ---------
 
-The largest share left is the bitlines: the columns take 493 fC a read and 671 fC a write from
-VVDD (run D), because WL stays high for about a dozen stages after the replica bitline trips
-and the read split reaches 150 mV at fs against the 39 mV that the amplifiers need. A wordline
-that the replica itself turns off is the next cut. After it come the replica row (106 fC from
-VDDL and 251 fC from VVDD a read), the DL registers (about 480 fC in each write for 16 flops
-whose data toggles) and the completion nodes (142 fC a read).
+The largest shares left are the sense amplifiers (696 fC a read from VVDD), the control block
+at VDDL, the DL registers (about 480 fC in each write for 16 flops
+whose data toggles) and the completion nodes.

@@ -57,7 +57,7 @@ def top():
                    + ["RDY", "ISO", "CLAMP_EN", "HDR_OFF", "VDDL", "VSS"])
     lines.append(f"Xlogic {' '.join(logic_ports)} apurel_logic")
     lines.append("Xpwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS apurel_pwr")
-    lines.append(f"Xctrl ACC WEL {' '.join(bus('DONE', BITS // 2))} ACT RD WR WDE SAE PCH_B STOP "
+    lines.append(f"Xctrl ACC WEL RST_N {' '.join(bus('DONE', BITS // 2))} ACT RD WR WDE SAE PCH_B STOP "
                  "RWL REN RWLL RWLG_B VVDD VDDL VSS apurel_ctrl")
     lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR STOP "
                  f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} RWL REN RWLL RWLG_B VVDD VDDL VSS apurel_rowdec")

@@ -17,10 +17,10 @@ keeps EN high, and the cell works as a 6T latch with stacked pull-downs.
  VDDL domain (1.8 V)                           |  VVDD domain (0.6 to 0.95 V, behind the header)
  CLK RST_N CS WE A[3:0] D[15:0] RET            |
    |                                           |
- [apurel_logic: clock gates, registers,  ]--ACC, WEL-->[apurel_ctrl: VDDL control, replicas, completion]
- [ predecode, power-mode sequencer (SV)  ]--PA PB---->[apurel_rowdec: VDDL select, VVDD WL and EN]
-   |                                           |   [apurel_write_replica, driven by a 17th apurel_col]
-   |  RDY ISO CLAMP_EN HDR_OFF                 |          | ACT RD WR        | WL[15:0] EN[15:0]
+ [apurel_logic: clock gates, registers,  ]--ACC, WEL-->[apurel_ctrl: VDDL control, read replica, completion]
+ [ predecode, power-mode sequencer (SV)  ]--PA PB---->[apurel_rowdec: VDDL select, VVDD WL and EN, replica row]
+   |                                           |          ^ ACT RD WR STOP    |
+   |  RDY ISO CLAMP_EN HDR_OFF                 |          |                  | WL[15:0] EN[15:0]
    |                                           |          v                  v
    |                     DL[15:0] -------------+-->[apurel_col x16]---[apurel_array 16x16]
    |                                           |   [apurel_sa x16]<--BL/BLB[15:0], DONE[7:0] to ctrl
@@ -35,18 +35,19 @@ Into the VVDD blocks they drive NMOS gates hard and cut PMOS off. WL is raised b
 gate swings to 1.8 V, and that gate only opens in a read through a pfet that a low EN turns on,
 so WL can never rise before EN has fallen.
 
-Each access is self-timed by `apurel_ctrl` and ends by itself:
+A read is self-timed by `apurel_ctrl` and ends by itself, and a write ends when CLK falls:
 
 | Step | Read | Write |
 |---|---|---|
 | start | a pulse at the rise of ACC clears the control's latches | the same |
-| row opens | EN falls, then WL rises | WDE holds both bitlines (one at VSS, one at VVDD), then WL rises, because the row takes its write enable from the WDE wire itself |
-| WL falls | when the replica bitline, discharged by three cell stacks, trips an nfet detector | when the write replica of four cells has been written |
+| row opens | EN falls, then WL rises, with the replica row (a seventeenth row of the decoder) | WDE holds both bitlines (one at VSS, one at VVDD), then WL rises, because the row takes its write enable from the WDE wire itself |
+| WL falls | when the replica bitline, discharged by four cell stacks, trips an nfet detector, whose STOP signal pulls every WL gate low at once | when ACC falls with CLK |
 | access ends | once all 16 sense amplifiers have resolved and split DO and DOB (a completion stack on each pair of amplifiers, precharged at VDDL) | once the replica WL is low |
 | afterwards | SAE falls and the bitlines are precharged to VVDD | WDE falls and the bitlines are precharged |
 
-The fall of ACC cannot start anything, and an access still running when ACC falls is ended by
-it. The access charge comes from about 85 pF of decap on VVDD itself, refilled between edges by
+The fall of ACC cannot start anything. It ends a write, while a read runs to its own completion
+whatever CLK does, because the control block holds the access in a latch that only the
+completion clears. The access charge comes from about 85 pF of decap on VVDD itself, refilled between edges by
 a 2000 um header. In retention the decap's channel side is switched off, so it floats off VVDD
 and the entry discharge does not have to empty it.
 
@@ -68,8 +69,18 @@ and the entry discharge does not have to empty it.
 | RET | input | VDDL | retention request, synchronous to CLK |
 | RDY | output | VDDL | 1 while accesses are accepted |
 
-CS, WE, A, D and RET must be stable around the rising edge of CLK, and the access must find CLK
-high for at least the access time. The clock may be stopped low in retention. After reset the
+CS, WE, A, D and RET must be stable around the rising edge of CLK. A write holds its row open
+while CLK is high, so CLK must stay high for at least 20 ns in a write, and then low for at
+least 16.4 ns, so that the precharge is done and VVDD is back within 5 mV of VDDA before the next
+edge. A read ends on its own completion and sets no limit on either phase beyond the access
+time. The low phase comes from `write_recovery_ns` in func, the longest time from the fall of CLK
+after a write until VVDD is within 5 mV of VDDA and every bitline within 10 mV of VVDD: 15.4 ns
+at sf and 13.3 ns at ss, 0 C (`signoff sim` of func on the cells of this revision, schematic),
+rounded up to 16 ns, plus the clock's two 0.2 ns edges. `make crossings` runs func with these
+shortest phases at the two slow-PMOS crossings at 0 C. RST_N asserted during an access ends it
+without opening any other row: the predecoded lines stay low from reset until the next access
+edge. The word that a write was writing when RST_N fell is undefined. The clock may be stopped
+low in retention. After reset the
 header is on and RDY rises two cycles later. Retention entry takes four edges after RET is
 sampled high, and the wake takes four edges after RET is sampled low before the first read.
 
@@ -145,7 +156,8 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 |---|---|
 | `make demo` | installs the Python packages, builds the logic netlist, writes and reads four words at the typical corner, and plots the run to `build/func_tt.png` |
 | `make test` | installs the Python packages, builds everything, runs the unit tests and then `signoff run signoff/apurel.toml` |
-| `make crossings` | runs each block's shortest bench and func at the crossings of the ranges, and writes `doc/crossings.rst` (`JOBS`, and `MACRO_JOBS` whole-macro runs at once) |
+| `make crossings` | runs each block's shortest bench and func at the crossings of the ranges, and func with the shortest clock phases at the two slow-PMOS crossings at 0 C, and writes `doc/crossings.rst` (`JOBS`, and `MACRO_JOBS` whole-macro runs at once) |
+| `make rail-scan` | saves every node of func at `RAIL_CORNER` and lists those more than 0.2 V beyond VSS or their supply |
 | `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
 | `make supply-split` | splits the charge of the power bench (`SPLIT_BENCH=power`) or the current of the retention bench (`SPLIT_BENCH=retention`) by block and supply at `SPLIT_CORNER`; `SPLIT_DEVICES=ctrl` splits the control block device by device |
 
