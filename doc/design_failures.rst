@@ -341,7 +341,11 @@ at fs, 0 C in ``signoff sim`` of a scratch copy (schematic):
 The detector still follows the PMOS against the NMOS. In the control block bench it trips at
 0.54 V of the replica bitline at tt, 0.78 V at fs, 0.68 V at ss and 0.37 V at sf, so the fs
 split comes mostly from the latency after the trip, and a read at sf swings further than at tt.
-The row ``read_swing_tt`` holds the lowest bitline at tt to 0.45 V.
+The row ``read_swing_tt`` holds the lowest bitline at tt to 0.45 V. ``make crossings`` applies
+every row at every crossing as a first sign, and at ff, 70 C with VDDA at 0.95 V and the passives
+high the low bitline falls to 0.390 V, a swing of 0.56 V, because the detector trips later
+against the faster cell. The row bounds energy at the typical corner only, so this is not a
+miss of the specification.
 
 Reset in the middle of an access
 --------------------------------
@@ -364,23 +368,103 @@ VSS or above their supply (the well of the pfets on the node, else their block's
 the detector's keepers, rdn of the replica detector floated after each read with RBL still low,
 and the rising gate of its pfet lifted it to 2.18 V at tt (VDDL 1.8 V) for 6 ns a read and to
 2.03 V at sf (VDDL 1.71 V). It is now held low outside a read and latched high once tripped,
-and it no longer appears. On the cells of the present macro the scan lists these groups, none
-of them a bitline, WL, EN, cell node, sense amplifier or level shifter node:
+and it no longer appears. The node inside the new busy latch's NMOS stack rose to 3.1 V at sf
+after each read, until the stack was reordered with its set pair next to VSS.
 
-- Inner nodes of the kit's logic cells, up to 3.2 V and down to -1.6 V. The kit's cell netlists
-  give no diffusion areas, so these nodes have no junction to clamp or load them. They are an
-  artefact of the cell netlists, not a fault of the logic.
-- Inner nodes of NMOS stacks in the row decoder's selects (-0.57 V), the control block's gates
-  (-0.52 V on rdb_x, -0.30 V on pch_y) and the write drivers' enables in the columns (-0.41 V),
-  when their gates fall while the node floats. The dips reach the junction's forward knee and
-  last for the time the stack is off.
-- Inner nodes of PMOS stacks in the control block, the completion NORs (2.32 V) and the NOR
-  latches (2.08 V), lifted by their gates rising while the node floats.
-- actb_x inside the ACT gate, at 2.20 V for 3.2 ns a read, for the same reason.
+On the cells of this revision the scan lists 137 nodes at tt and 171 at sf (``make rail-scan``,
+schematic). None is a bitline, WL, EN, cell node, sense amplifier node or level shifter node.
+The table groups them by name (N stands for a row, column or index), with the count, the worst
+level and the longest time beyond the band.
+
+.. list-table:: Nodes more than 0.2 V beyond their rails in func, schematic
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Nodes
+     - tt, 25 C
+     - sf, 0 C
+   * - inner nodes of the kit's logic cells
+     - 80, 3.21 V, 49.4 ns
+     - 111, 4.41 V, 75.5 ns
+   * - ``xrowdec.swrN_xN``
+     - 12, -0.57 V, 349.0 ns
+     - 12, -0.53 V, 220.0 ns
+   * - ``xrowdec.srdN_xN``
+     - 12, -0.57 V, 337.7 ns
+     - 12, -0.53 V, 227.9 ns
+   * - ``xctrl.rdb_x``
+     - 1, -0.53 V, 141.7 ns
+     - 1, -0.48 V, 48.1 ns
+   * - ``xctrl.dnorN_kN``
+     - 6, 2.25 V, 235.1 ns
+     - 6, 2.10 V, 229.5 ns
+   * - ``xcolN.wnl``
+     - 16, -0.41 V, 1.3 ns
+     - 16, -0.39 V, 0.6 ns
+   * - ``xrowdec.mode_rd_xN``
+     - 1, -0.34 V, 0.3 ns
+     - none
+   * - ``xctrl.rdn_k``
+     - 1, 2.13 V, 1.6 ns
+     - 1, 1.97 V, 1.7 ns
+   * - ``xctrl.pch_y``
+     - 1, -0.31 V, 77.1 ns
+     - 1, -0.30 V, 0.4 ns
+   * - ``xctrl.clr_b``
+     - 1, -0.30 V, 0.2 ns
+     - 1, -0.37 V, 0.5 ns
+   * - ``xctrl.dqb_kN``
+     - 2, 2.07 V, 2.5 ns
+     - 2, 1.92 V, 0.4 ns
+   * - ``xctrl.bsb_x``
+     - 1, -0.27 V, 92.5 ns
+     - none
+   * - ``xctrl.saeb_y``
+     - 1, -0.24 V, 24.7 ns
+     - none
+   * - ``xctrl.wset_kN``
+     - 1, 2.04 V, 0.1 ns
+     - none
+   * - ``xctrl.fqb_kN``
+     - 1, 2.03 V, 13.7 ns
+     - none
+   * - ``xctrl.accN``
+     - 1, 2.00 V, 0.0 ns
+     - none
+   * - ``xrowdec.mode_wr_xN``
+     - none
+     - 1, -0.41 V, 1.3 ns
+   * - ``xctrl.fqb_w``
+     - none
+     - 1, -0.34 V, 75.3 ns
+   * - ``xctrl.done``
+     - none
+     - 1, -0.28 V, 0.3 ns
+   * - ``xrowdec.en_u_replica``
+     - none
+     - 1, -0.27 V, 1.7 ns
+   * - ``xrowdec.en_uN``
+     - none
+     - 3, -0.25 V, 0.6 ns
+   * - ``xctrl.wdeb_x``
+     - none
+     - 1, -0.23 V, 0.0 ns
+   * - ``xctrl.clr_k``
+     - none
+     - 1, 1.92 V, 1.6 ns
+   * - ``xrowdec.en_m_replica``
+     - none
+     - 1, -0.21 V, 25.8 ns
+
+- The kit's logic cells carry no diffusion areas in their netlists, so their inner nodes have no
+  junction to clamp or load them. These levels are an artefact of the cell netlists.
+- The other nodes are inner nodes of NMOS and PMOS stacks in the row decoder, the control block
+  and the write drivers, which float while the stack is off and follow their gates' edges, and
+  a few driven nodes that overshoot for a fraction of a nanosecond. NMOS stack nodes stop near
+  -0.55 V, where their junctions conduct.
 
 They are left as they are: a floating stack node is charge-shared on the next transition and
-carries no DC current. The counts and levels at tt and sf are on the user guide page of the
-run below.
+carries no DC current.
 
 Header gate driven by the sequencer's flop
 ------------------------------------------
