@@ -306,6 +306,14 @@ rows ``slice_writes_sf_cold`` and ``write_slack_sf_cold`` hold it at sf, 0 C ove
 The replica row still rises in a write, because its WL-low sense times the precharge and the
 end of the write drivers.
 
+The whole sign-off run of 4748f45 gives a write slack of 11.0 ns at sf, 0 C (mean minus
+3 sigma, 15.4 ns mean), every write flipped and read back, and the lowest written node at
+93.7 % of VVDD at the next edge (row ``write_restore_sf_cold``). The restore after the flip is the
+pull-up's, not the write's: the access and EN devices pass the high bitline only up to about
+0.4 V, and the 0.42/0.15 um pull-up lifts the node the rest of the way at some tens of nA. A
+``signoff sim`` of the slice on 407ff07, three control block devices earlier and so with other
+mismatch draws, left one die of 30 at 89.9 %, so the margin of that row is thin.
+
 A read must not depend on the clock either. The control block's busy signal was ACC's delayed
 copy gated with the completion, so a high phase shorter than the read cut the read short.
 busy is now a latch that the delayed ACC sets and only the completion clears.

@@ -3,15 +3,16 @@ Sign-off run time
 
 A whole ``signoff run signoff/apurel.toml`` simulates the macro about 30 times as transistors
 (func, march and edge at every corner, the clamp at every corner at 0 and 70 C, retention,
-wake, power and split) and about 600 small runs of one cell or one column with mismatch. Each
+wake, power, and the reset deck at tt and sf) and about 600 small runs of one cell or one column with mismatch. Each
 ngspice run uses one thread. A whole-macro run holds about 3.9 GB, so at most five run at once
 on 23 GB, and ``make test`` takes its job count from ``scripts/jobs.py``.
 
-The last whole run, ``bash .ci/run`` on a clean clone of 2bbfe2d with an empty HOME, CI=true and
-four jobs (the count that ``scripts/jobs.py`` gave with other runs holding memory), spent 3933 s
-(66 minutes) in the spec checks and 65.8 minutes in all, against 4148 s (69 minutes) for
-6f9f0ef with five jobs. The limit is 45 minutes and the aim 30, and the whole run must also fit
-in 120 minutes on a machine of two cores, so the run time stays on ``signoff/pending``.
+The last whole run, ``bash .ci/run`` on a clean clone of 4748f45 with an empty HOME, CI=true and
+five jobs, spent 3922 s (65 minutes) in the spec checks and 68.1 minutes in all, with 324
+minutes of user time. The split bench is now part of func, and the reset deck (two runs) and 30
+more slice samples at sf, 0 C were added. The limit is 45 minutes and the aim 30, and the whole
+run must also fit in 120 minutes on a machine of two cores, so the run time stays on
+``signoff/pending``.
 
 Time per bench
 --------------
@@ -19,7 +20,7 @@ Time per bench
 The table is printed by ``python3 scripts/run_times.py build/signoff/apurel/spec`` from the
 folders of that run. For a deck that prints it, the time is ngspice's analysis time of one core.
 The single-cell and column benches print none, so their time is the wall time of each run while
-three other runs shared the machine.
+four other runs shared the machine.
 
 .. list-table::
    :header-rows: 1
@@ -32,74 +33,74 @@ three other runs shared the machine.
      - Time
    * - march
      - 5
-     - 5141
-     - 1074
+     - 5414
+     - 1124
+     - ngspice analysis
+   * - clamp
+     - 10
+     - 3168
+     - 445
      - ngspice analysis
    * - snm
      - 480
-     - 2418
-     - 29
+     - 3018
+     - 33
      - wall, under load
-   * - clamp
-     - 10
-     - 2301
-     - 253
-     - ngspice analysis
    * - slice
-     - 65
-     - 1395
-     - 36
+     - 95
+     - 2459
+     - 40
      - wall, under load
    * - edge
      - 5
-     - 1155
-     - 239
+     - 1179
+     - 240
      - ngspice analysis
    * - func
      - 6
-     - 1084
-     - 197
+     - 1100
+     - 193
      - ngspice analysis
    * - wake
      - 1
-     - 782
-     - 782
+     - 1040
+     - 1040
+     - ngspice analysis
+   * - reset
+     - 2
+     - 632
+     - 319
      - ngspice analysis
    * - retention
      - 1
-     - 359
-     - 359
-     - ngspice analysis
-   * - split
-     - 1
-     - 162
-     - 162
+     - 485
+     - 485
      - ngspice analysis
    * - power
      - 1
-     - 152
-     - 152
+     - 185
+     - 185
      - ngspice analysis
    * - flow
      - 1
-     - 70
-     - 70
+     - 82
+     - 82
      - wall, under load
    * - sa_offset
      - 60
-     - 43
+     - 65
      - 1
      - wall, under load
    * - logic
      - 1
-     - 6
-     - 6
+     - 7
+     - 7
      - wall, under load
 
 The march is the longest bench. It needs 64 accesses at every corner, and one whole-macro
 access costs about 15 s of one core at a 0.5 ns maximum step, so each march run takes up to
-1074 s (at fs). The whole-macro benches together need 11136 s of one core, which on four cores
-is 46 minutes before any single-cell run.
+1124 s. The whole-macro benches together need 13203 s of one core, which on five cores is
+44 minutes before any single-cell run.
 
 What shortened the run
 ----------------------

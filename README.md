@@ -75,8 +75,8 @@ least 16.4 ns, so that the precharge is done and VVDD is back within 5 mV of VDD
 edge. A read ends on its own completion and sets no limit on either phase beyond the access
 time. The low phase comes from `write_recovery_ns` in func, the longest time from the fall of CLK
 after a write until VVDD is within 5 mV of VDDA and every bitline within 10 mV of VVDD: 15.4 ns
-at sf and 13.3 ns at ss, 0 C (`signoff sim` of func on the cells of this revision, schematic),
-rounded up to 16 ns, plus the clock's two 0.2 ns edges. `make crossings` runs func with these
+at sf and 13.2 ns at ss, 0 C (the whole sign-off run of 4748f45, schematic), rounded up to
+16 ns, plus the clock's two 0.2 ns edges. `make crossings` runs func with these
 shortest phases at the two slow-PMOS crossings at 0 C. RST_N asserted during an access ends it
 without opening any other row: the predecoded lines stay low from reset until the next access
 edge. The word that a write was writing when RST_N fell is undefined. The clock may be stopped
@@ -87,7 +87,7 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 ## Results
 
 The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
-(`bash .ci/run` on a clean clone of 2bbfe2d, with an empty HOME and `-j 4`). Every figure comes
+(`bash .ci/run` on a clean clone of 4748f45, with an empty HOME and `-j 5`). Every figure comes
 from the schematic netlist with estimated wire loads. The array is not drawn yet, so the rows
 named "extracted" are judged on the schematic, and no figure comes from an extracted layout.
 Open rows stand on `signoff/pending` with their figure.
@@ -99,39 +99,57 @@ Open rows stand on `signoff/pending` with their figure.
 | function_fs_hot | 0 errors | 0 | fs, 70 C | met |
 | march_all_rows | 0 errors | 0 at every corner | all | met |
 | march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted | at most 20 ns | 9.82 ns worst (ss), 4.05 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted_stretch | at most 12 ns | 9.82 ns worst (schematic) | all | stretch, met |
+| access_extracted | at most 20 ns | 9.36 ns worst (ss), 4.28 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted_stretch | at most 12 ns | 9.36 ns worst (schematic) | all | stretch, met |
 | read_snm | at least 100 mV, mean minus 3 sigma | 281.8 mV worst (fs) | all, 0.85 V | met |
 | hold_snm_retention | at least 50 mV, mean minus 3 sigma | 100.5 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
 | write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 81.9 mV | fs, 70 C | met |
-| retention_current | at most 1.5 uA | 0.609 uA (VDDA 0.602, VDDL 0.008, gear, settling ratio 0.0003 %) | ff, 70 C | met |
-| retention_current_stretch | at most 0.6 uA | 0.609 uA | ff, 70 C | stretch, missed (on `signoff/pending`) |
-| wake_time | at most 300 ns | 209.5 ns | ss | met |
+| retention_current | at most 1.5 uA | 0.608 uA | ff, 70 C | met |
+| retention_current_stretch | at most 0.6 uA | 0.608 uA | ff, 70 C | stretch, missed (on `signoff/pending`) |
+| wake_time | at most 300 ns | 209.4 ns | ss | met |
 | wake_data_intact | 0 errors | 0 | ss | met |
-| wake_from_settled_retention | at most 10 mV | 0.0004 mV | ss | met |
-| active_power | at most 80 uW | 76.06 uW, every bit of DL and Q toggling in each access | tt | met |
-| clamp_startup_level | at least 0.6 V | 0.627 V worst (fs, 70 C) | all, 0 and 70 C | met |
-| clamp_startup_settled | at most 1000 us | 16.2 us worst (fs, 0 C) | all, 0 and 70 C | met |
+| wake_from_settled_retention | at most 10 mV | 0.0018 mV | ss | met (see below) |
+| active_power | at most 80 uW | 75.87 uW, every bit of DL and Q toggling in each access | tt | met |
+| clamp_startup_level | at least 0.6 V | 0.628 V worst (fs, 70 C) | all, 0 and 70 C | met |
+| clamp_startup_settled | at most 1000 us | 15.7 us worst (fs, 0 C) | all, 0 and 70 C | met |
 | clamp_level_max | at most 0.7 V | 0.675 V worst (sf, 70 C) | all, 0 and 70 C | met |
-| sa_offset_sigma | at most 10 mV sigma | 6.7 mV at tt, 6.0 mV at fs | tt and fs | met |
-| sense_split | at least 39 mV | 149.8 mV, the smallest over every bit of every read | fs | met |
-| vvdd_droop | at most 30 mV | 14.0 mV worst (sf), 6.0 mV best (fs) | all | met |
-| vvdd_recovery | at most 5 mV | 0.57 mV worst (sf) | all | met |
-| write_restore | at least 90 % | 99.79 % worst (sf) | all | met |
-| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 144.5 mV | fs, 70 C, 30 seeds | met |
-| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 149.4 mV | ss, 30 seeds | met |
+| sa_offset_sigma | at most 10 mV sigma | 6.8 mV at tt, 6.1 mV at fs, with floating bitlines | tt and fs | met |
+| sense_split | at least 39 mV | 72.5 mV, the smallest over every bit of every read in func | fs | met |
+| reset_opens_no_other_row | 0 WL pulses | 0 | tt and sf | met |
+| vvdd_droop | at most 30 mV | 18.5 mV worst (ss), 6.4 mV best (fs, 70 C) | all | met |
+| vvdd_recovery | at most 5 mV | 1.20 mV worst (sf) | all | met |
+| write_restore | at least 90 % | 99.72 % worst (sf) | all | met |
+| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 78.5 mV | fs, 70 C, 30 seeds | met |
+| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 82.3 mV | ss, 30 seeds | met |
 | slice_writes_fs_hot | 0 errors in every sample | 0 | fs, 70 C, 30 seeds | met |
 | slice_writes_ss_cold | 0 errors in every sample | 0 | ss, 30 seeds | met |
+| slice_writes_sf_cold | 0 errors in every sample | 0 | sf, 30 seeds | met |
+| write_slack_sf_cold | at least 5 ns, mean minus 3 sigma | 11.0 ns | sf, 30 seeds | met |
+| write_restore_sf_cold | at least 90 % in every sample | 93.7 % lowest | sf, 30 seeds | met |
+| read_swing_tt | lowest bitline at least 0.45 V | 0.585 V | tt | met |
 | model_access_agreement | at most 15 % | no model bench in the configuration | all | open |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset_unknowns | 0 | 0 unknown outputs | RTL | met |
 | flow_route_violations | 0 | 0 | slow and fast Liberty | met |
-| flow setup and hold slack | at least 0 ns | setup 14.51 ns slow, 14.85 ns fast; hold 0.335 ns slow, 0.281 ns fast (5% derate) | slow and fast Liberty | met |
+| flow setup and hold slack | at least 0 ns | setup 14.48 ns slow, 14.85 ns fast; hold 0.366 ns slow, 0.282 ns fast (5% derate) | slow and fast Liberty | met |
 
-In that run the wake with one wait cycle failed the logic bench, as planted, but the patch of
-the sense enable fault no longer applied to the resized control block, so the faults check
-failed. The patch was typed again against the present netlist. With it applied to a copy,
-`signoff sim signoff/apurel.toml func --corner tt` gives 32 wrong bits (schematic), as before.
+In that run the wake row's figure, 0.0018 mV, was judged as a figure without its unit prefix,
+and the pending row of `write_restore_sf_cold`, which an earlier run with other mismatch draws
+had missed at 89.9 %, stood over a met row, so the spec check failed on both. The wake bench now
+lists the figure as printed, and the pending row is gone. Both planted faults were caught: the
+sense enable gated by WEL gives wrong bits in func at tt, and the wake with one wait cycle fails
+the logic bench.
+
+func prints the read figures of every corner. In the same run:
+
+| Corner | Smallest split (mV) | Largest split (mV) | Lowest bitline (V) | Write recovery (ns) |
+|---|---|---|---|---|
+| tt | 302.4 | 304.6 | 0.585 | 5.5 |
+| ss | 123.8 | 158.3 | 0.659 | 13.2 |
+| sf | 329.6 | 373.0 | 0.469 | 15.4 |
+| fs | 72.5 | 85.3 | 0.730 | 5.4 |
+| fs, 70 C | 103.6 | 118.3 | 0.709 | 4.3 |
+| ff | 465.7 | 577.1 | 0.390 | 3.6 |
 
 The energy per block and supply at tt is on the user guide page "Active energy" (`doc/energy.rst`),
 the retention level, the VREF range and the retention budget on "Retention" (`doc/retention.rst`),
@@ -161,7 +179,7 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
 | `make supply-split` | splits the charge of the power bench (`SPLIT_BENCH=power`) or the current of the retention bench (`SPLIT_BENCH=retention`) by block and supply at `SPLIT_CORNER`; `SPLIT_DEVICES=ctrl` splits the control block device by device |
 
-A whole `signoff run` took 66 minutes of spec checks with four whole-macro runs at once on
+A whole `signoff run` took 65 minutes of spec checks with five whole-macro runs at once on
 8 cores (the run above), and five is the most that fits in 23 GB. The 45 minute limit is not
 met, the run is not yet timed on two cores, and the run time stands on `signoff/pending`. While you work, run one bench at one corner,
 for example `signoff sim signoff/apurel.toml func --corner ss`.
