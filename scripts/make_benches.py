@@ -418,8 +418,9 @@ def func():
 
 
 # Shortest clock phases of the user rules
-# The low phase is write_recovery_ns of func at the locked sf corner (15.4 ns, against 12.8 ns
-# at ss), rounded up to 16 ns, with the rise and fall of the bench clock added.
+# The low phase is write_recovery_ns of func at the locked sf corner (15.4 ns, against 13.2 ns
+# at ss, in the whole sign-off run of 4748f45), rounded up to 16 ns, with the rise and fall of
+# the bench clock added.
 WRITE_HIGH_NS = 20.0
 RECOVERY_LOW_NS = 16.0 + 2 * EDGE_NS
 
