@@ -392,11 +392,11 @@ the read bitline swing in the design failure notes).
      - Column VVDD charge a read (fC)
      - Energy a read (pJ)
    * - D, cells of 77d7e0b
-     - 0.03 (func at tt, 70 C on c688ad3)
+     - 0.03 (func at tt, 70 C, signoff sim of a probing copy on c688ad3)
      - 493
      - 0.444
    * - E, this revision
-     - 0.586 (func at tt)
+     - 0.585 (func at tt in the whole sign-off run of 4748f45)
      - 200.5
      - 0.180
 
