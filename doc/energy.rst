@@ -379,9 +379,10 @@ Read bitline swing
 
 A read discharges one bitline of each column by the swing, and the precharge refills it from
 VVDD, with the fall that the amplifier's kickback leaves on the other bitline. The column's VVDD
-charge in a read carries it. Run E is ``make supply-split`` at tt on the cells of this revision
-(schematic, 75.7 uW with gear), after the read replica was made to bound the swing (the note on
-the read bitline swing in the design failure notes).
+charge in a read carries it. Run E is ``make supply-split`` at tt on the cells of 7bc4638 less
+its three reset devices in the control block, which switch only at reset (schematic, 75.7 uW
+with gear), after the read replica was made to bound the swing (the note on the read bitline
+swing in the design failure notes).
 
 .. list-table:: Read bitline swing at tt, schematic
    :header-rows: 1
@@ -395,7 +396,7 @@ the read bitline swing in the design failure notes).
      - 0.03 (func at tt, 70 C, signoff sim of a probing copy on c688ad3)
      - 493
      - 0.444
-   * - E, this revision
+   * - E, cells of 7bc4638 less the reset devices
      - 0.585 (func at tt in the whole sign-off run of 4748f45)
      - 200.5
      - 0.180
