@@ -736,3 +736,68 @@ corner, about 1400 s of one core each, and the whole-macro benches together need
 249 minutes of one core, so the run cannot end much before 50 minutes without a cut in the work
 of each access. The run time stays on ``signoff/pending``, and the user guide page "Sign-off run
 time" gives the time of every bench.
+
+Time step between accesses
+--------------------------
+
+The access decks (func, march, edge, reset and power) held a 0.5 ns maximum step through the
+whole run, so two thirds of their time points fell in idle stretches where nothing moved. The
+2 ns step that was tried earlier read wrong bits, because a self-timed stage of a read fired
+inside a long step. ngspice has no maximum step that varies over time, so each deck now drives
+three 300 MHz sources, 120 degrees apart, onto 1 pF while an access runs. Their truncation
+error holds the step at 0.40 to 0.46 ns inside the access, and outside it the maximum step is
+5 ns. A read is covered from 1 ns before its edge to 20 ns after it, a write from 1 ns before
+its edge to the next edge, so the precharge after a write runs at the fine step. With a single
+sine the step limit swung with its phase and the run rejected a time point in every nanosecond;
+three phases keep it within 5 %.
+
+``signoff sim`` of func at ss and at sf, 0 C (schematic), old deck against new:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss, 0.5 ns step
+     - ss, guard
+     - sf, 0.5 ns step
+     - sf, guard
+   * - errors and WL pulse errors
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+     - 0 and 0
+   * - split_min_mv
+     - 123.77
+     - 123.63
+     - 329.60
+     - 331.56
+   * - vvdd_droop_mv
+     - 18.51
+     - 18.26
+     - 14.89
+     - 14.87
+   * - vvdd_recovery_mv
+     - 0.551
+     - 0.551
+     - 1.203
+     - 1.207
+   * - write_recovery_ns
+     - 13.18
+     - 13.18
+     - 15.42
+     - 15.15
+   * - transient iterations
+     - 8712
+     - 7848
+     - 9126
+     - 8209
+
+The edge bench at ss, 0 C read every bit in both decks, with ``t_access_ns`` 9.360 ns against
+9.474 ns (1.2 %). The SAE edges agree within 0.15 ns. A third run of the old func deck at ss
+with a 0.1 ns maximum step gave a split of 144.9 mV, a droop of 24.7 mV and SAE edges 0.13 to
+0.29 ns earlier than the 0.5 ns deck, so the 0.5 ns step itself reads the split about 21 mV low
+and the droop about 6 mV low at ss. The guard deck stands as close to that reference as the old
+one, and the droop at the fine step is still within its 30 mV row. Shorter write windows (to
+20 ns after the edge and from 1 ns before the fall to 17 ns after it) took more iterations than
+whole-cycle windows at ss and sf, because every window edge restarts the step, so they were
+dropped.

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Whole-macro bench writer: func, march, edge, reset, wake and power decks."""
 from dataclasses import dataclass, field
+import math
 import sys
 from pathlib import Path
 
@@ -9,6 +10,8 @@ LOW_NS = 25.0
 EDGE_NS = 0.2
 STEP_NS = 0.5
 ACCESS_WINDOW_NS = 20.0
+GUARD_HZ = 300e6
+OUTER_STEP_NS = 5.0
 BITS = 16
 CHECKERBOARD = 0x5555
 
@@ -119,6 +122,39 @@ def access_windows(seq):
     return [(seq.edge_time(k) - 1.0, seq.edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
 
 
+def guard_windows(seq):
+    """A read from just before its edge to past its end, a write from just before its edge to the next edge."""
+    windows = []
+    for k in seq.accesses():
+        stop = seq.edge_time(k + 1) if seq.cycles[k].we else seq.edge_time(k) + ACCESS_WINDOW_NS
+        windows.append((seq.edge_time(k) - 1.0, stop))
+    merged = []
+    for start, stop in sorted(windows):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(stop, merged[-1][1]))
+        else:
+            merged.append((start, stop))
+    return merged
+
+
+def step_guard(windows):
+    """Three sources 120 degrees apart, each on 1 pF, swinging only inside the windows."""
+    points = ["0 0"]
+    for start, stop in windows:
+        points += [f"{number(start)}n 0", f"{number(start + EDGE_NS)}n 1",
+                   f"{number(stop)}n 1", f"{number(stop + EDGE_NS)}n 0"]
+    lines = ["Vguard guard 0 pwl("]
+    for i in range(0, len(points), 12):
+        lines.append("+ " + " ".join(points[i:i + 12]))
+    lines.append("+ )")
+    omega = 2 * math.pi * GUARD_HZ
+    for phase in range(3):
+        lines += [f"Bguard{phase} guard{phase} 0 V = v(guard)*sin({number(omega)}*time + "
+                  f"{number(phase * 2 * math.pi / 3)})",
+                  f"Cguard{phase} guard{phase} 0 1p"]
+    return lines
+
+
 def array_state_lines(words):
     """Initial state of every cell, so that no cell starts at its metastable point."""
     lines = ["* start every cell in a defined state",
@@ -135,7 +171,7 @@ def array_state_lines(words):
 
 
 def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
-         options=(), step_windows=(), initial_words=None):
+         options=(), step_windows=(), initial_words=None, guard=()):
     stop = stop or seq.edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
@@ -161,6 +197,11 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
         # Each breakpoint restarts the step at a tenth of the gap, about ten points a
         # nanosecond, so the train stays inside the accesses.
         lines += ["* step through every access"] + step_train(step_windows) + [""]
+    if guard:
+        # The truncation error of a 300 MHz swing on a capacitor holds the step at 0.40 to 0.46 ns
+        # inside each access, as the 0.5 ns maximum step did, and lets it grow between accesses.
+        # Three phases keep the limit within 5 %, so that it rejects no time point.
+        lines += ["* hold the step inside every access"] + step_guard(guard) + [""]
     lines += ["* inputs from PWL sources through kit buffers"]
     for name, steps in waves.items():
         lines.append(f"V{name.lower()} {name.lower()}_source 0 pwl({pwl(steps)})")
@@ -180,9 +221,10 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
               ".control",
               "set num_threads=1",
               "run",
+              "wrdata timepoints.txt time",
               "let halfl = v(VDDL)[0]/2"]
     lines += tail_lines
-    lines += ["rusage time tranpoints traniter", ".endc", ".end", ""]
+    lines += ["rusage time trantime tranpoints traniter", ".endc", ".end", ""]
     return lines
 
 
@@ -414,7 +456,8 @@ def func():
     seq = four_words()
     lines = func_lines(seq) + ["* waveforms for the plot of the typical run",
                                "wrdata func_waves.txt v(CLK) v(Q0) v(Q1) v(Q2) v(Q3) v(xmacro.VVDD)"]
-    return deck(seq, lines, extra_save=FUNC_SAVES)
+    return deck(seq, lines, extra_save=FUNC_SAVES, max_step_ns=OUTER_STEP_NS,
+                guard=guard_windows(seq))
 
 
 # Shortest clock phases of the user rules
@@ -428,7 +471,8 @@ RECOVERY_LOW_NS = 16.0 + 2 * EDGE_NS
 def func_phases():
     seq = four_words(f"Apurel four distinct words, CLK high {number(WRITE_HIGH_NS)} ns and low "
                      f"{number(RECOVERY_LOW_NS)} ns", high_ns=WRITE_HIGH_NS, low_ns=RECOVERY_LOW_NS)
-    return deck(seq, func_lines(seq), extra_save=FUNC_SAVES)
+    return deck(seq, func_lines(seq), extra_save=FUNC_SAVES, max_step_ns=OUTER_STEP_NS,
+                guard=guard_windows(seq))
 
 
 # RST_N falls this long after the access edge, while the addressed WL is up at tt and sf
@@ -456,7 +500,7 @@ def reset():
 
     lines = check_lines(seq) + [ECHO_ERRORS] + reset_wl_lines(seq, interrupted)
     return deck(seq, lines, extra_save=["v(RST_N)"] + [f"v(xmacro.WL{row})" for row in range(16)],
-                initial_words=words)
+                initial_words=words, max_step_ns=OUTER_STEP_NS, guard=guard_windows(seq))
 
 
 def checkerboard(row, inverse=False):
@@ -472,7 +516,8 @@ def march():
             seq.write(row, checkerboard(row, inverse))
         for row in range(16):
             seq.read(row, checkerboard(row, inverse))
-    return deck(seq, check_lines(seq) + [ECHO_ERRORS])
+    return deck(seq, check_lines(seq) + [ECHO_ERRORS], max_step_ns=OUTER_STEP_NS,
+                guard=guard_windows(seq))
 
 
 def edge():
@@ -498,7 +543,7 @@ def edge():
                 lines.append(f"let t_access = max(t_access, tq_{k}_{i} - {number(seq.edge_time(k) * 1e-9)})")
         previous_read = c.expect is not None
     lines += ["let t_access_ns = t_access*1e9", 'echo "t_access_ns = $&t_access_ns"']
-    return deck(seq, lines)
+    return deck(seq, lines, max_step_ns=OUTER_STEP_NS, guard=guard_windows(seq))
 
 
 def power():
@@ -522,7 +567,8 @@ def power():
         "let vddl_level = v(vddl_source)[0]",
         f"let p_active_uw = -(e_vdda*vdda_level + e_vddl*vddl_level)/{number((stop - start) * 1e-9)}*1e6",
         'echo "p_active_uw = $&p_active_uw"']
-    return deck(seq, lines, extra_save=["v(vdda_source)", "v(vddl_source)"])
+    return deck(seq, lines, extra_save=["v(vdda_source)", "v(vddl_source)"],
+                max_step_ns=OUTER_STEP_NS, guard=guard_windows(seq))
 
 
 # VVDD capacitance used for the settling ratio: the decap and the domain's own devices,
