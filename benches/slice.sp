@@ -75,7 +75,9 @@ CLPCH PCH_B 0 420f
 CLWDE WDE 0 380f
 
 .ic v(xc3.q)=0 v(xc3.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0
-.tran 10p 220n 0 0.1n
+* The reads need the 0.1 ns step (0.2 ns moved the split at sf by 22 mV), and nothing that the
+* figures read moves after Q is sampled at 215 ns, so the run ends there.
+.tran 10p 215.2n 0 0.1n
 .save v(VVDD) v(VDDL) v(SAE) v(BL) v(BLB) v(Q) v(xc3.q) v(xc3.qb) v(xc6.q) v(xc6.qb) v(WL3) v(WL6) v(RWL)
 .control
 set num_threads=1
@@ -107,7 +109,7 @@ let write_slack_ns = 1e9*min(twl3 - tflip3, twl6 - tflip6)
 
 * split at SAE in each read
 meas tran tsae3 when v(SAE)=halfa rise=1 from=120n to=170n
-meas tran tsae6 when v(SAE)=halfa rise=1 from=170n to=220n
+meas tran tsae6 when v(SAE)=halfa rise=1 from=170n to=215n
 meas tran bl3 find v(BL) at=tsae3
 meas tran blb3 find v(BLB) at=tsae3
 meas tran bl6 find v(BL) at=tsae6

@@ -69,12 +69,17 @@ dc vsweep 0 $vd 1m
 wrdata read6t.txt v(xa.q) v(xb.qb)
 
 * Write margin is the BL voltage at which Q falls through VVDD/2 as BL is swept
-* down with WL and EN high. The sweep goes below 0 V so that a cell that does
-* not write gives a negative figure.
+* down with WL and EN high. A cell that has not flipped by 0 V is swept again to
+* -VVDD/2, so that it gives a negative figure. The sweep to 0 V gives the same
+* points as the first part of the longer one.
 alter vloopdc dc = 1
-let bottom = -$vd/2
-set bottom = "$&bottom"
-dc vbl $vd $bottom -1m
+dc vbl $vd 0 -1m
+let qlow = vecmin(v(xa.q))
+if qlow ge $half
+  let bottom = -$vd/2
+  set bottom = "$&bottom"
+  dc vbl $vd $bottom -1m
+end
 wrdata write.txt v(xa.q) v(bl)
 alter vloopdc dc = 0
 alter vwlh dc = 0
@@ -87,171 +92,144 @@ if $vd lt 0.7
   quit 0
 end
 
-* bounds: no noise must hold both states, VVDD/2 must flip one
+* Bounds first: no noise must hold both states, VVDD/2 must flip one. Then bisect
+* to 1 mV. A step ends at the first state that flips, and the state that flipped
+* last is read first, because the weaker lobe flips at every amplitude above the
+* margin.
 set lo = 0
 set hi = $half
-foreach amp $lo $hi
+set first = 1
+set second = 0
+set pass = 0
+let gap = $hi - $lo
+while gap gt 1m
+  if $pass eq 0
+    set amp = $lo
+  else
+    if $pass eq 1
+      set amp = $hi
+    else
+      let mid = ($lo + $hi)/2
+      set amp = "$&mid"
+    end
+  end
   alter vamp dc = $amp
   set held = 1
-  foreach state 1 0
-    if $state eq 1
-      alter vdir dc = -1
-      alter vfq dc = $vd
-      alter vfqb dc = 0
-    else
-      alter vdir dc = 1
-      alter vfq dc = 0
-      alter vfqb dc = $vd
-    end
-    * End the read once the stored nodes are within 3 % of the flipped rails or have
-    * crossed, or once their difference has not moved toward a flip over the last 20 ns.
-    * A held cell first creeps inward from its rails, and near the margin a cell at sf
-    * flips over microseconds, so the window grows by four, and a cell still
-    * undecided at the bound fails the run.
-    set decided = 0
-    foreach stoptxt 58.2n 232.8n 931.2n 3724.8n
-      if $decided eq 0
-        destroy all
-        tran 20p $stoptxt 0 50p
-        let last = length(time) - 1
-        let qend = v(xa.q)[last]
-        let qbend = v(xb.qb)[last]
-        let past = time[last] - 20n
-        set pasttxt = "$&past"
-        meas tran qpast find v(xa.q) at=$pasttxt
-        meas tran qbpast find v(xb.qb) at=$pasttxt
-        let rail = 0.03*$vd
-        let top = $vd - rail
-        if $state eq 1
-          if qend lt rail and qbend gt top
-            set held = 0
-            set decided = 1
-          else
-            let drift = (qend - qbend) - (qpast - qbpast)
-            if drift gt -0.2m and qend gt qbend
-              set decided = 1
-            end
-            if qend lt qbend
+  foreach turn 1 2
+    if $held eq 1
+      if $turn eq 1
+        set state = $first
+      else
+        set state = $second
+      end
+      if $state eq 1
+        alter vdir dc = -1
+        alter vfq dc = $vd
+        alter vfqb dc = 0
+      else
+        alter vdir dc = 1
+        alter vfq dc = 0
+        alter vfqb dc = $vd
+      end
+
+      * End the read once the stored nodes are within 3 % of the flipped rails or have
+      * crossed, or once their difference has not moved toward a flip over the last 20 ns.
+      * A held cell first creeps inward from its rails, and near the margin a cell at sf
+      * flips over microseconds, so the window grows by four, and a cell still
+      * undecided at the bound fails the run.
+      set decided = 0
+      foreach stoptxt 58.2n 232.8n 931.2n 3724.8n
+        if $decided eq 0
+          destroy all
+          tran 20p $stoptxt 0 50p
+          let last = length(time) - 1
+          let qend = v(xa.q)[last]
+          let qbend = v(xb.qb)[last]
+          let past = time[last] - 20n
+          set pasttxt = "$&past"
+          meas tran qpast find v(xa.q) at=$pasttxt
+          meas tran qbpast find v(xb.qb) at=$pasttxt
+          let rail = 0.03*$vd
+          let top = $vd - rail
+          if $state eq 1
+            if qend lt rail and qbend gt top
               set held = 0
               set decided = 1
+            else
+              let drift = (qend - qbend) - (qpast - qbpast)
+              if drift gt -0.2m and qend gt qbend
+                set decided = 1
+              end
+              if qend lt qbend
+                set held = 0
+                set decided = 1
+              end
             end
-          end
-        else
-          if qend gt top and qbend lt rail
-            set held = 0
-            set decided = 1
           else
-            let drift = (qbend - qend) - (qbpast - qpast)
-            if drift gt -0.2m and qend lt qbend
-              set decided = 1
-            end
-            if qend gt qbend
+            if qend gt top and qbend lt rail
               set held = 0
               set decided = 1
+            else
+              let drift = (qbend - qend) - (qbpast - qpast)
+              if drift gt -0.2m and qend lt qbend
+                set decided = 1
+              end
+              if qend gt qbend
+                set held = 0
+                set decided = 1
+              end
             end
           end
         end
       end
-    end
-    if $decided eq 0
-      echo "ERROR: the read at noise $amp V neither reached the rails nor settled within 3.7 us of EN rising"
-      quit 1
-    end
-    if $state eq 0
-      if $amp eq 0
-        meas tran iread avg i(vbl) from=5n to=7n
-        let iread_ua = -iread*1e6
-        echo "i_read_ua = $&iread_ua"
+      if $decided eq 0
+        echo "ERROR: the read at noise $amp V neither reached the rails nor settled within 3.7 us of EN rising"
+        quit 1
+      end
+
+      * read current of a stored 0 with no noise
+      if $pass eq 0
+        if $state eq 0
+          meas tran iread avg i(vbl) from=5n to=7n
+          let iread_ua = -iread*1e6
+          echo "i_read_ua = $&iread_ua"
+        end
+      end
+      destroy all
+
+      * put the state that flipped first in the next step
+      if $held eq 0
+        set first = $state
+        if $state eq 1
+          set second = 0
+        else
+          set second = 1
+        end
       end
     end
-    destroy all
   end
-  if $amp eq 0
+
+  if $pass eq 0
     if $held eq 0
       echo "ERROR: read SNM bisection at its lower bound: the cell flips with no noise"
       quit 1
     end
-  else
+  end
+  if $pass eq 1
     if $held eq 1
       echo "ERROR: read SNM bisection at its upper bound: no flip at VVDD/2"
       quit 1
     end
   end
-end
-
-* bisection to 1 mV
-let gap = $hi - $lo
-while gap gt 1m
-  let mid = ($lo + $hi)/2
-  set mid = "$&mid"
-  alter vamp dc = $mid
-  set held = 1
-  foreach state 1 0
-    if $state eq 1
-      alter vdir dc = -1
-      alter vfq dc = $vd
-      alter vfqb dc = 0
+  if $pass ge 2
+    if $held eq 1
+      set lo = $amp
     else
-      alter vdir dc = 1
-      alter vfq dc = 0
-      alter vfqb dc = $vd
+      set hi = $amp
     end
-    set decided = 0
-    foreach stoptxt 58.2n 232.8n 931.2n 3724.8n
-      if $decided eq 0
-        destroy all
-        tran 20p $stoptxt 0 50p
-        let last = length(time) - 1
-        let qend = v(xa.q)[last]
-        let qbend = v(xb.qb)[last]
-        let past = time[last] - 20n
-        set pasttxt = "$&past"
-        meas tran qpast find v(xa.q) at=$pasttxt
-        meas tran qbpast find v(xb.qb) at=$pasttxt
-        let rail = 0.03*$vd
-        let top = $vd - rail
-        if $state eq 1
-          if qend lt rail and qbend gt top
-            set held = 0
-            set decided = 1
-          else
-            let drift = (qend - qbend) - (qpast - qbpast)
-            if drift gt -0.2m and qend gt qbend
-              set decided = 1
-            end
-            if qend lt qbend
-              set held = 0
-              set decided = 1
-            end
-          end
-        else
-          if qend gt top and qbend lt rail
-            set held = 0
-            set decided = 1
-          else
-            let drift = (qbend - qend) - (qbpast - qpast)
-            if drift gt -0.2m and qend lt qbend
-              set decided = 1
-            end
-            if qend gt qbend
-              set held = 0
-              set decided = 1
-            end
-          end
-        end
-      end
-    end
-    if $decided eq 0
-      echo "ERROR: the read at noise $mid V neither reached the rails nor settled within 3.7 us of EN rising"
-      quit 1
-    end
-    destroy all
   end
-  if $held eq 1
-    set lo = $mid
-  else
-    set hi = $mid
-  end
+  let next = $pass + 1
+  set pass = "$&next"
   let gap = $hi - $lo
 end
 let snm = $lo*1000

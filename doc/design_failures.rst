@@ -736,3 +736,81 @@ corner, about 1400 s of one core each, and the whole-macro benches together need
 249 minutes of one core, so the run cannot end much before 50 minutes without a cut in the work
 of each access. The run time stays on ``signoff/pending``, and the user guide page "Sign-off run
 time" gives the time of every bench.
+
+Work in the sampled benches
+---------------------------
+
+The snm and slice benches run 30 mismatch samples for each of their rows, so they took about
+3000 s and 2500 s of the whole sign-off run. Two cuts were made in ``benches/snm.sp`` and one in
+``benches/slice.sp``, and each gives the figures of the old deck on the same seeds.
+
+In the read SNM bisection, a step now ends at the first state that flips, because the step is
+already decided, and the state that flipped last is read first. The write sweep now stops at
+0 V and is run again to -VVDD/2 only when Q has not fallen through VVDD/2, because the points
+down to 0 V are the first points of the longer sweep. The slice ends at 215.2 ns, just after Q
+of the last read is sampled, instead of 220 ns.
+
+Every figure that the benches print (``read_snm_mv``, ``hold_snm_mv``, ``read_snm_6t_mv``,
+``write_margin_mv``, ``i_read_ua``, ``errors``, ``write_high_pct``, ``split_mv``,
+``write_slack_ns``) was equal in every run, old deck against new. The ``qpast`` and ``qbpast``
+lines of the read measures are printed fewer times and are read by no row. The CPU times are
+the sums over each set of runs, on a machine shared with other simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs (schematic)
+     - Runs
+     - Old CPU (s)
+     - New CPU (s)
+     - Ratio
+   * - ``signoff sim`` of snm at tt, 0.85 V, 5 samples
+     - 15
+     - 129.9
+     - 106.7
+     - 0.82
+   * - ``signoff sim`` of snm at sf, 0.85 V, 5 samples
+     - 15
+     - 308.7
+     - 245.7
+     - 0.80
+   * - ``signoff sim`` of snm at fs, 0.85 V, 5 samples
+     - 15
+     - 99.9
+     - 87.3
+     - 0.87
+   * - ``signoff sim`` of snm at tt, 0.6 V, 5 samples
+     - 15
+     - 30.1
+     - 25.9
+     - 0.86
+   * - ``signoff sim`` of snm at fs, 0.6 V, 5 samples
+     - 15
+     - 30.6
+     - 30.7
+     - 1.00
+   * - ``signoff sim`` of slice at sf, 5 samples
+     - 11
+     - 237.5
+     - 254.8
+     - 1.07
+   * - ``signoff sim`` of slice at fs, 5 samples
+     - 11
+     - 226.4
+     - 248.0
+     - 1.10
+
+The snm runs at 0.85 V cover 25, 0 and 70 C, and those at 0.6 V the same temperatures. At fs,
+0.6 V six of the ten distinct cells did not write by 0 V, so their second sweep took back what
+the shorter one saved. The slice keeps 2.1 % fewer time points (24830 against 25358 over the
+11 runs at sf), which the load on the machine hid. Its step is held at 0.1 ns by the maximum step everywhere, and
+the truncation error never asks for less except at input edges. With a 0.2 ns step, the split
+of sample 1 at sf moved from 379.6 to 357.5 mV and the write slack from 13.76 to 14.10 ns, and
+ngspice cannot give a coarser step only where nothing moves.
+
+The read SNM bounds were left at 0 and VVDD/2. The transient read SNM lay 0 to 18 mV below
+the hold SNM at tt and sf and up to 8 mV above it at fs, so narrower bounds would need a
+prediction computed inside the deck and would save about three of the cheaper steps. The DC
+sweeps are now the larger share of the snm run. Each of their points takes about 30 Newton
+iterations whatever the step or the tolerances, and the two butterflies and the write sweep
+take about 2.7 s of a 10 s run at tt, 0.85 V and nearly all of a run at 0.6 V.
