@@ -802,11 +802,11 @@ the sums over each set of runs, on a machine shared with other simulations.
 
 The snm runs at 0.85 V cover 25, 0 and 70 C, and those at 0.6 V the same temperatures. At fs,
 0.6 V six of the ten distinct cells did not write by 0 V, so their second sweep took back what
-the shorter one saved. The slice keeps 2.1 % fewer time points (24830 against 25358 over the
-11 runs at sf), which the load on the machine hid. Its step is held at 0.1 ns by the maximum step everywhere, and
-the truncation error never asks for less except at input edges. With a 0.2 ns step, the split
-of sample 1 at sf moved from 379.6 to 357.5 mV and the write slack from 13.76 to 14.10 ns, and
-ngspice cannot give a coarser step only where nothing moves.
+the shorter one saved. The slice keeps 2.1 % fewer time points (24830 against 25358 over the 11
+runs at sf), which the load on the machine hid. Its step is held at 0.1 ns by the maximum step
+everywhere, and the truncation error never asks for less except at input edges. With a 0.2 ns
+step, the split of sample 1 at sf moved from 379.6 to 357.5 mV and the write slack from 13.76
+to 14.10 ns, and ngspice cannot give a coarser step only where nothing moves.
 
 The read SNM bounds were left at 0 and VVDD/2. The transient read SNM lay 0 to 18 mV below
 the hold SNM at tt and sf and up to 8 mV above it at fs, so narrower bounds would need a
