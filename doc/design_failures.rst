@@ -736,3 +736,59 @@ corner, about 1400 s of one core each, and the whole-macro benches together need
 249 minutes of one core, so the run cannot end much before 50 minutes without a cut in the work
 of each access. The run time stays on ``signoff/pending``, and the user guide page "Sign-off run
 time" gives the time of every bench.
+
+Operating point of the retention decks
+--------------------------------------
+
+The clamp and retention decks no longer set the array with ``.ic``. ngspice walks every node of
+the matrix for each ``.ic`` node in every iteration of the operating point, so the 256 ``.ic``
+lines on Q cost 82 to 103 s of operating point in each run. Each cell now gets a current source
+that pulls 1 uA from its low node to VSS at the start and falls to zero at 1 ns. The pull
+selects the state, the operating point needs no ``.ic`` and takes about 5 s, and after 1 ns
+the circuit is the one of the old decks. The pull is on the low node because a push on the high
+node flows on into VVDD: a 20 uA push on Q lifted VVDD at the operating point, and VVDD and
+every stack node on it were still 1.4 to 14 mV off at the first clock edge.
+
+uic with ``.ic`` on Q, QB, the supplies, VREF and the decap gate was tried first, and dropped.
+Every other node starts at 0 V, and the gate of the leakage replica's mirror stays far below its
+operating point, because only its diode's subthreshold current lifts it: at ss, 0 C it stood at
+20 mV after 200 ns against 0.322 V at the operating point, with the 150 um mirror open onto
+VVDD. ``signoff sim`` of clamp at ss, 0 C (schematic) then gave 0.63679 V and 18.17 us against
+0.63636 V and 12.22 us. The same start state at 19 ns also left the sense amplifier outputs
+resolved, where the operating point holds them at 0.49 V.
+
+With the pull, the cells, VVDD and the replica gate at 19 ns are within 5 uV of the old
+operating point at ss, 0 C, and the inner nodes of the cells within 0.8 mV. The sense
+amplifier outputs come out resolved (DO at 0 V, DOB at VVDD) instead of both at 0.49 V, which
+the figures below do not see. Every run is ``signoff sim`` on the schematic.
+
+.. list-table:: Retention decks with ``.ic`` and with the pull
+   :header-rows: 1
+   :widths: 28 24 24 12 12
+
+   * - Run
+     - With ``.ic``
+     - With the pull
+     - Analysis (s)
+     - Operating point (s)
+   * - clamp at ss, 0 C
+     - 0.636363 V, 0.636363 V, 12.222 us
+     - 0.636363 V, 0.636363 V, 12.411 us
+     - 258.5, 156.6
+     - not split, 6.9
+   * - clamp at ff, 70 C
+     - 0.641776 V, 0.641991 V, 2.547 us
+     - 0.641775 V, 0.642018 V, 2.542 us
+     - 238.5, 160.1
+     - 82.3, 4.8
+   * - retention at ff, 70 C
+     - 0.607697 uA, 2.8307 uA, 0.641861 V, 9.873e-05 %
+     - 0.607705 uA, 2.8307 uA, 0.64186 V, 9.873e-05 %
+     - 402.1, 304.5
+     - 102.8, 5.2
+
+The clamp figures are v_ret_min_v, v_ret_final_v and t_settle_us, and the retention figures
+i_ret_ua, i_ret_clocked_ua, v_ret_min_clocked_v and settling_pct. The settling time at ss moved
+by 1.5 %, the largest change. The wake deck keeps its ``.ic`` lines until the same comparison has
+been run on it. The pull reaches the cells by their schematic names, so an extracted array will
+need the names of its own cell nodes, as ``.ic`` does.

@@ -134,8 +134,22 @@ def array_state_lines(words):
     return lines
 
 
+def start_state_lines(words):
+    """A pull on the low node of every cell for the first nanosecond, in place of .ic."""
+    # Each .ic node costs a pass over every node of the matrix in each iteration of the
+    # operating point. A 1 uA pull from VSS on the low node selects the state instead, and
+    # leaves VVDD alone. uic is no cure: the leakage replica's gate then starts at 0 V and
+    # takes milliseconds to settle at ss.
+    lines = ["* start every cell in a defined state"]
+    for row in range(16):
+        for bit in range(BITS):
+            low = "qb" if (words[row] >> bit) & 1 else "q"
+            lines.append(f"Iset_r{row}c{bit} xmacro.xarray.xr{row}c{bit}.{low} 0 pwl(0 1u 1n 0)")
+    return lines
+
+
 def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
-         options=(), step_windows=(), initial_words=None):
+         options=(), step_windows=(), initial_words=None, start_words=None):
     stop = stop or seq.edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
@@ -173,6 +187,8 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
     lines += ["", f"Xmacro {' '.join(pins)} apurel", ""]
     if initial_words is not None:
         lines += array_state_lines(initial_words) + [""]
+    if start_words is not None:
+        lines += start_state_lines(start_words) + [""]
     lines += [".param vref=1.22"] + list(options) + [
               f".tran 0.1n {number(stop)}n 0 {number(max_step_ns)}n",
               ".save " + " ".join(["v(CLK)", "v(VDDL)", "v(xmacro.VVDD)", "i(Vvdda)", "i(Vvddl)"]
@@ -592,7 +608,7 @@ def retention():
     # into VDDL, so the long windows are taken with gear.
     initial = {row: written.get(row, checkerboard(row)) for row in range(16)}
     return deck(seq, lines, stop=stop, max_step_ns=20, options=[".option method=gear"],
-                step_windows=access_windows(seq), initial_words=initial)
+                step_windows=access_windows(seq), start_words=initial)
 
 
 def settled_level_lines(t1, t2, t3, name):
@@ -628,7 +644,7 @@ def clamp():
         'echo "t_settle_us = $&t_settle_us"',
     ]
     return deck(seq, lines, stop=stop, max_step_ns=50, extra_save=["v(xmacro.CLAMP_EN)"],
-                initial_words={row: checkerboard(row) for row in range(16)})
+                start_words={row: checkerboard(row) for row in range(16)})
 
 
 def distinct_words():
