@@ -59,19 +59,22 @@ let half = vd/2
 set vd = "$&vd"
 set half = "$&half"
 
-* hold butterfly with the loop cut
-dc vsweep 0 $vd 1m
-wrdata hold.txt v(xa.q) v(xb.qb)
-
-* butterfly with WL and EN both high
-alter vwlh dc = $vd
-dc vsweep 0 $vd 1m
-wrdata read6t.txt v(xa.q) v(xb.qb)
+* Hold the cell at the retention supply, read and write it at the active supply.
+* The rows judge the hold SNM at 0.6 V and the read SNM and write margin at
+* 0.85 V, so each sweep runs only on its own side of 0.7 V.
+if $vd lt 0.7
+  * hold butterfly with the loop cut
+  dc vsweep 0 $vd 1m
+  wrdata hold.txt v(xa.q) v(xb.qb)
+  echo "note: read SNM and write margin are not run below 0.7 V"
+  quit 0
+end
 
 * Write margin is the BL voltage at which Q falls through VVDD/2 as BL is swept
 * down with WL and EN high. A cell that has not flipped by 0 V is swept again to
 * -VVDD/2, so that it gives a negative figure. The sweep to 0 V gives the same
 * points as the first part of the longer one.
+alter vwlh dc = $vd
 alter vloopdc dc = 1
 dc vbl $vd 0 -1m
 let qlow = vecmin(v(xa.q))
@@ -85,12 +88,6 @@ alter vloopdc dc = 0
 alter vwlh dc = 0
 alter vbl dc = $vd
 destroy all
-
-* no reads at the retention supply
-if $vd lt 0.7
-  echo "note: read SNM is not run below 0.7 V"
-  quit 0
-end
 
 * Bounds first: no noise must hold both states, VVDD/2 must flip one. Then bisect
 * to 1 mV. A step ends at the first state that flips, and the state that flipped

@@ -28,16 +28,23 @@ def write_margin(path):
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    hold, write = folder / "hold.txt", folder / "write.txt"
+
+    # The deck writes the hold butterfly below 0.7 V and the write sweep above
+    if not hold.exists() and not write.exists():
+        print(f"ERROR: neither hold.txt nor write.txt in {folder}", file=sys.stderr)
+        return 1
     try:
-        for name, figure in (("hold.txt", "hold_snm_mv"), ("read6t.txt", "read_snm_6t_mv")):
-            result = butterfly_snm(*curves_from_files([os.path.join(folder, name)]))
-            print(f"{figure} = {result['snm'] * 1e3:.2f}")
-        margin, _ = write_margin(os.path.join(folder, "write.txt"))
+        if hold.exists():
+            result = butterfly_snm(*curves_from_files([str(hold)]))
+            print(f"hold_snm_mv = {result['snm'] * 1e3:.2f}")
+        if write.exists():
+            margin, _ = write_margin(write)
+            print(f"write_margin_mv = {margin * 1e3:.2f}")
     except CurveError as error:
         print(f"ERROR: {error}", file=sys.stderr)
         return 1
-    print(f"write_margin_mv = {margin * 1e3:.2f}")
     return 0
 
 

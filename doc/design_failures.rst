@@ -571,6 +571,8 @@ ngspice clears the whole matrix row of every ``.ic`` node in every iteration. Th
 set on Q alone (256 nodes instead of 512), QB settles to its complement in the same cell, and
 the operating point takes 140 s with the same cell voltages. ``.nodeset`` in place of ``.ic``
 took 174 s and left every cell at its metastable point (0.47 V), so it is not used.
+The ``.ic`` lines have since given way to a 1 uA pull on each cell's low node for the first
+nanosecond (the section "Operating point of the retention decks").
 
 Write enable load
 -----------------
@@ -741,66 +743,60 @@ Time step between accesses
 --------------------------
 
 The access decks (func, march, edge, reset and power) held a 0.5 ns maximum step through the
-whole run, so two thirds of their time points fell in idle stretches where nothing moved. The
+whole run, so about 2.6 points a nanosecond fell between the accesses, where little moves. The
 2 ns step that was tried earlier read wrong bits, because a self-timed stage of a read fired
 inside a long step. ngspice has no maximum step that varies over time, so each deck now drives
-three 300 MHz sources, 120 degrees apart, onto 1 pF while an access runs. Their truncation
-error holds the step at 0.40 to 0.46 ns inside the access, and outside it the maximum step is
+three 270 MHz sources, 120 degrees apart, onto 1 pF while an access runs. Their truncation
+error holds the step at 0.45 to 0.50 ns inside the access, and outside it the maximum step is
 5 ns. A read is covered from 1 ns before its edge to 20 ns after it, a write from 1 ns before
 its edge to the next edge, so the precharge after a write runs at the fine step. With a single
 sine the step limit swung with its phase and the run rejected a time point in every nanosecond;
-three phases keep it within 5 %.
+three phases keep it within 5 %. The retention deck integrates with gear, which needs 170 MHz
+for the same step, and the wake and retention decks now use the guard in place of their
+breakpoint trains, which had given about ten points a nanosecond inside each access.
 
-``signoff sim`` of func at ss and at sf, 0 C (schematic), old deck against new:
+The bursts at the clock and input edges stay, because each edge restarts the step, so the gain
+is largest in idle cycles and smallest in writes. ``signoff sim`` of each deck (schematic), old
+deck against new:
 
 .. list-table::
    :header-rows: 1
+   :widths: 22 39 39
 
-   * - Figure
-     - ss, 0.5 ns step
-     - ss, guard
-     - sf, 0.5 ns step
-     - sf, guard
-   * - errors and WL pulse errors
-     - 0 and 0
-     - 0 and 0
-     - 0 and 0
-     - 0 and 0
-   * - split_min_mv
-     - 123.77
-     - 123.63
-     - 329.60
-     - 331.56
-   * - vvdd_droop_mv
-     - 18.51
-     - 18.26
-     - 14.89
-     - 14.87
-   * - vvdd_recovery_mv
-     - 0.551
-     - 0.551
-     - 1.203
-     - 1.207
-   * - write_recovery_ns
-     - 13.18
-     - 13.18
-     - 15.42
-     - 15.15
-   * - transient iterations
-     - 8712
-     - 7848
-     - 9126
-     - 8209
+   * - Run
+     - 0.5 ns step
+     - Guard
+   * - func at ss, 0 C
+     - 0 errors, 0 WL pulse errors, split 123.77 mV, droop 18.51 mV, recovery 0.551 mV,
+       write recovery 13.18 ns, 8712 iterations
+     - 0 errors, 0 WL pulse errors, split 123.71 mV, droop 18.47 mV, recovery 0.551 mV,
+       write recovery 13.18 ns, 7717 iterations
+   * - func at sf, 0 C
+     - 0, 0, 329.60 mV, 14.89 mV, 1.203 mV, 15.42 ns, 9126 iterations
+     - 0, 0, 333.03 mV, 14.99 mV, 1.201 mV, 15.29 ns, 8045 iterations
+   * - edge at ss, 0 C
+     - 0 errors, access 9.360 ns, 12204 iterations
+     - 0 errors, access 9.426 ns, 11136 iterations
+   * - march at ss, 0 C
+     - 0 errors, 55832 iterations
+     - 0 errors, every Q strobe within 3 uV, 54689 iterations
+   * - reset at tt and at sf, 0 C
+     - 0 errors, 0 unaddressed WL pulses, 8154 and 8939 iterations
+     - the same, every WL close time within 0.1 ps, 6311 and 7163 iterations
+   * - wake at ss, 0 C
+     - 0 errors, 209.4 ns, 0.0018 mV over the settled level
+     - 0 errors, 209.3 ns, 0.0016 mV, 33302 iterations
 
-The edge bench at ss, 0 C read every bit in both decks, with ``t_access_ns`` 9.360 ns against
-9.474 ns (1.2 %). The SAE edges agree within 0.15 ns. A third run of the old func deck at ss
-with a 0.1 ns maximum step gave a split of 144.9 mV, a droop of 24.7 mV and SAE edges 0.13 to
-0.29 ns earlier than the 0.5 ns deck, so the 0.5 ns step itself reads the split about 21 mV low
-and the droop about 6 mV low at ss. The guard deck stands as close to that reference as the old
-one, and the droop at the fine step is still within its 30 mV row. Shorter write windows (to
-20 ns after the edge and from 1 ns before the fall to 17 ns after it) took more iterations than
-whole-cycle windows at ss and sf, because every window edge restarts the step, so they were
-dropped.
+The reset and wake runs of the new decks also start with the pull of the section on the
+retention decks below, in place of ``.ic``. The march keeps 98 % of its iterations, because 32
+of its 64 accesses are writes. A third run of the old func deck at ss with a 0.1 ns maximum
+step gave a split of 144.9 mV, a droop of 24.7 mV and SAE edges 0.13 to 0.29 ns earlier than
+the 0.5 ns deck, so the 0.5 ns step itself reads the split about 21 mV low and the droop about
+6 mV low at ss. The guard deck stands as close to that reference as the old one (its SAE edges
+0.13 to 0.14 ns late), and the droop at the fine step is still within its 30 mV row. Shorter
+write windows (to 20 ns after the edge, and from 1 ns before the fall to 17 ns after it) took
+more iterations than whole-cycle windows at ss and sf, because every window edge restarts the
+step, so they were dropped.
 
 Work in the sampled benches
 ---------------------------
@@ -871,7 +867,19 @@ the shorter one saved. The slice keeps 2.1 % fewer time points (24830 against 25
 runs at sf), which the load on the machine hid. Its step is held at 0.1 ns by the maximum step
 everywhere, and the truncation error never asks for less except at input edges. With a 0.2 ns
 step, the split of sample 1 at sf moved from 379.6 to 357.5 mV and the write slack from 13.76
-to 14.10 ns, and ngspice cannot give a coarser step only where nothing moves.
+to 14.10 ns. The step guard of the access decks (above) was tried on the slice as well, at
+1.4 GHz for a step of 0.09 to 0.10 ns inside the accesses and 5 ns between them. It took 17 %
+fewer iterations over the 11 runs of ``signoff sim`` of slice at sf, 5 samples (schematic), and
+the nominal split stayed within 0.05 mV, but the split of single samples moved by up to 13 mV
+while SAE moved by less than 50 ps, because the bitlines fall fast at SAE. The slice keeps its
+0.1 ns step.
+
+The rows judge the hold SNM at 0.6 V and the read SNM and the write margin at 0.85 V, and no
+row reads the butterfly with WL and EN high (``read_snm_6t_mv``). The deck now runs the hold
+butterfly only below 0.7 V and the write sweep and the read SNM only above it, and
+``read_snm_6t_mv`` is gone. In ``signoff sim`` of snm at fs, 3 samples, at 0.85 V and at 0.6 V
+(schematic, 0 and 70 C), every figure that a row reads was equal in all 18 runs, old deck
+against new, and a run at 0.6 V took 0.9 s instead of about 4 s.
 
 The read SNM bounds were left at 0 and VVDD/2. The transient read SNM lay 0 to 18 mV below
 the hold SNM at tt and sf and up to 8 mV above it at fs, so narrower bounds would need a
@@ -883,7 +891,7 @@ take about 2.7 s of a 10 s run at tt, 0.85 V and nearly all of a run at 0.6 V.
 Operating point of the retention decks
 --------------------------------------
 
-The clamp and retention decks no longer set the array with ``.ic``. ngspice walks every node of
+The clamp, retention, wake and reset decks no longer set the array with ``.ic``. ngspice walks every node of
 the matrix for each ``.ic`` node in every iteration of the operating point, so the 256 ``.ic``
 lines on Q cost 82 to 103 s of operating point in each run. Each cell now gets a current source
 that pulls 1 uA from its low node to VSS at the start and falls to zero at 1 ns. The pull
@@ -932,6 +940,7 @@ the figures below do not see. Every run is ``signoff sim`` on the schematic.
 
 The clamp figures are v_ret_min_v, v_ret_final_v and t_settle_us, and the retention figures
 i_ret_ua, i_ret_clocked_ua, v_ret_min_clocked_v and settling_pct. The settling time at ss moved
-by 1.5 %, the largest change. The wake deck keeps its ``.ic`` lines until the same comparison has
-been run on it. The pull reaches the cells by their schematic names, so an extracted array will
+by 1.5 %, the largest change. The wake and reset decks now start with the same pull. Their
+figures are in the section on the time step between accesses above, and their operating point
+fell from 172 s (wake at tt) and 92 s (reset at tt) to a few seconds. The pull reaches the cells by their schematic names, so an extracted array will
 need the names of its own cell nodes, as ``.ic`` does.

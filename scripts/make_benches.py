@@ -10,7 +10,8 @@ LOW_NS = 25.0
 EDGE_NS = 0.2
 STEP_NS = 0.5
 ACCESS_WINDOW_NS = 20.0
-GUARD_HZ = 300e6
+GUARD_HZ = 270e6
+GEAR_GUARD_HZ = 170e6
 OUTER_STEP_NS = 5.0
 BITS = 16
 CHECKERBOARD = 0x5555
@@ -103,25 +104,6 @@ def input_waves(seq):
     return waves
 
 
-def step_train(windows):
-    """PWL source with a breakpoint every STEP_NS inside each window and none between."""
-    points = []
-    for start, stop in windows:
-        count = int(round((stop - start) / STEP_NS))
-        points += [start + i * STEP_NS for i in range(count + 1)]
-    values = [f"{number(t)}n {i % 2}" for i, t in enumerate(points)]
-    lines = ["Vstep step 0 pwl("]
-    for i in range(0, len(values), 12):
-        lines.append("+ " + " ".join(values[i:i + 12]))
-    lines += ["+ )", "Rstep step 0 1meg"]
-    return lines
-
-
-def access_windows(seq):
-    """From just before each access edge to past the end of the slowest access (about 15 ns)."""
-    return [(seq.edge_time(k) - 1.0, seq.edge_time(k) + ACCESS_WINDOW_NS) for k in seq.accesses()]
-
-
 def guard_windows(seq):
     """A read from just before its edge to past its end, a write from just before its edge to the next edge."""
     windows = []
@@ -137,7 +119,7 @@ def guard_windows(seq):
     return merged
 
 
-def step_guard(windows):
+def step_guard(windows, hz):
     """Three sources 120 degrees apart, each on 1 pF, swinging only inside the windows."""
     points = ["0 0"]
     for start, stop in windows:
@@ -147,26 +129,11 @@ def step_guard(windows):
     for i in range(0, len(points), 12):
         lines.append("+ " + " ".join(points[i:i + 12]))
     lines.append("+ )")
-    omega = 2 * math.pi * GUARD_HZ
+    omega = 2 * math.pi * hz
     for phase in range(3):
         lines += [f"Bguard{phase} guard{phase} 0 V = v(guard)*sin({number(omega)}*time + "
                   f"{number(phase * 2 * math.pi / 3)})",
                   f"Cguard{phase} guard{phase} 0 1p"]
-    return lines
-
-
-def array_state_lines(words):
-    """Initial state of every cell, so that no cell starts at its metastable point."""
-    lines = ["* start every cell in a defined state",
-             "* Without it the operating point leaves each unwritten cell with Q and QB near 0.44 V,",
-             "* and the cells resolve microseconds later in a burst that the solver steps over badly.",
-             "* Only Q is set, because every .ic node costs a pass over the whole matrix in each",
-             "* iteration of the operating point, and QB follows Q in its own cell."]
-    for row in range(16):
-        for bit in range(BITS):
-            high = (words[row] >> bit) & 1
-            lines.append(f".ic v(xmacro.xarray.xr{row}c{bit}.q)={{vdd}}" if high
-                         else f".ic v(xmacro.xarray.xr{row}c{bit}.q)=0")
     return lines
 
 
@@ -185,7 +152,7 @@ def start_state_lines(words):
 
 
 def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
-         options=(), step_windows=(), initial_words=None, start_words=None, guard=()):
+         options=(), start_words=None, guard=(), guard_hz=GUARD_HZ):
     stop = stop or seq.edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
@@ -207,15 +174,12 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
              "Rvref vref_source VREF 10k",
              "Cvref VREF 0 1p",
              ""]
-    if step_windows:
-        # Each breakpoint restarts the step at a tenth of the gap, about ten points a
-        # nanosecond, so the train stays inside the accesses.
-        lines += ["* step through every access"] + step_train(step_windows) + [""]
     if guard:
-        # The truncation error of a 300 MHz swing on a capacitor holds the step at 0.40 to 0.46 ns
+        # The truncation error of a 270 MHz swing on a capacitor holds the step at 0.45 to 0.50 ns
         # inside each access, as the 0.5 ns maximum step did, and lets it grow between accesses.
-        # Three phases keep the limit within 5 %, so that it rejects no time point.
-        lines += ["* hold the step inside every access"] + step_guard(guard) + [""]
+        # Three phases keep the limit within 5 %, so that it rejects no time point. Gear needs
+        # 170 MHz for the same step.
+        lines += ["* hold the step inside every access"] + step_guard(guard, guard_hz) + [""]
     lines += ["* inputs from PWL sources through kit buffers"]
     for name, steps in waves.items():
         lines.append(f"V{name.lower()} {name.lower()}_source 0 pwl({pwl(steps)})")
@@ -226,8 +190,6 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
         lines.append(f"Xload_q{i} Q{i} 0 0 vbench vbench q_load{i} sky130_fd_sc_hd__inv_1")
     lines.append("Xload_rdy RDY 0 0 vbench vbench rdy_load sky130_fd_sc_hd__inv_1")
     lines += ["", f"Xmacro {' '.join(pins)} apurel", ""]
-    if initial_words is not None:
-        lines += array_state_lines(initial_words) + [""]
     if start_words is not None:
         lines += start_state_lines(start_words) + [""]
     lines += [".param vref=1.22"] + list(options) + [
@@ -516,7 +478,7 @@ def reset():
 
     lines = check_lines(seq) + [ECHO_ERRORS] + reset_wl_lines(seq, interrupted)
     return deck(seq, lines, extra_save=["v(RST_N)"] + [f"v(xmacro.WL{row})" for row in range(16)],
-                initial_words=words, max_step_ns=OUTER_STEP_NS, guard=guard_windows(seq))
+                start_words=words, max_step_ns=OUTER_STEP_NS, guard=guard_windows(seq))
 
 
 def checkerboard(row, inverse=False):
@@ -654,7 +616,7 @@ def retention():
     # into VDDL, so the long windows are taken with gear.
     initial = {row: written.get(row, checkerboard(row)) for row in range(16)}
     return deck(seq, lines, stop=stop, max_step_ns=20, options=[".option method=gear"],
-                step_windows=access_windows(seq), start_words=initial)
+                guard=guard_windows(seq), guard_hz=GEAR_GUARD_HZ, start_words=initial)
 
 
 def settled_level_lines(t1, t2, t3, name):
@@ -752,8 +714,7 @@ def wake():
               f"  let t_wake_ns = (t_last - {number(seq.edge_time(wake_edge) * 1e-9)})*1e9",
               '  echo "t_wake_ns = $&t_wake_ns"',
               "end"]
-    return deck(seq, lines, max_step_ns=20, step_windows=access_windows(seq),
-                initial_words=words)
+    return deck(seq, lines, max_step_ns=20, guard=guard_windows(seq), start_words=words)
 
 
 def main():
