@@ -944,3 +944,35 @@ by 1.5 %, the largest change. The wake and reset decks now start with the same p
 figures are in the section on the time step between accesses above, and their operating point
 fell from 172 s (wake at tt) and 92 s (reset at tt) to a few seconds. The pull reaches the cells by their schematic names, so an extracted array will
 need the names of its own cell nodes, as ``.ic`` does.
+
+Step through the retention hold
+-------------------------------
+
+The clamp, retention and wake decks held 50, 20 and 20 ns as their maximum step through the
+long retention hold, where VVDD only decays. With the array started in a defined state (the
+section above) nothing resolves in the hold, so the step is now 200 ns there, while the guard
+still holds the accesses at the fine step. Every run below is ``signoff sim`` (schematic), with
+the start-up pull in both decks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Run
+     - 20 or 50 ns
+     - 200 ns
+   * - clamp at ss, 0 C
+     - 0.636363 V, 0.636363 V, 12.411 us
+     - 0.636363 V, 0.636363 V, 12.408 us, 4046 iterations
+   * - clamp at ff, 70 C
+     - 0.641775 V, 0.642018 V, 2.542 us
+     - 0.641775 V, 0.642008 V, 2.544 us, 3734 iterations
+   * - retention at ff, 70 C
+     - 0.607705 uA, 2.8307 uA, 0.64186 V, 16062 iterations
+     - 0.607709 uA, 2.8307 uA, 0.64186 V, 14204 iterations
+   * - wake at ss, 0 C
+     - 0 errors, 209.3 ns, 0.0016 mV, 33302 iterations
+     - 0 errors, 209.3 ns, 0.0012 mV, 19827 iterations
+
+The clamp figures are v_ret_min_v, v_ret_final_v and t_settle_us. The clamp runs with the
+50 ns step had taken about 8300 iterations.

@@ -13,6 +13,7 @@ ACCESS_WINDOW_NS = 20.0
 GUARD_HZ = 270e6
 GEAR_GUARD_HZ = 170e6
 OUTER_STEP_NS = 5.0
+HOLD_STEP_NS = 200.0
 BITS = 16
 CHECKERBOARD = 0x5555
 
@@ -615,7 +616,7 @@ def retention():
     # The trapezoidal rule rings through the supplies' 0.5 ohm and integrates to a current
     # into VDDL, so the long windows are taken with gear.
     initial = {row: written.get(row, checkerboard(row)) for row in range(16)}
-    return deck(seq, lines, stop=stop, max_step_ns=20, options=[".option method=gear"],
+    return deck(seq, lines, stop=stop, max_step_ns=HOLD_STEP_NS, options=[".option method=gear"],
                 guard=guard_windows(seq), guard_hz=GEAR_GUARD_HZ, start_words=initial)
 
 
@@ -651,7 +652,7 @@ def clamp():
         'echo "v_ret_final_v = $&v_final"',
         'echo "t_settle_us = $&t_settle_us"',
     ]
-    return deck(seq, lines, stop=stop, max_step_ns=50, extra_save=["v(xmacro.CLAMP_EN)"],
+    return deck(seq, lines, stop=stop, max_step_ns=HOLD_STEP_NS, extra_save=["v(xmacro.CLAMP_EN)"],
                 start_words={row: checkerboard(row) for row in range(16)})
 
 
@@ -714,7 +715,7 @@ def wake():
               f"  let t_wake_ns = (t_last - {number(seq.edge_time(wake_edge) * 1e-9)})*1e9",
               '  echo "t_wake_ns = $&t_wake_ns"',
               "end"]
-    return deck(seq, lines, max_step_ns=20, guard=guard_windows(seq), start_words=words)
+    return deck(seq, lines, max_step_ns=HOLD_STEP_NS, guard=guard_windows(seq), start_words=words)
 
 
 def main():
