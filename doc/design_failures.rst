@@ -739,6 +739,27 @@ corner, about 1400 s of one core each, and the whole-macro benches together need
 of each access. The run time stays on ``signoff/pending``, and the user guide page "Sign-off run
 time" gives the time of every bench.
 
+A machine of the project may have two cores, and there the whole ``.ci/run`` must end within
+100 minutes. The attempts at that figure:
+
+1. A step guard in every access in place of the 0.5 ns cap, the array set by a pull in place
+   of ``.ic``, a 200 ns cap through the retention holds, and the snm and slice cuts (the
+   sections on the time step between accesses, the sampled benches, the operating point of the
+   retention decks and the step through the retention hold). Every row kept its verdict, and
+   ``bash .ci/run`` on a clean clone of 1e78aeb under ``taskset -c 0,1`` took 121.4 minutes,
+   with about 14300 s of one core. The march kept 98 % of its iterations.
+2. Coarser steps where the access decks and the slice move: the 2 ns cap in the access decks
+   read wrong bits, gear moved the split of func at tt by 20 mV, the guard in the slice moved
+   single splits by up to 13 mV, and a 0.2 ns cap there by 22 mV. All were dropped.
+3. A start with no operating point (uic with ``.ic`` on the cells and supplies), shorter write
+   windows for the guard, and a higher iteration limit (``itl4=30``). The first moved the clamp
+   settling by 49 %, the second cost more iterations than it saved, and the third changed no
+   point of func. All were dropped.
+
+The best figure is the 121.4 minutes of the first. The whole-macro decks need about 9600 s of
+one core at 19 ms an iteration, the march 5229 s of it, so 100 minutes needs fewer device
+evaluations in each access. The page "Sign-off run time" gives the budget of every deck.
+
 Time step between accesses
 --------------------------
 

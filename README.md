@@ -179,10 +179,13 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
 | `make supply-split` | splits the charge of the power bench (`SPLIT_BENCH=power`) or the current of the retention bench (`SPLIT_BENCH=retention`) by block and supply at `SPLIT_CORNER`; `SPLIT_DEVICES=ctrl` splits the control block device by device |
 
-A whole `signoff run` took 65 minutes of spec checks with five whole-macro runs at once on
-8 cores (the run above), and five is the most that fits in 23 GB. The 45 minute limit is not
-met, the run is not yet timed on two cores, and the run time stands on `signoff/pending`. While you work, run one bench at one corner,
-for example `signoff sim signoff/apurel.toml func --corner ss`.
+The whole `bash .ci/run` of 1e78aeb on two cores (`taskset -c 0,1`, two jobs) took 121.4
+minutes, 7106 s of them spec checks, against the 100 minutes that a two-core machine allows.
+The last run on 8 cores, of 5b83bea with five jobs, took 78.7 minutes against the 45 minute
+limit, and five whole-macro runs are the most that fit in 23 GB. Both figures stand on
+`signoff/pending`, and the page "Sign-off run time" in `doc/` gives the time of every bench.
+While you work, run one bench at one corner, for example
+`signoff sim signoff/apurel.toml func --corner ss`.
 
 ## Layout of the project
 
