@@ -20,8 +20,10 @@ Where the time goes
 The table gives one run of each deck as it was before the cuts below, from ``signoff sim`` of
 scratch copies of the decks of d4fd0ec with ``rusage all`` and the time vector written out
 (schematic, tt, and ss for func), while five whole-macro runs shared the machine. The model
-load of a whole-macro deck takes 15 s (12.5 s user, 2.5 s system), most of it the 48 model bins
-that the kit's continuous models copy into every transistor, and 0.2 s in a one-cell deck.
+load of a whole-macro deck takes 15 s (12.5 s user, 2.5 s system) and 0.2 s in a one-cell deck.
+Most of the 3.9 GB is the 48 model bins that the kit's continuous models copy into every
+transistor: a deck of 50 cells held 337 MB with the kit's models and 48 MB with a copy cut to
+the two bins it used.
 The fine windows are those of the step guard of each deck (below): a read from 1 ns before
 its edge to 20 ns after it, a write to the next edge.
 

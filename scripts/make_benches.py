@@ -143,7 +143,7 @@ def start_state_lines(words):
     # Each .ic node costs a pass over every node of the matrix in each iteration of the
     # operating point. A 1 uA pull from VSS on the low node selects the state instead, and
     # leaves VVDD alone. uic is no cure: the leakage replica's gate then starts at 0 V and
-    # takes milliseconds to settle at ss.
+    # still stood at 20 mV, against 0.32 V, 200 ns later at ss.
     lines = ["* start every cell in a defined state"]
     for row in range(16):
         for bit in range(BITS):
