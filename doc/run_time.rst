@@ -161,9 +161,11 @@ The run on two cores
 ``taskset -c 0,1`` (so ``scripts/jobs.py`` gave two jobs), ended SIGNOFF OPEN with the same
 verdict on every row as the run of 5b83bea: 38 of 39 spec items (``model_access_agreement``
 open), both faults caught and 137 unit tests. It took 121.4 minutes, of which 7106 s were spec
-checks and 169 s the faults, with 235 minutes of user and 3.8 of system time. The last run on
-8 cores, of 5b83bea with five jobs, took 78.7 minutes and 300 minutes of user time; this commit
-was not run on 8 cores. The table is ``scripts/run_times.py`` on that run's folders. A deck
+checks and 169 s the faults, with 235 minutes of user and 3.8 of system time. On 8 cores with
+five jobs, ``bash .ci/run`` on a clean clone of 112f79d, which has the same decks, took
+49.8 minutes, 2836 s of them spec checks, with 234 minutes of user time (the run of 5b83bea
+had taken 78.7). The table is ``scripts/run_times.py`` on the folders of the two-core
+run. A deck
 that prints its analysis time gives it, the others give the wall time of each run, which on two
 cores is its CPU time. Each whole-macro run adds about 15 s of model load to the figures.
 

@@ -181,8 +181,8 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 
 The whole `bash .ci/run` of 1e78aeb on two cores (`taskset -c 0,1`, two jobs) took 121.4
 minutes, 7106 s of them spec checks, against the 100 minutes that a two-core machine allows.
-The last run on 8 cores, of 5b83bea with five jobs, took 78.7 minutes against the 45 minute
-limit, and five whole-macro runs are the most that fit in 23 GB. Both figures stand on
+On 8 cores with five jobs the run of 112f79d, which has the same decks, took 49.8
+minutes against the 45 minute limit, and five whole-macro runs are the most that fit in 23 GB. Both figures stand on
 `signoff/pending`, and the page "Sign-off run time" in `doc/` gives the time of every bench.
 While you work, run one bench at one corner, for example
 `signoff sim signoff/apurel.toml func --corner ss`.
