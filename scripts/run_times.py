@@ -45,23 +45,14 @@ def pwl_times(deck_text, name):
 
 
 def fine_windows(deck_text):
-    """The windows (ns) in which a deck holds its step fine: the step guard's, or the step train's."""
+    """The windows (ns) in which a deck's step guard holds the step fine."""
     guard = pwl_times(deck_text, "guard")
-    if guard:
-        times, levels = guard
-        starts = [t for t, prev, level in zip(times[1:], levels, levels[1:]) if level > prev]
-        stops = [t for t, prev, level in zip(times[1:], levels, levels[1:]) if level < prev]
-        return list(zip(starts, stops))
-    train = pwl_times(deck_text, "step")
-    if train:
-        times, windows = train[0], []
-        for t in times:
-            if windows and t - windows[-1][1] <= 1.0:
-                windows[-1][1] = t
-            else:
-                windows.append([t, t])
-        return [tuple(window) for window in windows]
-    return []
+    if not guard:
+        return []
+    times, levels = guard
+    starts = [t for t, prev, level in zip(times[1:], levels, levels[1:]) if level > prev]
+    stops = [t for t, prev, level in zip(times[1:], levels, levels[1:]) if level < prev]
+    return list(zip(starts, stops))
 
 
 def point_density(folder):
