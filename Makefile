@@ -36,9 +36,10 @@ logic-bench-gates: logic
 	scripts/logic_bench.sh --gates
 
 # Copy the kit cells that drive and load the macro in the benches
+# signoff simulates every kit cell from its layout, by the cell list of signoff/apurel.toml.
 $(LOGIC_BUILD)/bench_cells.spice: $(LOGIC_BUILD)/apurel_logic.spice scripts/bench_cells.py
 	$(PYTHON) scripts/bench_cells.py --kit $(KIT_SPICE) --exclude $< --output $@ \
-		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_1 sky130_fd_sc_hd__inv_2
+		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2
 
 # Install the Python packages that the scripts and tests import
 setup:
@@ -87,7 +88,8 @@ clamp-vref: logic
 
 # Split the supply charge of a whole-macro bench by block, with gear integration
 # SPLIT_BENCH is power (charge a read and a write cycle) or retention (current a block).
-# SPLIT_DEVICES=ctrl splits that block device by device as well, into build/split_ctrl.
+# SPLIT_DEVICES=ctrl, logic or rowdec splits that block device by device as well, into
+# build/split_NAME.
 SPLIT_BENCH ?= power
 SPLIT_CORNER ?= tt
 SPLIT_DEVICES ?=

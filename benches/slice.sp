@@ -53,7 +53,8 @@ XC15 BL BLB WL15 EN15 VVDD 0 apurel_bit
 Xcol BL BLB PCH_B WDE DL0 VVDD VDDL 0 apurel_col
 Xsa BL BLB SAE DO DOB DONE0 0 VVDD 0 apurel_sa
 Xls DO DOB 0 Q VDDL 0 apurel_ls
-Xq Q 0 0 VDDL VDDL q_load sky130_fd_sc_hd__inv_1
+Xq Q 0 0 VDDL VDDL q_load sky130_fd_sc_hd__inv_2
+Cq_wire Q 0 20f
 
 * wires of apurel_wires
 Cbl BL 0 8f

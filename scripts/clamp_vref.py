@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Clamp level against VREF at the two ends of the level."""
 import argparse
+import json
 import subprocess
 import sys
 import tomllib
@@ -32,7 +33,7 @@ def configuration(benches):
     with SIGNOFF_CONFIG.open("rb") as handle:
         signoff = tomllib.load(handle)
     cells = ", ".join(f'"{cell}"' for cell in signoff["library"]["cells"])
-    return (f'include = "{signoff["include"]}"\n\n'
+    return (f'include = {json.dumps(signoff["include"])}\n\n'
             f'[spice]\noptions = "{signoff["spice"]["options"]}"\n\n'
             f'[library]\ncells = [{cells}]\nschematic = "{signoff["library"]["schematic"]}"\n'
             + benches)

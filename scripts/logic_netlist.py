@@ -10,6 +10,13 @@ POWER_NETS = {"VPWR": "VDDL", "VPB": "VDDL", "VGND": "VSS", "VNB": "VSS"}
 SUPPLY_PORTS = ["VDDL", "VSS"]
 KIT_PREFIX = "sky130_fd_sc_hd__"
 
+# Routed wire per net
+# scripts/wire_fit.py on the 223 nets of the stock flow's route of af8e0af (30 %
+# utilisation) gives 0.67 fF plus 0.94 fF per load pin, with a port on the
+# block's edge counting as one load.
+WIRE_BASE_FF = 0.67
+WIRE_PER_LOAD_FF = 0.94
+
 
 class NetlistError(Exception):
     pass
@@ -121,6 +128,7 @@ def write_netlist(module, kit, top, output):
     names = net_names(module, ports)
     driven = set()
     loaded = set()
+    loads = {}
     instance_lines = []
     used = set()
     labels = set()
@@ -175,6 +183,7 @@ def write_netlist(module, kit, top, output):
                 driven.add(bit)
             else:
                 loaded.add(bit)
+                loads[bit] = loads.get(bit, 0) + 1
             nodes.append(names.setdefault(bit, f"n{bit}"))
 
         used.add(kind)
@@ -193,6 +202,15 @@ def write_netlist(module, kit, top, output):
     if errors:
         raise NetlistError("\n  ".join(["netlist check failed:"] + errors))
 
+    # Load every net with its wire
+    for _, bit, direction in ports:
+        if direction == "output":
+            loads[bit] = loads.get(bit, 0) + 1
+    wire_lines = []
+    for bit, count in sorted(loads.items(), key=lambda item: names[item[0]]):
+        capacitance = WIRE_BASE_FF + WIRE_PER_LOAD_FF * count
+        wire_lines.append(f"Cwire_{names[bit]} {names[bit]} VSS {capacitance:.2f}f")
+
     cells = kit_closure(kit, used)
     port_list = [node for node, _, _ in ports] + SUPPLY_PORTS
 
@@ -202,12 +220,15 @@ def write_netlist(module, kit, top, output):
         handle.write(f".subckt {top} {' '.join(port_list)}\n")
         for line in instance_lines:
             handle.write(line + "\n")
+        handle.write("* routed wire estimates\n")
+        for line in wire_lines:
+            handle.write(line + "\n")
         handle.write(f".ends {top}\n\n")
         handle.write("* Kit cells\n\n")
         for cell in cells:
             handle.write("\n".join(kit[cell][1]).rstrip() + "\n\n")
 
-    return len(instance_lines), cells
+    return len(instance_lines), cells, len(wire_lines)
 
 
 def count_devices(kit, module, cells):
@@ -254,12 +275,13 @@ def main():
         log(f"kit defines {len(kit)} cells")
 
         # Write the netlist
-        count, cells = write_netlist(module, kit, args.top, args.output)
+        count, cells, wires = write_netlist(module, kit, args.top, args.output)
         devices = count_devices(kit, module, cells)
         log(f"wrote {args.output}")
         log(f"kit cells = {count}")
         log(f"cell types = {len(cells)}")
         log(f"transistors = {devices}")
+        log(f"wire estimates = {wires}")
     except (NetlistError, OSError, KeyError, json.JSONDecodeError) as error:
         print(f"logic_netlist: error: {error}", file=sys.stderr)
         return 1

@@ -13,6 +13,8 @@ ACCESS_WINDOW_NS = 20.0
 GUARD_HZ = 270e6
 GEAR_GUARD_HZ = 170e6
 OUTER_STEP_NS = 5.0
+# Every output drives a kit inv_2 input and this much wire, the load that the datasheet names
+OUTPUT_WIRE_FF = 20.0
 HOLD_STEP_NS = 200.0
 BITS = 16
 CHECKERBOARD = 0x5555
@@ -186,10 +188,10 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
         lines.append(f"V{name.lower()} {name.lower()}_source 0 pwl({pwl(steps)})")
         lines.append(f"Xbuffer_{name.lower()} {name.lower()}_source 0 0 vbench vbench {name} "
                      "sky130_fd_sc_hd__buf_2")
-    lines += ["", "* outputs into kit inverter inputs"]
-    for i in range(BITS):
-        lines.append(f"Xload_q{i} Q{i} 0 0 vbench vbench q_load{i} sky130_fd_sc_hd__inv_1")
-    lines.append("Xload_rdy RDY 0 0 vbench vbench rdy_load sky130_fd_sc_hd__inv_1")
+    lines += ["", "* outputs into a kit inverter input and its wire"]
+    for name in [f"Q{i}" for i in range(BITS)] + ["RDY"]:
+        lines.append(f"Xload_{name.lower()} {name} 0 0 vbench vbench {name.lower()}_load sky130_fd_sc_hd__inv_2")
+        lines.append(f"Cwire_{name.lower()} {name} 0 {number(OUTPUT_WIRE_FF)}f")
     lines += ["", f"Xmacro {' '.join(pins)} apurel", ""]
     if start_words is not None:
         lines += start_state_lines(start_words) + [""]

@@ -41,9 +41,12 @@ WINDOWS = {
 
 SUPPLY_OF = {"VDDL": "vddl", "VVDD": "vdd", "VDDA": "vdd"}
 
-# Blocks that --devices can split one device at a time: subcircuit and instance in the macro top.
-# A device split is passed around as (block, parts), with parts as in POWER_PARTS.
-DEVICE_BLOCK = {"ctrl": ("apurel_ctrl", "Xctrl")}
+# Blocks that --devices can split one device at a time: subcircuit, instance in the macro top and
+# the file that holds the subcircuit. A device split is passed around as (block, parts), with parts
+# as in POWER_PARTS.
+DEVICE_BLOCK = {"ctrl": ("apurel_ctrl", "Xctrl", "cells/apurel_ctrl.spice"),
+                "logic": ("apurel_logic", "Xlogic", "build/logic/apurel_logic.spice"),
+                "rowdec": ("apurel_rowdec", "Xrowdec", "cells/apurel_rowdec.spice")}
 
 
 def source_name(block, supply):
@@ -113,7 +116,7 @@ def split_netlist(top_text, power_text, device_text=None, devices=None):
     renames = {"Xpwr": (" apurel_pwr", " apurel_pwr_split")}
     if devices:
         block, parts = devices
-        name, instance = DEVICE_BLOCK[block]
+        name, instance, _ = DEVICE_BLOCK[block]
         lines += split_subckt(device_text, name, f"{name}_split", parts)
         renames[instance] = (f" {name}", f" {name}_split")
     top = split_subckt(top_text, "apurel", "apurel_split", BLOCKS)
@@ -220,8 +223,8 @@ def main():
     device_text, devices = None, None
     if args.devices:
         # Split the block's devices too, which adds one source a device
-        name = DEVICE_BLOCK[args.devices][0]
-        device_text = (ROOT / f"cells/{name}.spice").read_text()
+        name, _, source = DEVICE_BLOCK[args.devices]
+        device_text = (ROOT / source).read_text()
         devices = (args.devices, device_parts(device_text, name))
         print(f"supply_split: splitting {len(devices[1])} devices of {args.devices}")
     (build / "apurel_split.spice").write_text(
