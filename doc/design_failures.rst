@@ -88,6 +88,73 @@ split gives 75.6 uW on the cells of 77d7e0b, and ``signoff sim signoff/apurel.to
 --corner tt -j 1`` gives 76.06 uW with no errors (schematic). This is the third recorded attempt,
 and the row is met. The user guide page "Active energy" holds the tables.
 
+Active power with the kit cells' layouts
+----------------------------------------
+
+The logic's kit cells were simulated from the kit's SPICE netlist, which has no junction areas
+and no capacitance of the wiring inside a cell, and no deck held the logic's routed wires. Each Q
+and RDY drove one inv_1 input and no wire. Every configuration now lists the kit cells of the
+logic and of the benches in ``signoff/kit_cells.toml``, so that signoff simulates them from the
+kit's layouts, the logic's nets carry a routed wire estimate, and each output drives an inv_2
+input and 20 fF. ``signoff sim signoff/apurel.toml power --corner tt`` on the cells of af8e0af
+(schematic) then moved step by step:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - Bench
+     - p_active_uw
+   * - kit netlists, inv_1 loads, no logic wires (the decks of af8e0af)
+     - 75.70
+   * - logic wire estimates added
+     - 77.55
+   * - inv_2 and 20 fF on every output added
+     - 83.39
+   * - kit cells from their layouts added
+     - 96.79
+
+``make supply-split SPLIT_DEVICES=logic`` (gear, tt, 96.60 uW) puts 1.475 pJ a cycle in the
+logic, against 0.709 pJ on the kit netlists: 0.704 pJ in the 16 data registers, 0.385 pJ in the
+six registers that ACC clocks and 0.315 pJ in the three clock gates. A dfrtp_1 from its layout
+draws 22.7 fC from VDDL for a clock pulse with D steady and 49.7 fC a cycle when Q toggles with
+5 fF on it (one cell, ngspice at tt), so these are the registers that the interface needs at
+their cost. The plan's line for them, taken from the kit's Liberty energies, is 1.7 pJ. The
+blocks of the plan's other lines are over theirs (``make supply-split`` with the control block
+device by device, grouped as on the page "Active energy"): 0.85 pJ against 0.3 pJ for the
+bitlines, 1.42 pJ against 0.5 pJ for the rows, control and replica, and 0.61 pJ against 0.2 pJ
+for the sense amplifiers.
+
+Three attempts were measured with ``signoff sim`` of power at tt on scratch copies of the cells,
+none of them committed:
+
+1. Sizes where the timing has slack. The sense amplifier's output pull-ups from 5 to 2 um and its
+   inverter pfets from 4 to 2 um gave 96.15 uW. STOP's two pull-downs in each row from 1 to 0.5 um
+   and the WL-low sense pfets from 0.25 to 0.5 um long gave 96.18 uW. The ACC delay chain's pfets
+   and the two forced-set pfets of the control block's latches from 1 to 0.42 um read 0 on every
+   bit (32 wrong bits), and that change was not taken further.
+2. The replica row raised in reads only, and a write ended by a NAND4 and NOR4 tree over every
+   row's WL-low sense. The gear split gave 94.88 uW against 96.51 uW for the committed cells.
+   The tree drew 38 fC a read, and func at sf, 0 C gave a write recovery of 16.36 ns against
+   15.42 ns, past the 16 ns low phase that the user rules give.
+3. A latch register for the data. The 16 data flops became dlrtp_1 latches opened by a pulse from
+   the write clock (a dlygate4sd3_1, a clkinv_1 and an and2_2), which gave 94.96 uW with no wrong
+   bit. Such a register holds D for the width of the pulse after the edge, a hold time that the
+   flops do not need.
+
+The first attempt's two working sizes and the replica row held low in writes, without the tree,
+gave 90.80 uW together (gear split); such a write ends without waiting for its WL to fall.
+
+What no change within the plan removes is about 2.4 pJ a cycle of the 4.0 pJ that 80 uW allows:
+about 0.35 pJ into the Q loads (16 outputs of about 27 fF, half of them rising in each read),
+about 1.4 pJ in the logic even with a latch register, 0.53 pJ in the bitline swings and the
+flipped cells, and about 0.1 pJ in the addressed row's WL and EN. The rest of the control block,
+row decoder, replica, sense amplifiers and level shifters takes about 2.4 pJ and would have to
+fit in about 1.6 pJ, after the cuts above had taken the macro from 107.8 to 75.6 uW on the kit
+netlists. No single change that was measured moved the figure by more than 1.9 uW. The row stays
+on ``signoff/pending`` with 96.79 uW. Meeting it needs a control block and row decoder with far
+fewer 1.8 V nodes, which is a change to the plan.
+
 Noise sources in the SNM bench
 ------------------------------
 

@@ -505,3 +505,22 @@ and sf) and in the plan's third review (V1 to V5). Each names the row or run tha
        ss with mismatch and the swing at tt.
      - ``sense_split``, ``read_split_fs_hot``, ``read_split_ss_cold``, ``read_swing_tt``
 
+
+Seventh review, power on the kit cells' layouts
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Kit cells from their layouts, logic wires and inv_2 with 20 fF on each output take tt
+       power to 96.8 uW.
+     - blocks
+     - The benches include all three. Three attempts missed the row.
+     - ``active_power`` on ``signoff/pending``

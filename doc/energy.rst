@@ -13,17 +13,20 @@ Measured energy at tt
 
 ``benches/power.sp`` alternates writes and reads at 20 MHz and alternates the written word
 between 0xAAAA and 0x5555, so every bit of DL toggles in each write and every bit of DO, DOB
-and Q in each read. The tables give the charge that each block draws from each supply in one
-read cycle and in one write cycle, the mean of the bench's four reads and four writes (cycles
-starting at 270 to 620 ns), and the energy per cycle (charge times supply, averaged over a read
-and a write). All figures are from the schematic with estimated wire loads.
+and Q in each read. Each Q and RDY drives the load that the ports table names, a kit inv_2 input
+and 20 fF. The logic's kit cells are simulated from the kit's layouts with their junctions and
+in-cell capacitance, and its nets carry a routed wire estimate. The tables give the charge that
+each block draws from each supply in one read cycle and in one write cycle, the mean of the
+bench's four reads and four writes (cycles starting at 170 to 520 ns), and the energy per cycle
+(charge times supply, averaged over a read and a write). All figures are from the schematic with
+estimated wire loads.
 
 You make the split with ``make supply-split`` (``SPLIT_BENCH=power SPLIT_CORNER=tt``, the
 defaults). ``scripts/supply_split.py`` writes a copy of the macro top into ``build/split`` with a
 0 V source in series with each block's VDDL and VVDD pins and with VDDA into the header, and a
 copy of the power bench that integrates each source's current with gear over each cycle.
-``SPLIT_DEVICES=ctrl`` splits the control block device by device as well. The copy integrates
-with gear, because the trapezoidal rule rings through the supplies' 0.5 ohm.
+``SPLIT_DEVICES=ctrl``, ``logic`` or ``rowdec`` splits that block device by device as well. The
+copy integrates with gear, because the trapezoidal rule rings through the supplies' 0.5 ohm.
 
 .. list-table:: Runs behind the energy tables
    :header-rows: 1
@@ -33,294 +36,248 @@ with gear, because the trapezoidal rule rings through the supplies' 0.5 ohm.
      - Command
      - Netlist
      - p_active_uw (gear)
-   * - C
+   * - F
      - ``make supply-split SPLIT_DEVICES=ctrl``, tt, schematic
-     - cells of fe2f157
-     - 84.3
-   * - D
-     - ``make supply-split SPLIT_DEVICES=ctrl``, tt, schematic
-     - cells of 77d7e0b
-     - 75.6
+     - cells of 2dc7a82
+     - 96.51
+   * - G
+     - ``make supply-split SPLIT_DEVICES=logic``, tt, schematic
+     - cells of 2dc7a82
+     - 96.60
 
 The locked row is judged on the bench itself, which integrates with the trapezoidal rule.
-``signoff sim signoff/apurel.toml power --corner tt -j 1`` on the cells of 77d7e0b gives
-76.06 uW with no errors (schematic), against 80 uW.
+``signoff sim signoff/apurel.toml power --corner tt -j 1`` on the cells of 2dc7a82 gives
+96.79 uW with no errors (schematic), against 80 uW. The row is open, and the design failure notes
+(section "Active power with the kit cells' layouts") give the attempts to meet it.
 
-.. list-table:: Charge per cycle (fC) and energy per cycle (pJ) at tt, runs C and D, schematic
+.. list-table:: Charge per cycle (fC) and energy per cycle (pJ) at tt, run F, schematic
    :header-rows: 1
-   :widths: 16 8 28 8 8 8 8 8 8
+   :widths: 16 8 40 12 12 12
 
    * - Block
      - Supply
      - Budget line
-     - Read, C
-     - Write, C
-     - Read, D
-     - Write, D
-     - pJ, C
-     - pJ, D
+     - Read
+     - Write
+     - pJ
    * - logic
      - VDDL
      - registers, clock gates, clock input, sequencer
-     - 156
-     - 637
-     - 155
-     - 633
-     - 0.713
-     - 0.709
+     - 352
+     - 1287
+     - 1.475
    * - ctrl
      - VDDL
      - three lines, see the control block table
-     - 720
-     - 517
-     - 632
-     - 460
-     - 1.113
-     - 0.984
+     - 699
+     - 355
+     - 0.949
    * - ctrl
      - VVDD
      - three lines, see the control block table
-     - 696
-     - 307
-     - 641
-     - 302
-     - 0.451
-     - 0.425
-   * - write_replica
-     - VDDL
-     - WL, EN, row gates, ctrl and replica bitline
-     - 0
-     - 18
-     - 0
-     - 16
-     - 0.016
-     - 0.014
-   * - write_replica
-     - VVDD
-     - WL, EN, row gates, ctrl and replica bitline
-     - 3
-     - 51
-     - 3
-     - 51
-     - 0.024
-     - 0.024
-   * - col_replica
-     - VVDD
-     - bitlines
-     - 62
-     - 85
-     - 62
-     - 85
-     - 0.066
-     - 0.066
+     - 415
+     - 169
+     - 0.263
    * - rowdec
      - VDDL
      - WL, EN, row gates, ctrl and replica bitline
-     - 146
-     - 121
-     - 146
-     - 121
-     - 0.240
-     - 0.240
+     - 292
+     - 240
+     - 0.478
    * - rowdec
      - VVDD
      - WL, EN, row gates, ctrl and replica bitline
-     - 198
-     - 126
-     - 183
-     - 133
-     - 0.146
-     - 0.142
+     - 403
+     - 266
+     - 0.301
    * - array
      - VVDD
      - bitlines
-     - 142
-     - 159
-     - 135
-     - 164
-     - 0.135
-     - 0.135
+     - 68
+     - 212
+     - 0.126
    * - col x16
      - VDDL
      - bitlines
-     - -0
-     - 44
      - 0
-     - 44
-     - 0.040
-     - 0.040
+     - 43
+     - 0.039
    * - col x16
      - VVDD
      - bitlines
-     - 526
-     - 688
-     - 493
-     - 671
-     - 0.547
-     - 0.524
+     - 202
+     - 691
+     - 0.402
    * - sa x16
      - VVDD
      - sense amplifiers and SR latches
-     - 811
-     - 10
-     - 637
-     - 13
-     - 0.369
-     - 0.292
+     - 702
+     - 16
+     - 0.323
    * - ls x16
      - VDDL
      - level shifters and Q loads
-     - 379
-     - 3
-     - 189
+     - 513
      - 2
-     - 0.344
-     - 0.172
+     - 0.464
    * - pwr, decap switch
      - VVDD
      - none (the VVDD decap switch)
-     - 14
-     - 13
-     - 17
-     - 8
-     - 0.012
-     - 0.011
+     - 7
+     - 7
+     - 0.006
    * - pwr, header
      - VDDA
      - none (VVDD's whole charge, drawn through the header)
-     - 2452
-     - 1440
-     - 2171
-     - 1428
-     - 1.751
-     - 1.620
+     - 1797
+     - 1362
+     - 1.422
 
 The header's VDDA charge is the whole VVDD charge of the blocks above it, so it is left out of
-the sums. The write replica's column is counted in ``write_replica``.
+the sums.
+
+The logic's cells are grouped by what they do. The CLK pin loads three latches and three AND
+gates, and that charge comes from the driver outside the macro, so the clock input draws nothing
+from VDDL. Each group's latch clock buffers are counted with its gate.
+
+.. list-table:: Logic by group (fC, read and write; pJ a cycle), run G, schematic
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Group
+     - Read
+     - Write
+     - pJ
+   * - data registers, 16 dfrtp_1 on the write clock
+     - 46
+     - 737
+     - 0.704
+   * - address, WE and row-enable registers, 6 dfrtp_1 on ACC
+     - 178
+     - 251
+     - 0.385
+   * - write clock gate (latch and and2_2)
+     - 30
+     - 141
+     - 0.153
+   * - access clock gate (latch and and2_1)
+     - 75
+     - 75
+     - 0.134
+   * - sequencer clock gate
+     - 16
+     - 16
+     - 0.028
+   * - predecode
+     - -1
+     - 60
+     - 0.054
+   * - gate enables and sequencer logic
+     - 8
+     - 8
+     - 0.015
+   * - sequencer registers
+     - 1
+     - -1
+     - 0.000
 
 The control block holds parts of three budget lines, so its devices are grouped below. Each
 group is the sum of the 0 V sources of its devices.
 
-.. list-table:: Control block groups (fC, read and write), runs C and D, schematic
+.. list-table:: Control block groups (fC, read and write), run F, schematic
    :header-rows: 1
-   :widths: 34 22 11 11 11 11
+   :widths: 40 30 15 15
 
    * - Group
      - Budget line
-     - Read, C
-     - Write, C
-     - Read, D
-     - Write, D
+     - Read
+     - Write
    * - ACC delay chain and start pulse
      - rows, ctrl, replica
-     - 75
+     - 73
      - 74
-     - 70
-     - 69
    * - busy, ACT and the done and fired latches
      - rows, ctrl, replica
-     - 164
-     - 148
-     - 129
-     - 114
+     - 136
+     - 109
    * - RD and WEL drivers
      - rows, ctrl, replica
-     - 61
+     - 53
      - -3
-     - 57
-     - -2
-   * - replica row select, EN, RWL and replica bitline
+   * - replica row loads and replica bitline
      - rows, ctrl, replica
-     - 106 and 249 (VVDD)
-     - 84 and 171 (VVDD)
-     - 106 and 251 (VVDD)
-     - 84 and 170 (VVDD)
-   * - replica detector
+     - 43 (VVDD)
+     - 47 (VVDD)
+   * - replica detector and STOP driver
      - rows, ctrl, replica
-     - 47
-     - -2
-     - 44
-     - -2
+     - 205
+     - -3
    * - write completion
      - rows, ctrl, replica
-     - 1
-     - 21
-     - 1
-     - 16
+     - 9
+     - 17
    * - WDE and WR
      - bitlines
-     - 4
-     - 150
      - 3
-     - 146
+     - 127
    * - PCH_B logic and driver
      - bitlines
-     - 37 and 137 (VVDD)
-     - 37 and 136 (VVDD)
-     - 28 and 138 (VVDD)
-     - 28 and 133 (VVDD)
+     - 28 and 121 (VVDD)
+     - 28 and 123 (VVDD)
    * - SAE logic and driver
      - sense amplifiers and SR latches
-     - 54 and 310 (VVDD)
-     - 7
-     - 53 and 252 (VVDD)
+     - 53 and 251 (VVDD)
      - 5
    * - read completion (DONE nodes)
      - sense amplifiers and SR latches
-     - 171
-     - 1
-     - 142
+     - 140
      - 1
 
 Per budget line, with the control block's groups placed as above, the energy per cycle is:
 
-.. list-table:: Energy per cycle against the plan's budget (pJ), runs C and D, schematic
+.. list-table:: Energy per cycle against the plan's budget (pJ), run F, schematic
    :header-rows: 1
-   :widths: 50 12 12 12
+   :widths: 60 20 20
 
    * - Budget line
      - Budget
-     - C
-     - D
+     - F
    * - bitlines (precharge, write drivers and WDE, PCH_B, the array's own supply)
      - 0.3
-     - 1.116
-     - 1.071
+     - 0.845
    * - WL, EN, row gates, ctrl and replica bitline
      - 0.5
-     - 1.313
-     - 1.228
+     - 1.421
    * - sense amplifiers and SR latches (with SAE and read completion)
      - 0.2
-     - 0.718
-     - 0.587
+     - 0.612
    * - level shifters and Q loads
      - 0.6
-     - 0.344
-     - 0.172
+     - 0.464
    * - registers, clock gates, clock input, sequencer
      - 1.7
-     - 0.713
-     - 0.709
+     - 1.475
+   * - input pins toggling (drawn from the bench's own supply)
+     - 0.3
+     - not counted
    * - margin
      - 0.4
-     -
-     -
+     - 
    * - total (the sum of the block shares)
      - 4.0
-     - 4.205
-     - 3.767
+     - 4.823
 
-The plan's lines for the bitlines, the rows and the sense amplifiers are each over by two to
-four times, and the level shifters and the registers are under. The total is under the plan's
-4.0 pJ with 0.23 pJ to spare.
+The logic and the level shifters are within their lines. The bitlines, the rows and the sense
+amplifiers are each over theirs by about three times, and the total is 0.82 pJ over the plan's
+4.0 pJ.
 
 How the energy was cut
 ----------------------
 
-Each cut removed a measured charge at its cause. The first rows were measured in two earlier
-runs of a scratch copy of the split (the design failure notes give each run); the last three
-come from runs C and D.
+Each cut removed a measured charge at its cause, on the kit netlists of the logic cells and with
+one inv_1 input on each output. The first rows were measured in two earlier runs of a scratch
+copy of the split, and the last three in split runs on the cells of fe2f157 and 77d7e0b (the
+design failure notes give each run).
 
 .. list-table::
    :header-rows: 1
@@ -364,51 +321,20 @@ come from runs C and D.
      - DO pulls the output node, Q is one inverter of it, the cut device sits below the diode,
        ISO parks x low; input, mirror and output devices sized from the charge per toggle and
        the fs contention
-     - 378 to 189 fC a read (16 shifters), runs C and D
+     - 378 to 189 fC a read (16 shifters)
    * - sense amplifier pair and latch: the lvt 5/0.5 um pair's channel and the 3 um latch were
        refilled through the resets at every read
      - nfet_01v8 pair of 3.5/0.35 um, latch 2/0.2 um and 1 um, resets on xp and xn and the
        equalisers 1 um and one finger
-     - amplifiers 810 to 637 fC a read, SAE driver 305 to 252 fC a read, runs C and D
+     - amplifiers 810 to 637 fC a read, SAE driver 305 to 252 fC a read
    * - control block pfets of 1 to 1.5 um on nodes that drive a few minimum gates
      - 0.42 um pfets there and in the latches' NOR stacks
-     - control block VDDL 720 to 633 fC a read and 517 to 460 fC a write, runs C and D
+     - control block VDDL 720 to 633 fC a read and 517 to 460 fC a write
 
 Read bitline swing
 ------------------
 
 A read discharges one bitline of each column by the swing, and the precharge refills it from
 VVDD, with the fall that the amplifier's kickback leaves on the other bitline. The column's VVDD
-charge in a read carries it. Run E is ``make supply-split`` at tt on the cells of 7bc4638 less
-its three reset devices in the control block, which switch only at reset (schematic, 75.7 uW
-with gear), after the read replica was made to bound the swing (the note on the read bitline
-swing in the design failure notes).
-
-.. list-table:: Read bitline swing at tt, schematic
-   :header-rows: 1
-   :widths: 30 20 25 25
-
-   * - Run
-     - Lowest bitline (V)
-     - Column VVDD charge a read (fC)
-     - Energy a read (pJ)
-   * - D, cells of 77d7e0b
-     - 0.03 (func at tt, 70 C, signoff sim of a probing copy on c688ad3)
-     - 493
-     - 0.444
-   * - E, cells of 7bc4638 less the reset devices
-     - 0.585 (func at tt in the whole sign-off run of 4748f45)
-     - 200.5
-     - 0.180
-
-The same run gives the control block 678 fC a read and 358 fC a write from VDDL, and the row
-decoder, which now holds the replica row, 292 and 239 fC from VDDL and 400 and 260 fC from
-VVDD. The write replica and its column are gone. ``signoff sim signoff/apurel.toml power
---corner tt -j 1`` on the same cells gives 77.14 uW with the trapezoidal rule, against 80 uW.
-
-Next cuts
----------
-
-The largest shares left are the sense amplifiers (696 fC a read from VVDD), the control block
-at VDDL, the DL registers (about 480 fC in each write for 16 flops
-whose data toggles) and the completion nodes.
+charge in a read carries it: 202 fC (0.18 pJ) in run F. The replica bounds the swing, and
+``read_swing_tt`` holds the lowest bitline at tt to 0.45 V.

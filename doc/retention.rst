@@ -24,13 +24,21 @@ rises, CLAMP_EN rises, HDR_OFF rises), and the clock may then be stopped low. Wa
 has settled before you rely on the retention current below. The settling times are in the level
 table.
 
+The figures on this page hold when retention is entered after the leakage replica has settled
+following power-up. A fast rise of VDDA couples the replica's gate up with it, and the gate then
+falls to its own level only through the leakage of the twenty sensor pfets, which takes
+microseconds and longer when cold. Until then the mirror sources nothing into VVDD. An entry
+soon after VDDA rises therefore undershoots the level, at fs, 70 C below 0.6 V, and settles
+later than the level table gives. The clamp testbench starts from an operating point with the
+supplies up, and no testbench of the project enters retention that soon after power-up.
+
 VREF
 ----
 
 You must supply VREF at 1.22 V. It draws no DC current: it only charges the follower's gate
-through a transmission gate. The table gives the range of VREF over which the level stays
-within 0.6 to 0.7 V at the corners that set each end, so VREF may lie within -51 mV and
-+39 mV of its nominal value.
+through a transmission gate. The table gives the range of VREF over which the settled level
+stays within 0.6 to 0.7 V at the corners that set each end, for an entry made after the leakage
+replica has settled, so VREF may lie within -51 mV and +39 mV of its nominal value.
 
 .. list-table::
    :header-rows: 1
@@ -69,8 +77,10 @@ most 0.7 V.
 
 The whole sign-off run of 2bbfe2d (``bash .ci/run`` on a clean clone, schematic, VREF at
 1.22 V) gives these levels in the clamp testbench, the figures that the rows are judged on.
-``v_ret_min_v`` equals the settled level within 0.3 mV at every corner, so VVDD never dips below
-it on the way down. The corners' supplies are those of the sign-off configuration.
+``v_ret_min_v`` equals the settled level within 0.3 mV at every corner, so in an entry made after
+the leakage replica has settled VVDD does not dip below it on the way down. The levels and
+settling times hold for such an entry. The corners' supplies are those of the sign-off
+configuration.
 
 .. list-table::
    :header-rows: 1

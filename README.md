@@ -65,9 +65,9 @@ and the entry discharge does not have to empty it.
 | WE | input | VDDL | 1 writes D, 0 reads |
 | A[3:0] | input | VDDL | row address |
 | D[15:0] | input | VDDL | write data |
-| Q[15:0] | output | VDDL | read data, held until the next read, 0 while ISO is high |
+| Q[15:0] | output | VDDL | read data, held until the next read, 0 while ISO is high. The documented figures hold with each Q driving one sky130_fd_sc_hd__inv_2 input and 20 fF of wire |
 | RET | input | VDDL | retention request, synchronous to CLK |
-| RDY | output | VDDL | 1 while accesses are accepted |
+| RDY | output | VDDL | 1 while accesses are accepted. The documented figures hold with RDY driving one sky130_fd_sc_hd__inv_2 input and 20 fF of wire |
 
 CS, WE, A, D and RET must be stable around the rising edge of CLK. A write holds its row open
 while CLK is high, so CLK must stay high for at least 20 ns in a write, and then low for at
@@ -75,7 +75,7 @@ least 16.4 ns, so that the precharge is done and VVDD is back within 5 mV of VDD
 edge. A read ends on its own completion and sets no limit on either phase beyond the access
 time. The low phase comes from `write_recovery_ns` in func, the longest time from the fall of CLK
 after a write until VVDD is within 5 mV of VDDA and every bitline within 10 mV of VVDD: 15.4 ns
-at sf and 13.2 ns at ss, 0 C (the whole sign-off run of 4748f45, schematic), rounded up to
+at sf and 13.5 ns at ss, 0 C (the whole sign-off run of 2dc7a82, schematic), rounded up to
 16 ns, plus the clock's two 0.2 ns edges. `make crossings` runs func with these
 shortest phases at the two slow-PMOS crossings at 0 C. RST_N asserted during an access ends it
 without opening any other row: the predecoded lines stay low from reset until the next access
@@ -87,10 +87,12 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 ## Results
 
 The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
-(`bash .ci/run` on a clean clone of 4748f45, with an empty HOME and `-j 5`). Every figure comes
-from the schematic netlist with estimated wire loads. The array is not drawn yet, so the rows
-named "extracted" are judged on the schematic, and no figure comes from an extracted layout.
-Open rows stand on `signoff/pending` with their figure.
+(`signoff run -j 5 signoff/apurel.toml` on a clean clone of 2dc7a82 after `make all`). Every
+figure comes from the schematic netlist with estimated wire loads, with the logic's and the
+benches' kit cells simulated from the kit's layouts, and with each Q and RDY driving one inv_2
+input and 20 fF. The array is not drawn yet, so the rows named "extracted" are judged on the
+schematic, and no figure comes from an extracted layout. Open rows stand on `signoff/pending`
+with their figure.
 
 | Row | Limit | Figure | Corners | Status |
 |---|---|---|---|---|
@@ -99,57 +101,59 @@ Open rows stand on `signoff/pending` with their figure.
 | function_fs_hot | 0 errors | 0 | fs, 70 C | met |
 | march_all_rows | 0 errors | 0 at every corner | all | met |
 | march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted | at most 20 ns | 9.36 ns worst (ss), 4.28 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted_stretch | at most 12 ns | 9.36 ns worst (schematic) | all | stretch, met |
-| read_snm | at least 100 mV, mean minus 3 sigma | 281.8 mV worst (fs) | all, 0.85 V | met |
+| access_extracted | at most 20 ns | 10.46 ns worst (ss), 4.75 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted_stretch | at most 12 ns | 10.46 ns worst (schematic) | all | stretch, met |
+| read_snm | at least 100 mV, mean minus 3 sigma | 281.8 mV worst (fs), the transient margin of a whole read | all, 0.85 V | met |
 | hold_snm_retention | at least 50 mV, mean minus 3 sigma | 100.5 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
 | write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 81.9 mV | fs, 70 C | met |
 | retention_current | at most 1.5 uA | 0.608 uA | ff, 70 C | met |
 | retention_current_stretch | at most 0.6 uA | 0.608 uA | ff, 70 C | stretch, missed (on `signoff/pending`) |
-| wake_time | at most 300 ns | 209.4 ns | ss | met |
+| wake_time | at most 300 ns | 210.4 ns | ss | met |
 | wake_data_intact | 0 errors | 0 | ss | met |
-| wake_from_settled_retention | at most 10 mV | 0.0018 mV | ss | met (see below) |
-| active_power | at most 80 uW | 75.87 uW, every bit of DL and Q toggling in each access | tt | met |
+| wake_from_settled_retention | at most 10 mV | 0.0005 mV | ss | met |
+| active_power | at most 80 uW | 96.79 uW, every bit of DL and Q toggling in each access | tt | open (on `signoff/pending`) |
 | clamp_startup_level | at least 0.6 V | 0.628 V worst (fs, 70 C) | all, 0 and 70 C | met |
-| clamp_startup_settled | at most 1000 us | 15.7 us worst (fs, 0 C) | all, 0 and 70 C | met |
+| clamp_startup_settled | at most 1000 us | 15.6 us worst (fs, 0 C) | all, 0 and 70 C | met |
 | clamp_level_max | at most 0.7 V | 0.675 V worst (sf, 70 C) | all, 0 and 70 C | met |
 | sa_offset_sigma | at most 10 mV sigma | 6.8 mV at tt, 6.1 mV at fs, with floating bitlines | tt and fs | met |
-| sense_split | at least 39 mV | 72.5 mV, the smallest over every bit of every read in func | fs | met |
+| sense_split | at least 39 mV | 74.2 mV, the smallest over every bit of every read in func | fs | met |
 | reset_opens_no_other_row | 0 WL pulses | 0 | tt and sf | met |
-| vvdd_droop | at most 30 mV | 18.5 mV worst (ss), 6.4 mV best (fs, 70 C) | all | met |
-| vvdd_recovery | at most 5 mV | 1.20 mV worst (sf) | all | met |
+| vvdd_droop | at most 30 mV | 19.2 mV worst (ss), 7.6 mV best (ff) | all | met |
+| vvdd_recovery | at most 5 mV | 1.22 mV worst (sf) | all | met |
 | write_restore | at least 90 % | 99.72 % worst (sf) | all | met |
-| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 78.5 mV | fs, 70 C, 30 seeds | met |
-| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 82.3 mV | ss, 30 seeds | met |
+| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 79.9 mV | fs, 70 C, 30 seeds | met |
+| read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 81.3 mV | ss, 30 seeds | met |
 | slice_writes_fs_hot | 0 errors in every sample | 0 | fs, 70 C, 30 seeds | met |
 | slice_writes_ss_cold | 0 errors in every sample | 0 | ss, 30 seeds | met |
 | slice_writes_sf_cold | 0 errors in every sample | 0 | sf, 30 seeds | met |
-| write_slack_sf_cold | at least 5 ns, mean minus 3 sigma | 11.0 ns | sf, 30 seeds | met |
+| write_slack_sf_cold | at least 5 ns, mean minus 3 sigma | 11.1 ns | sf, 30 seeds | met |
 | write_restore_sf_cold | at least 90 % in every sample | 93.7 % lowest | sf, 30 seeds | met |
-| read_swing_tt | lowest bitline at least 0.45 V | 0.585 V | tt | met |
+| read_swing_tt | lowest bitline at least 0.45 V | 0.565 V | tt | met |
 | model_access_agreement | at most 15 % | no model bench in the configuration | all | open |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset_unknowns | 0 | 0 unknown outputs | RTL | met |
 | flow_route_violations | 0 | 0 | slow and fast Liberty | met |
 | flow setup and hold slack | at least 0 ns | setup 14.48 ns slow, 14.85 ns fast; hold 0.366 ns slow, 0.282 ns fast (5% derate) | slow and fast Liberty | met |
 
-In that run the wake row's figure, 0.0018 mV, was judged as a figure without its unit prefix,
-and the pending row of `write_restore_sf_cold`, which an earlier run with other mismatch draws
-had missed at 89.9 %, stood over a met row, so the spec check failed on both. The wake bench now
-lists the figure as printed, and the pending row is gone. Both planted faults were caught: the
-sense enable gated by WEL gives wrong bits in func at tt, and the wake with one wait cycle fails
-the logic bench.
+The read SNM figure is the transient margin of the cell in its own read. Seevinck's series noise
+acts at both cross-coupled gates through one whole read (EN falls, WL is high with both bitlines
+at VVDD, WL falls, EN rises) and is held after EN rises, and the figure is the lesser of the two
+stored states. The static butterfly taken in the read bias, with EN low, is degenerate by design,
+because neither storage node then has a pull-down, so it has no second lobe at any corner.
+
+Both planted faults were caught in the same run: the sense enable gated by WEL gives wrong bits in
+func at tt, and the wake with one wait cycle fails the logic bench.
 
 func prints the read figures of every corner. In the same run:
 
 | Corner | Smallest split (mV) | Largest split (mV) | Lowest bitline (V) | Write recovery (ns) |
 |---|---|---|---|---|
-| tt | 302.4 | 304.6 | 0.585 | 5.5 |
-| ss | 123.8 | 158.3 | 0.659 | 13.2 |
-| sf | 329.6 | 373.0 | 0.469 | 15.4 |
-| fs | 72.5 | 85.3 | 0.730 | 5.4 |
-| fs, 70 C | 103.6 | 118.3 | 0.709 | 4.3 |
-| ff | 465.7 | 577.1 | 0.390 | 3.6 |
+| tt | 265.2 | 329.3 | 0.565 | 5.6 |
+| ss | 117.8 | 148.9 | 0.669 | 13.5 |
+| sf | 325.7 | 364.0 | 0.471 | 15.4 |
+| fs | 74.2 | 84.2 | 0.736 | 5.4 |
+| fs, 70 C | 101.7 | 131.3 | 0.697 | 4.5 |
+| ff | 556.2 | 574.9 | 0.391 | 3.8 |
 
 The energy per block and supply at tt is on the user guide page "Active energy" (`doc/energy.rst`),
 the retention level, the VREF range and the retention budget on "Retention" (`doc/retention.rst`),
@@ -177,13 +181,16 @@ the macro is signed off. Until every row is met it ends SIGNOFF OPEN, with every
 | `make crossings` | runs each block's shortest bench and func at the crossings of the ranges, and func with the shortest clock phases at the two slow-PMOS crossings at 0 C, and writes `doc/crossings.rst` (`JOBS`, and `MACRO_JOBS` whole-macro runs at once) |
 | `make rail-scan` | saves every node of func at `RAIL_CORNER` and lists those more than 0.2 V beyond VSS or their supply |
 | `make clamp-vref` | finds the VREF range that keeps the retention level within 0.6 to 0.7 V at the corners that set each end |
-| `make supply-split` | splits the charge of the power bench (`SPLIT_BENCH=power`) or the current of the retention bench (`SPLIT_BENCH=retention`) by block and supply at `SPLIT_CORNER`; `SPLIT_DEVICES=ctrl` splits the control block device by device |
+| `make supply-split` | splits the charge of the power bench (`SPLIT_BENCH=power`) or the current of the retention bench (`SPLIT_BENCH=retention`) by block and supply at `SPLIT_CORNER`; `SPLIT_DEVICES=ctrl`, `logic` or `rowdec` splits that block device by device |
 
 The whole `bash .ci/run` of 1e78aeb on two cores (`taskset -c 0,1`, two jobs) took 121.4
 minutes, 7106 s of them spec checks, against the 100 minutes that a two-core machine allows.
 On 8 cores with five jobs the run of 112f79d, which has the same decks, took 49.8
 minutes against the 45 minute limit, and five whole-macro runs are the most that fit in 23 GB. Both figures stand on
 `signoff/pending`, and the page "Sign-off run time" in `doc/` gives the time of every bench.
+The kit cells simulated from their layouts cost more: power at tt took 237.7 s of ngspice
+analysis on 2dc7a82 against 206.8 s on af8e0af, both run at once on one machine, and the whole
+`signoff run -j 5` of 2dc7a82 took 71.5 minutes on an 8-core machine here.
 While you work, run one bench at one corner, for example
 `signoff sim signoff/apurel.toml func --corner ss`.
 
@@ -197,7 +204,7 @@ While you work, run one bench at one corner, for example
 | `scripts/` | the netlist and deck writers, the logic netlist writer and the logic bench |
 | `model/` | the Python SNM extractor |
 | `tests/` | unit tests, their inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the sign-off configuration, the locked limits, the list of kit cells simulated from their layouts and the pending list |
 | `doc/` | the design review, the notes on design failures, and the pages on active energy, retention, the crossings and the sign-off run's time |
 
 `apurel_array`, `apurel_rowdec`, `apurel_wires`, the macro top and the whole-macro decks are
