@@ -15,7 +15,7 @@ Xrow 0 0 0 0 0 0 0 0 ACT RD WR STOP
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_rowdec
 Xresolve done SAE 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
-Csae SAE 0 580f
+Csae SAE 0 290f
 Cpch PCH_B 0 450f
 Cwde WDE 0 290f
 .tran 10p 60n 0 0.1n
