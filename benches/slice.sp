@@ -15,22 +15,24 @@ Vpa2 pa2_s 0 pwl(0 0 57.4n 0 57.6n {vddl} 107.4n {vddl} 107.6n 0 157.4n 0 157.6n
 Vpb0 pb0_s 0 pwl(0 0 7.4n 0 7.6n {vddl} 57.4n {vddl} 57.6n 0 107.4n 0 107.6n {vddl} 157.4n {vddl} 157.6n 0)
 Vpb1 pb1_s 0 pwl(0 0 57.4n 0 57.6n {vddl} 107.4n {vddl} 107.6n 0 157.4n 0 157.6n {vddl})
 Vwel wel_s 0 pwl(0 0 7.4n 0 7.6n {vddl} 107.4n {vddl} 107.6n 0)
-Vdl dl_s 0 pwl(0 0 7.4n 0 7.6n {vddl} 57.4n {vddl} 57.6n 0)
+Vwclk wclk_s 0 pwl(0 0 20n 0 20.2n {vddl} 45n {vddl} 45.2n 0 70n 0 70.2n {vddl} 95n {vddl} 95.2n 0)
+Vd d_s 0 pwl(0 0 7.4n 0 7.6n {vddl} 57.4n {vddl} 57.6n 0)
 Xb1 acc_s 0 0 VDDL VDDL ACC sky130_fd_sc_hd__buf_2
 Xb2 pa3_s 0 0 VDDL VDDL PA3 sky130_fd_sc_hd__buf_2
 Xb3 pa2_s 0 0 VDDL VDDL PA2 sky130_fd_sc_hd__buf_2
 Xb4 pb0_s 0 0 VDDL VDDL PB0 sky130_fd_sc_hd__buf_2
 Xb5 pb1_s 0 0 VDDL VDDL PB1 sky130_fd_sc_hd__buf_2
 Xb6 wel_s 0 0 VDDL VDDL WEL sky130_fd_sc_hd__buf_2
-Xb7 dl_s 0 0 VDDL VDDL DL0 sky130_fd_sc_hd__buf_2
+Xb7 d_s 0 0 VDDL VDDL D0 sky130_fd_sc_hd__buf_2
 Xb8 0 0 0 VDDL VDDL PA0 sky130_fd_sc_hd__buf_2
 Xb9 0 0 0 VDDL VDDL PA1 sky130_fd_sc_hd__buf_2
 Xb10 0 0 0 VDDL VDDL PB2 sky130_fd_sc_hd__buf_2
 Xb11 0 0 0 VDDL VDDL PB3 sky130_fd_sc_hd__buf_2
+Xb12 wclk_s 0 0 VDDL VDDL WCLK sky130_fd_sc_hd__buf_2
 
 * control and row decoder
 * The other seven completion nodes are held at VSS, as if their amplifiers had resolved.
-Xctrl ACC WEL VDDL DONE0 0 0 0 0 0 0 0 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_ctrl
+Xctrl ACC WEL VDDL DONE0 0 0 0 0 0 0 0 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B WCLK 0 DHOLD DHOLD_B VVDD VDDL 0 apurel_ctrl
 Xrow PA0 PA1 PA2 PA3 PB0 PB1 PB2 PB3 ACT RD WR STOP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 EN0 EN1 EN2 EN3 EN4 EN5 EN6 EN7 EN8 EN9 EN10 EN11 EN12 EN13 EN14 EN15 RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_rowdec
 
 * the column
@@ -50,7 +52,7 @@ XC12 BL BLB WL12 EN12 VVDD 0 apurel_bit
 XC13 BL BLB WL13 EN13 VVDD 0 apurel_bit
 XC14 BL BLB WL14 EN14 VVDD 0 apurel_bit
 XC15 BL BLB WL15 EN15 VVDD 0 apurel_bit
-Xcol BL BLB PCH_B WDE DL0 VVDD VDDL 0 apurel_col
+Xcol BL BLB PCH_B WDE D0 DHOLD DHOLD_B VVDD VDDL 0 apurel_col
 Xsa BL BLB SAE DO DOB DONE0 0 VVDD 0 apurel_sa
 Xls DO DOB 0 Q VDDL 0 apurel_ls
 Xq Q 0 0 VDDL VDDL q_load sky130_fd_sc_hd__inv_2
@@ -70,10 +72,13 @@ XLWL6 0 WL6 0 0 sky130_fd_pr__nfet_01v8 w=30 l=0.15 as=8.7 ad=8.7 ps=60.58 pd=60
 XLEN3 0 EN3 0 0 sky130_fd_pr__nfet_01v8 w=50.4 l=0.15 as=14.62 ad=14.62 ps=101.4 pd=101.4 nf=1
 XLEN6 0 EN6 0 0 sky130_fd_pr__nfet_01v8 w=50.4 l=0.15 as=14.62 ad=14.62 ps=101.4 pd=101.4 nf=1
 
-* the other fifteen columns on SAE, PCH_B and WDE
+* the other fifteen columns on SAE, PCH_B, WDE and the data latch enables
+* A column's latch loads each enable with 0.93 fF at tt (charge of one edge).
 CLSAE SAE 0 540f
 CLPCH PCH_B 0 420f
 CLWDE WDE 0 380f
+CLHOLD DHOLD 0 14f
+CLHOLDB DHOLD_B 0 14f
 
 .ic v(xc3.q)=0 v(xc3.qb)={vdd} v(xc6.q)={vdd} v(xc6.qb)=0
 * The reads need the 0.1 ns step (0.2 ns moved the split at sf by 22 mV), and nothing that the

@@ -1,5 +1,5 @@
 * Apurel access control
-.subckt apurel_ctrl ACC WEL RST_N DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL VSS
+.subckt apurel_ctrl ACC WEL RST_N DONE0 DONE1 DONE2 DONE3 DONE4 DONE5 DONE6 DONE7 ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B WCLK ISO DHOLD DHOLD_B VVDD VDDL VSS
 * The control logic runs at VDDL, because a 0.85 V pfet at 0 C is too weak to carry a timed
 * edge, and only the replica bitline sits at VVDD. ACT, RD, WR and WDE swing to 1.8 V, so
 * into VVDD blocks they drive NMOS gates hard and cut PMOS off. SAE and PCH_B load about
@@ -259,4 +259,23 @@ XPCHB_P pch_on pch_off VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0
 XPCH_NU VVDD pch_off PCH_B VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 XPCH_PK PCH_B pch_on VVDD VVDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 XPCH_ND PCH_B pch_on VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+
+* write data latch enable, DHOLD = WCLK or WDE or ISO
+* WCLK closes the column latches at the rising edge of a write, and WDE keeps them closed until
+* the write has ended. ISO keeps D pins that toggle in retention or before RDY away from them.
+* Each wire carries 0.93 fF of clocked gates in each of 16 columns and 11 fF of its own. The NOR
+* drives DHOLD_B itself and the 2 um pfet drives DHOLD, which cross half VDDL 0.38 and 0.65 ns
+* after the CLK pin at ss, so D needs a hold time of 0.25 ns. The series pfets only reopen the
+* latches once WDE has fallen (2.4 ns later at ss), which has no deadline.
+XDHB_NC DHOLD_B WCLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDHB_NW DHOLD_B WDE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDHB_NI DHOLD_B ISO VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDHB_PI dhb_k1 ISO VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDHB_PC dhb_k2 WCLK dhb_k1 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDHB_PW DHOLD_B WDE dhb_k2 VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
+XDH_N DHOLD DHOLD_B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 nf=1
+XDH_P DHOLD DHOLD_B VDDL VDDL sky130_fd_pr__pfet_01v8 w=2 l=0.25 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
+* both wires cross the 16 columns, the estimate of a WL
+CDHOLD_WIRE DHOLD VSS 11f
+CDHOLDB_WIRE DHOLD_B VSS 11f
 .ends apurel_ctrl

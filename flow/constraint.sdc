@@ -11,10 +11,11 @@ set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X [all_inputs]
 set_load 0.01 [all_outputs]
 
 # Budget the data ports against CLK
-# ACC is the gated access clock forwarded to the macro, so it carries no
-# output delay. Timing it as data would make the clock tree a data path.
+# ACC and WCLK are the gated access and write clocks forwarded to the macro,
+# so they carry no output delay. Timing them as data would make the clock
+# tree a data path.
 set data_inputs [all_inputs -no_clocks]
-set data_outputs [get_ports {WEL PA[*] PB[*] DL[*] RDY ISO CLAMP_EN HDR_OFF}]
+set data_outputs [get_ports {WEL PA[*] PB[*] RDY ISO CLAMP_EN HDR_OFF}]
 set_input_delay -clock CLK -max [expr {0.2 * $period}] $data_inputs
 set_input_delay -clock CLK -min 0.5 $data_inputs
 set_output_delay -clock CLK -max [expr {0.2 * $period}] $data_outputs

@@ -1,8 +1,6 @@
 // Apurel logic top
 
-module apurel_clock_gate #(
-    parameter bit WIDE = 1'b0
-) (
+module apurel_clock_gate (
     input  logic CLK,
     input  logic RST_N,
     input  logic EN,
@@ -24,21 +22,13 @@ module apurel_clock_gate #(
     );
 
     // Size the AND for its load
-    // A gate drives 5 to 16 flop clocks, so a 4x AND spent most of its charge
-    // on itself. The write data gate, with 16 clocks, takes the 2x cell.
-    if (WIDE) begin : g_wide
-        sky130_fd_sc_hd__and2_2 u_and (
-            .A(CLK),
-            .B(enable_latched),
-            .X(GCLK)
-        );
-    end else begin : g_narrow
-        sky130_fd_sc_hd__and2_1 u_and (
-            .A(CLK),
-            .B(enable_latched),
-            .X(GCLK)
-        );
-    end
+    // A gate drives at most nine flop clocks and a port, so a 4x AND spent
+    // most of its charge on itself.
+    sky130_fd_sc_hd__and2_1 u_and (
+        .A(CLK),
+        .B(enable_latched),
+        .X(GCLK)
+    );
 `else
     // Hold the enable while CLK is high
     always_latch begin
@@ -59,20 +49,18 @@ module apurel_logic (
     input  logic        CS,
     input  logic        WE,
     input  logic [3:0]  A,
-    input  logic [15:0] D,
     input  logic        RET,
     output logic        ACC,
+    output logic        WCLK,
     output logic        WEL,
     output logic [3:0]  PA,
     output logic [3:0]  PB,
-    output logic [15:0] DL,
     output logic        RDY,
     output logic        ISO,
     output logic        CLAMP_EN,
     output logic        HDR_OFF
 );
 
-    logic       write_clock;
     logic       sequence_clock;
     logic       sequence_step;
     logic [3:0] address;
@@ -104,6 +92,9 @@ module apurel_logic (
     );
 
     // Gate the clock for accesses and for writes
+    // WCLK closes the write data latches in the columns. It rises with CLK at
+    // every accepted write, and the control block keeps them closed from
+    // there until WDE falls.
     apurel_clock_gate u_access_gate (
         .CLK(CLK),
         .RST_N(RST_N),
@@ -111,11 +102,11 @@ module apurel_logic (
         .GCLK(ACC)
     );
 
-    apurel_clock_gate #(.WIDE(1'b1)) u_write_gate (
+    apurel_clock_gate u_write_gate (
         .CLK(CLK),
         .RST_N(RST_N),
         .EN(CS & WE & RDY),
-        .GCLK(write_clock)
+        .GCLK(WCLK)
     );
 
     // Register address and write enable
@@ -127,14 +118,6 @@ module apurel_logic (
             address <= A;
             WEL     <= WE;
         end
-    end
-
-    // Register write data
-    always_ff @(posedge write_clock or negedge RST_N) begin
-        if (!RST_N)
-            DL <= 16'd0;
-        else
-            DL <= D;
     end
 
     // Hold every predecoded line low from reset to the next access

@@ -52,13 +52,12 @@ def top():
              f".subckt apurel {' '.join(ports)}"]
 
     print("make_top: logic, power, control and row decoder")
-    logic_ports = (["CLK", "RST_N", "CS", "WE"] + bus("A", 4) + bus("D", BITS) + ["RET", "ACC", "WEL"]
-                   + bus("PA", 4) + bus("PB", 4) + bus("DL", BITS)
-                   + ["RDY", "ISO", "CLAMP_EN", "HDR_OFF", "VDDL", "VSS"])
+    logic_ports = (["CLK", "RST_N", "CS", "WE"] + bus("A", 4) + ["RET", "ACC", "WCLK", "WEL"]
+                   + bus("PA", 4) + bus("PB", 4) + ["RDY", "ISO", "CLAMP_EN", "HDR_OFF", "VDDL", "VSS"])
     lines.append(f"Xlogic {' '.join(logic_ports)} apurel_logic")
     lines.append("Xpwr VDDA VVDD VREF HDR_OFF CLAMP_EN VDDL VSS apurel_pwr")
     lines.append(f"Xctrl ACC WEL RST_N {' '.join(bus('DONE', BITS // 2))} ACT RD WR WDE SAE PCH_B STOP "
-                 "RWL REN RWLL RWLG_B VVDD VDDL VSS apurel_ctrl")
+                 "RWL REN RWLL RWLG_B WCLK ISO DHOLD DHOLD_B VVDD VDDL VSS apurel_ctrl")
     lines.append(f"Xrowdec {' '.join(bus('PA', 4) + bus('PB', 4))} ACT RD WR STOP "
                  f"{' '.join(bus('WL', ROWS) + bus('EN', ROWS))} RWL REN RWLL RWLG_B VVDD VDDL VSS apurel_rowdec")
 
@@ -68,7 +67,7 @@ def top():
 
     print(f"make_top: {BITS} columns, sense amplifiers and level shifters")
     for c in range(BITS):
-        lines.append(f"Xcol{c} BL{c} BLB{c} PCH_B WDE DL{c} VVDD VDDL VSS apurel_col")
+        lines.append(f"Xcol{c} BL{c} BLB{c} PCH_B WDE D{c} DHOLD DHOLD_B VVDD VDDL VSS apurel_col")
         lines.append(f"Xsa{c} BL{c} BLB{c} SAE DO{c} DOB{c} {' '.join(completion_nodes(c))} VVDD VSS apurel_sa")
         lines.append(f"Xls{c} DO{c} DOB{c} ISO Q{c} VDDL VSS apurel_ls")
     lines += [".ends apurel", ""]

@@ -8,7 +8,9 @@ Vss vss 0 0
 * read state, precharge off, no write, SAE low
 Vpch pch_b 0 {vdd}
 Vwde wde 0 0
-Vdl dl 0 0
+Vd d 0 0
+Vhold hold 0 0
+Vhold_b hold_b 0 {vddl}
 Vsae sae 0 0
 Vwl wl 0 0
 Ven en 0 0
@@ -34,7 +36,7 @@ Xbit12 bl blb wl en vvdd vss apurel_bit
 Xbit13 bl blb wl en vvdd vss apurel_bit
 Xbit14 bl blb wl en vvdd vss apurel_bit
 Xbit15 bl blb wl en vvdd vss apurel_bit
-Xcol bl blb pch_b wde dl vvdd vddl vss apurel_col
+Xcol bl blb pch_b wde d hold hold_b vvdd vddl vss apurel_col
 Xsa bl blb sae do dob ct 0 vvdd vss apurel_sa
 Cct ct 0 5f
 Xwires bl vss vss vss vss vss vss vss vss vss vss vss vss vss vss vss

@@ -8,21 +8,26 @@ Vvddl vddl 0 {vddl}
 Vss vss 0 0
 
 * Three writes: 1 to set the cell, then 0 (BL pulled) and 1 (BLB pulled), each followed by
-* a precharge.
+* a precharge. The data latch is closed around each write, and D is turned over from the start
+* of the second write until the latch opens after it.
 Vpch pchsrc 0 pwl(0 0 3n 0 3.2n {vdd} 8n {vdd} 8.2n 0 18n 0 18.2n {vdd} 23n {vdd} 23.2n 0 33n 0 33.2n {vdd} 38n {vdd} 38.2n 0)
 Vwde wdesrc 0 pwl(0 0 4n 0 4.2n {vddl} 7.5n {vddl} 7.7n 0 19n 0 19.2n {vddl} 22.5n {vddl} 22.7n 0 34n 0 34.2n {vddl} 37.5n {vddl} 37.7n 0)
 Vwl wlsrc 0 pwl(0 0 4n 0 4.2n {vdd} 7n {vdd} 7.2n 0 19n 0 19.2n {vdd} 22n {vdd} 22.2n 0 34n 0 34.2n {vdd} 37n {vdd} 37.2n 0)
-Vdl dlsrc 0 pwl(0 {vddl} 12n {vddl} 12.2n 0 30n 0 30.2n {vddl})
+Vhold holdsrc 0 pwl(0 0 3n 0 3.2n {vddl} 8n {vddl} 8.2n 0 18n 0 18.2n {vddl} 23n {vddl} 23.2n 0 33n 0 33.2n {vddl} 38n {vddl} 38.2n 0)
+Vhold_b holdbsrc 0 pwl(0 {vddl} 3n {vddl} 3.2n 0 8n 0 8.2n {vddl} 18n {vddl} 18.2n 0 23n 0 23.2n {vddl} 33n {vddl} 33.2n 0 38n 0 38.2n {vddl})
+Vd dsrc 0 pwl(0 {vddl} 12n {vddl} 12.2n 0 19.5n 0 19.7n {vddl} 24n {vddl} 24.2n 0 30n 0 30.2n {vddl})
 Rpch pchsrc pch_b 200
 Rwde wdesrc wde 200
 Rwl wlsrc wl 500
-Xdlbuf dlsrc vss vss vddl vddl dl sky130_fd_sc_hd__buf_2
+Rhold holdsrc hold 200
+Rhold_b holdbsrc hold_b 200
+Xdbuf dsrc vss vss vddl vddl d sky130_fd_sc_hd__buf_2
 
 * bitlines of 30 fF with one cell, EN high for a write
 Cbl bl 0 30f
 Cblb blb 0 30f
 Xcell bl blb wl vvdd vvdd vss apurel_bit
-Xdut bl blb pch_b wde dl vvdd vddl vss apurel_col
+Xdut bl blb pch_b wde d hold hold_b vvdd vddl vss apurel_col
 
 .save v(bl) v(blb) v(wde) v(pch_b) v(xcell.q) v(vvdd)
 .tran 5p 48n 0 20p

@@ -8,7 +8,7 @@ Vacc acc_source 0 pwl(0 0 5n 0 5.2n {vddl} 30n {vddl} 30.2n 0)
 Vwel wel_source 0 0
 Racc acc_source ACC 500
 Rwel wel_source WEL 500
-Xdut ACC WEL VDDL done done done done done done done done ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B VVDD VDDL 0 apurel_ctrl
+Xdut ACC WEL VDDL done done done done done done done done ACT RD WR WDE SAE PCH_B STOP RWL REN RWLL RWLG_B 0 0 DHOLD DHOLD_B VVDD VDDL 0 apurel_ctrl
 
 * row decoder with no row selected, for the replica row
 Xrow 0 0 0 0 0 0 0 0 ACT RD WR STOP

@@ -7,6 +7,7 @@ module logic_tb;
     localparam real HALF_PERIOD = 25.0;
     localparam int GROUPS = 9;
     localparam int ACC_GROUP = 0;
+    localparam int WCLK_GROUP = 1;
     localparam int MAX_MESSAGES = 40;
 
     localparam int START = 0;
@@ -21,17 +22,15 @@ module logic_tb;
     logic        CS = 1'b0;
     logic        WE = 1'b0;
     logic [3:0]  A = 4'd0;
-    logic [15:0] D = 16'd0;
     logic        RET = 1'b0;
     logic        clock_run = 1'b1;
 
-    wire         ACC, WEL, RDY, ISO, CLAMP_EN, HDR_OFF;
+    wire         ACC, WCLK, WEL, RDY, ISO, CLAMP_EN, HDR_OFF;
     wire  [3:0]  PA, PB;
-    wire  [15:0] DL;
 
     apurel_logic dut (
-        .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .RET(RET),
-        .ACC(ACC), .WEL(WEL), .PA(PA), .PB(PB), .DL(DL),
+        .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .RET(RET),
+        .ACC(ACC), .WCLK(WCLK), .WEL(WEL), .PA(PA), .PB(PB),
         .RDY(RDY), .ISO(ISO), .CLAMP_EN(CLAMP_EN), .HDR_OFF(HDR_OFF)
     );
 
@@ -57,7 +56,6 @@ module logic_tb;
     logic        model_wel;
     logic [3:0]  model_address;
     logic        model_rows_enabled;
-    logic [15:0] model_dl;
     logic        model_accepted;
     logic        model_written;
     logic        rdy_before_edge;
@@ -80,7 +78,6 @@ module logic_tb;
         model_wel = 1'b0;
         model_address = 4'd0;
         model_rows_enabled = 1'b0;
-        model_dl = 16'd0;
         model_accepted = 1'b0;
         model_written = 1'b0;
         rdy_before_edge = 1'b0;
@@ -109,12 +106,10 @@ module logic_tb;
                 model_address = A;
                 model_rows_enabled = 1'b1;
                 model_wel = WE;
-                if (WE) begin
-                    model_dl = D;
+                if (WE)
                     written_count = written_count + 1;
-                end else begin
+                else
                     read_count = read_count + 1;
-                end
             end
 
             // Step the power-mode table
@@ -165,10 +160,10 @@ module logic_tb;
     function automatic logic [15:0] dut_group(int group);
         case (group)
             0: return {15'd0, ACC};
-            1: return {15'd0, WEL};
-            2: return {12'd0, PA};
-            3: return {12'd0, PB};
-            4: return DL;
+            1: return {15'd0, WCLK};
+            2: return {15'd0, WEL};
+            3: return {12'd0, PA};
+            4: return {12'd0, PB};
             5: return {15'd0, RDY};
             6: return {15'd0, ISO};
             7: return {15'd0, CLAMP_EN};
@@ -179,10 +174,10 @@ module logic_tb;
     function automatic logic [15:0] model_group(int group);
         case (group)
             0: return {15'd0, CLK & model_accepted};
-            1: return {15'd0, model_wel};
-            2: return {12'd0, model_rows_enabled ? 4'd1 << model_address[1:0] : 4'd0};
-            3: return {12'd0, model_rows_enabled ? 4'd1 << model_address[3:2] : 4'd0};
-            4: return model_dl;
+            1: return {15'd0, CLK & model_written};
+            2: return {15'd0, model_wel};
+            3: return {12'd0, model_rows_enabled ? 4'd1 << model_address[1:0] : 4'd0};
+            4: return {12'd0, model_rows_enabled ? 4'd1 << model_address[3:2] : 4'd0};
             5: return {15'd0, model_rdy};
             6: return {15'd0, model_iso};
             7: return {15'd0, model_clamp};
@@ -193,10 +188,10 @@ module logic_tb;
     function automatic string group_name(int group);
         case (group)
             0: return "ACC";
-            1: return "WEL";
-            2: return "PA";
-            3: return "PB";
-            4: return "DL";
+            1: return "WCLK";
+            2: return "WEL";
+            3: return "PA";
+            4: return "PB";
             5: return "RDY";
             6: return "ISO";
             7: return "CLAMP_EN";
@@ -217,19 +212,21 @@ module logic_tb;
     logic    changed [GROUPS];
     realtime change_time [GROUPS];
     integer  acc_rises = 0;
+    integer  wclk_rises = 0;
 
     initial for (int g = 0; g < GROUPS; g++) changed[g] = 1'b0;
 
     always @(ACC) begin changed[0] = 1'b1; change_time[0] = $realtime; end
-    always @(WEL) begin changed[1] = 1'b1; change_time[1] = $realtime; end
-    always @(PA) begin changed[2] = 1'b1; change_time[2] = $realtime; end
-    always @(PB) begin changed[3] = 1'b1; change_time[3] = $realtime; end
-    always @(DL) begin changed[4] = 1'b1; change_time[4] = $realtime; end
+    always @(WCLK) begin changed[1] = 1'b1; change_time[1] = $realtime; end
+    always @(WEL) begin changed[2] = 1'b1; change_time[2] = $realtime; end
+    always @(PA) begin changed[3] = 1'b1; change_time[3] = $realtime; end
+    always @(PB) begin changed[4] = 1'b1; change_time[4] = $realtime; end
     always @(RDY) begin changed[5] = 1'b1; change_time[5] = $realtime; end
     always @(ISO) begin changed[6] = 1'b1; change_time[6] = $realtime; end
     always @(CLAMP_EN) begin changed[7] = 1'b1; change_time[7] = $realtime; end
     always @(HDR_OFF) begin changed[8] = 1'b1; change_time[8] = $realtime; end
     always @(posedge ACC) acc_rises = acc_rises + 1;
+    always @(posedge WCLK) wclk_rises = wclk_rises + 1;
 
     // Check every output half a nanosecond after each grid point
     logic [15:0] model_previous [GROUPS];
@@ -261,23 +258,22 @@ module logic_tb;
                     if (expected === model_previous[g])
                         fail($sformatf("%s toggled at %0.3f ns with no change in the model",
                                        group_name(g), change_time[g]));
-                    else if (g == ACC_GROUP && !(expected ? at_edge : at_fall))
-                        fail($sformatf("ACC moved at %0.3f ns, off the CLK edge", change_time[g]));
-                    else if (g != ACC_GROUP && !at_edge)
+                    else if ((g == ACC_GROUP || g == WCLK_GROUP) && !(expected ? at_edge : at_fall))
+                        fail($sformatf("%s moved at %0.3f ns, off the CLK edge", group_name(g),
+                                       change_time[g]));
+                    else if (g != ACC_GROUP && g != WCLK_GROUP && !at_edge)
                         fail($sformatf("%s moved at %0.3f ns, off the rising CLK edge",
                                        group_name(g), change_time[g]));
                     if (g <= 4 && at_edge && !rdy_before_edge)
                         fail($sformatf("%s toggled toward the array while RDY was low",
                                        group_name(g)));
-                    if (g == 4 && at_edge && !model_written)
-                        fail("DL changed at an edge without an accepted write");
                 end
                 changed[g] = 1'b0;
             end
             model_previous[g] = expected;
         end
 
-        // Check the predecode and the access pulse count
+        // Check the predecode and the access and write pulse counts
         // From reset to the first access every predecoded line must be low, so
         // that a reset in the middle of an access opens no row.
         if (model_rows_enabled && (!$onehot(PA) || !$onehot(PB)))
@@ -287,6 +283,10 @@ module logic_tb;
         if (acc_rises != accepted_count && failed_cycle[ACC_GROUP] != cycle) begin
             failed_cycle[ACC_GROUP] = cycle;
             fail($sformatf("%0d ACC pulses for %0d accepted accesses", acc_rises, accepted_count));
+        end
+        if (wclk_rises != written_count && failed_cycle[WCLK_GROUP] != cycle) begin
+            failed_cycle[WCLK_GROUP] = cycle;
+            fail($sformatf("%0d WCLK pulses for %0d accepted writes", wclk_rises, written_count));
         end
     endtask
 
@@ -307,7 +307,7 @@ module logic_tb;
     // inside the cycle, at least 2 ns from either edge, and may be preceded by
     // junk on every input, so CS and RET also move in both clock phases.
     task automatic drive(input logic cs_value, input logic we_value, input logic [3:0] a_value,
-                         input logic [15:0] d_value, input logic ret_value, input bit junk);
+                         input logic ret_value, input bit junk);
         integer offset, width;
         offset = 2 + {$random(seed)} % 40;
         #(offset);
@@ -316,32 +316,30 @@ module logic_tb;
             RET = ~ret_value;
             WE = $random(seed);
             A = $random(seed);
-            D = $random(seed);
             width = 1 + {$random(seed)} % (46 - offset);
             #(width);
         end
         CS = cs_value;
         WE = we_value;
         A = a_value;
-        D = d_value;
         RET = ret_value;
         @(posedge CLK);
     endtask
 
     task automatic idle(input integer cycles, input logic ret_value);
-        repeat (cycles) drive(1'b0, $random(seed), $random(seed), $random(seed), ret_value, 1'b1);
+        repeat (cycles) drive(1'b0, $random(seed), $random(seed), ret_value, 1'b1);
     endtask
 
-    task automatic write_word(input logic [3:0] address, input logic [15:0] data);
-        drive(1'b1, 1'b1, address, data, 1'b0, {$random(seed)} % 2);
+    task automatic write_word(input logic [3:0] address);
+        drive(1'b1, 1'b1, address, 1'b0, {$random(seed)} % 2);
     endtask
 
     task automatic read_word(input logic [3:0] address);
-        drive(1'b1, 1'b0, address, $random(seed), 1'b0, {$random(seed)} % 2);
+        drive(1'b1, 1'b0, address, 1'b0, {$random(seed)} % 2);
     endtask
 
     task automatic random_cycle(input integer ret_odds);
-        drive({$random(seed)} % 3 != 0, $random(seed), $random(seed), $random(seed),
+        drive({$random(seed)} % 3 != 0, $random(seed), $random(seed),
               {$random(seed)} % ret_odds == 0, {$random(seed)} % 2);
     endtask
 
@@ -369,18 +367,18 @@ module logic_tb;
         #(12);
         RST_N = 1'b1;
         @(posedge CLK);
-        repeat (3) drive(1'b1, 1'b1, 4'd5, 16'hdead, 1'b0, 1'b1);
+        repeat (3) drive(1'b1, 1'b1, 4'd5, 1'b0, 1'b1);
         $display("start-up done at cycle %0d, RDY %b", cycle, RDY);
 
         // Write and read back every row
-        for (int row = 0; row < 16; row++) write_word(row, 16'h1111 * row ^ 16'ha5c3);
+        for (int row = 0; row < 16; row++) write_word(row);
         for (int row = 15; row >= 0; row--) read_word(row);
         idle(3, 1'b0);
         $display("rows written and read at cycle %0d", cycle);
 
         // Enter retention with an access at the entry edge
-        drive(1'b1, 1'b1, 4'd9, 16'h0f0f, 1'b1, 1'b1);
-        repeat (6) drive(1'b1, $random(seed), $random(seed), $random(seed), 1'b1, 1'b1);
+        drive(1'b1, 1'b1, 4'd9, 1'b1, 1'b1);
+        repeat (6) drive(1'b1, $random(seed), $random(seed), 1'b1, 1'b1);
 
         // Stop the clock in retention
         #(10);
@@ -388,31 +386,31 @@ module logic_tb;
         CS = 1'b1;
         #(300);
         A = 4'd3;
-        D = 16'h1234;
+        WE = 1'b1;
         #(200);
         clock_run = 1'b1;
         @(posedge CLK);
         $display("retention with the clock stopped at cycle %0d, HDR_OFF %b", cycle, HDR_OFF);
 
         // Wake with accesses requested during the wait
-        repeat (5) drive(1'b1, 1'b1, $random(seed), $random(seed), 1'b0, 1'b1);
+        repeat (5) drive(1'b1, 1'b1, $random(seed), 1'b0, 1'b1);
         read_word(4'd9);
         $display("woken at cycle %0d, RDY %b", cycle, RDY);
 
         // Drop RET during entry and raise it during wake
-        drive(1'b0, 1'b0, 4'd0, 16'd0, 1'b1, 1'b0);
-        drive(1'b1, 1'b0, 4'd1, 16'd0, 1'b0, 1'b1);
-        repeat (4) drive(1'b1, 1'b1, $random(seed), $random(seed), 1'b0, 1'b1);
-        drive(1'b1, 1'b0, 4'd2, 16'd0, 1'b1, 1'b1);
-        repeat (2) drive(1'b1, 1'b0, 4'd3, 16'd0, 1'b0, 1'b1);
-        repeat (6) drive(1'b1, 1'b1, $random(seed), $random(seed), 1'b0, 1'b1);
+        drive(1'b0, 1'b0, 4'd0, 1'b1, 1'b0);
+        drive(1'b1, 1'b0, 4'd1, 1'b0, 1'b1);
+        repeat (4) drive(1'b1, 1'b1, $random(seed), 1'b0, 1'b1);
+        drive(1'b1, 1'b0, 4'd2, 1'b1, 1'b1);
+        repeat (2) drive(1'b1, 1'b0, 4'd3, 1'b0, 1'b1);
+        repeat (6) drive(1'b1, 1'b1, $random(seed), 1'b0, 1'b1);
         $display("interrupted sequences done at cycle %0d", cycle);
 
         // Pulse RET for single cycles
         repeat (40) random_cycle(4);
 
         // Reset during an access
-        drive(1'b1, 1'b1, 4'd7, 16'hbeef, 1'b0, 1'b0);
+        drive(1'b1, 1'b1, 4'd7, 1'b0, 1'b0);
         pulse_reset(10, 2);
         repeat (40) random_cycle(6);
 

@@ -5,12 +5,12 @@
 module reset_tb;
 
     localparam int CASES = 4;
-    localparam int WIDTH = 30;
+    localparam int WIDTH = 15;
     localparam int MAX_MESSAGES = 40;
 
-    // Expect these outputs in reset (ACC WEL PA PB DL RDY ISO CLAMP_EN HDR_OFF)
+    // Expect these outputs in reset (ACC WCLK WEL PA PB RDY ISO CLAMP_EN HDR_OFF)
     // Every predecoded line is low, so that no row can open during reset.
-    localparam logic [WIDTH-1:0] RESET_VALUE = {1'b0, 1'b0, 4'b0000, 4'b0000, 16'd0,
+    localparam logic [WIDTH-1:0] RESET_VALUE = {1'b0, 1'b0, 1'b0, 4'b0000, 4'b0000,
                                                 1'b0, 1'b1, 1'b0, 1'b0};
 
     // Instantiate one DUT per case, each starting with every register unknown
@@ -20,7 +20,6 @@ module reset_tb;
     logic [CASES-1:0] we;
     logic [CASES-1:0] ret;
     logic [3:0]       a [CASES];
-    logic [15:0]      d [CASES];
     wire  [WIDTH-1:0] outputs [CASES];
 
     string case_name [CASES];
@@ -33,17 +32,16 @@ module reset_tb;
     end
 
     for (genvar i = 0; i < CASES; i++) begin : cases
-        wire        ACC, WEL, RDY, ISO, CLAMP_EN, HDR_OFF;
+        wire        ACC, WCLK, WEL, RDY, ISO, CLAMP_EN, HDR_OFF;
         wire [3:0]  PA, PB;
-        wire [15:0] DL;
 
         apurel_logic dut (
-            .CLK(clk[i]), .RST_N(rst_n[i]), .CS(cs[i]), .WE(we[i]), .A(a[i]), .D(d[i]),
-            .RET(ret[i]), .ACC(ACC), .WEL(WEL), .PA(PA), .PB(PB), .DL(DL),
+            .CLK(clk[i]), .RST_N(rst_n[i]), .CS(cs[i]), .WE(we[i]), .A(a[i]),
+            .RET(ret[i]), .ACC(ACC), .WCLK(WCLK), .WEL(WEL), .PA(PA), .PB(PB),
             .RDY(RDY), .ISO(ISO), .CLAMP_EN(CLAMP_EN), .HDR_OFF(HDR_OFF)
         );
 
-        assign outputs[i] = {ACC, WEL, PA, PB, DL, RDY, ISO, CLAMP_EN, HDR_OFF};
+        assign outputs[i] = {ACC, WCLK, WEL, PA, PB, RDY, ISO, CLAMP_EN, HDR_OFF};
     end
 
     integer seed = 7;
@@ -103,7 +101,6 @@ module reset_tb;
         cs[i] = $random(seed);
         we[i] = $random(seed);
         a[i] = $random(seed);
-        d[i] = $random(seed);
     endtask
 
     // Power up with CLK held low
@@ -113,7 +110,6 @@ module reset_tb;
         we[0] = 1'b1;
         ret[0] = 1'b0;
         a[0] = 4'd6;
-        d[0] = 16'hffff;
         #1 rst_n[0] = 1'b0;
         #80 rst_n[0] = 1'b1;
         repeat (20) begin
@@ -145,7 +141,6 @@ module reset_tb;
         we[2] = 1'b0;
         ret[2] = 1'b0;
         a[2] = 4'd9;
-        d[2] = 16'h0;
         #7 rst_n[2] = 1'b0;
         #53;
         run_clock(2, 2);
@@ -164,7 +159,6 @@ module reset_tb;
         we[3] = 1'b0;
         ret[3] = 1'b0;
         a[3] = 4'd0;
-        d[3] = 16'd0;
         #1 rst_n[3] = 1'b0;
         #30 rst_n[3] = 1'b1;
         run_clock(3, 4);
@@ -172,11 +166,10 @@ module reset_tb;
         cs[3] = 1'b1;
         we[3] = 1'b1;
         a[3] = 4'd13;
-        d[3] = 16'h5aa5;
         run_clock(3, 1);
         toggle_clock(3);
         #5;
-        $display("reset_tb: reset with ACC %b, DL %h", cases[3].ACC, cases[3].DL);
+        $display("reset_tb: reset with ACC %b, WCLK %b", cases[3].ACC, cases[3].WCLK);
         rst_n[3] = 1'b0;
         run_clock(3, 2);
         toggle_clock(3);
