@@ -126,12 +126,14 @@ XWR_P WR wrs_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2
 
 * replica row loads
 * The replica row itself is the seventeenth row of apurel_rowdec, with PA and PB held high, so
-* RWL rises with the addressed WL. Here it carries a real row's loads: 32 EN switches of
-* 1.68 um on REN, and 32 access gates of 2 um on RWL less the four replica stacks below.
-XREN_LOAD VSS REN VSS VSS sky130_fd_pr__nfet_01v8 w=53.76 l=0.15 as=15.59 ad=15.59 ps=108.1 pd=108.1 nf=1
-CREN_WIRE REN VSS 11f
-XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=56 l=0.15 as=16.24 ad=16.24 ps=112.6 pd=112.6 nf=1
-CRWL_WIRE RWL VSS 11f
+* RWL rises with the addressed WL. It is a quarter of a row, so it carries a quarter of a row's
+* loads: 8 EN switches of 1.68 um on REN, and 8 access gates of 2 um on RWL, four of them in the
+* replica stacks below. Each load is cut by the gate that the replica row's own devices hold
+* beyond a quarter of a row's, because they cannot be narrower than 0.42 um.
+XREN_LOAD VSS REN VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 as=3.48 ad=3.48 ps=24.58 pd=24.58 nf=1
+CREN_WIRE REN VSS 2.75f
+XRWL_LOAD VSS RWL VSS VSS sky130_fd_pr__nfet_01v8 w=4.7 l=0.15 as=1.363 ad=1.363 ps=9.98 pd=9.98 nf=1
+CRWL_WIRE RWL VSS 2.75f
 
 * replica bitline
 * Four cell-sized access and pull-down stacks discharge RBL four times faster than one cell
@@ -175,7 +177,7 @@ XRDN_KW rdn WEL VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 as=0.1218 ad=0.121
 XRDB_N rdet_b rdn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 as=0.58 ad=0.58 ps=4.58 pd=4.58 nf=1
 XRDB_P rdet_b rdn VDDL VDDL sky130_fd_pr__pfet_01v8 w=1 l=0.25 as=0.29 ad=0.29 ps=2.58 pd=2.58 nf=1
 * STOP pulls the WL gate of every row low at once, which ends the read WL without waiting for
-* fired, ACT and the row select. It loads 34 gates of 1 um, two a row, and the wire.
+* fired, ACT and the row select. It loads two small gates a row (0.5 and 0.42 um) and the wire.
 XRDET_N STOP rdet_b VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 as=0.145 ad=0.145 ps=1.58 pd=1.58 nf=1
 XRDET_P STOP rdet_b VDDL VDDL sky130_fd_pr__pfet_01v8 w=4 l=0.25 as=1.16 ad=1.16 ps=8.58 pd=8.58 nf=1
 CSTOP_WIRE STOP VSS 10f

@@ -35,15 +35,50 @@ SIZES = {
     "wlg_n_wr": 2.0,
     "wlg_n_srd": 1.0,
     "wlg_n_en": 2.0,    # holds WLG near 0 against the EN pfet until EN falls
-    "wlg_n_stop": 1.0,  # pulls WLG low once the replica bitline has tripped, against the series pfets
+    # pulls WLG low once the replica bitline has tripped, against the series pfets; WLG sits at VSS
+    # outside an access, so the short channel leaks nothing in retention
+    "wlg_n_stop": (0.5, 0.15),
     "wlgb_n": 1.0,
     "wlgb_p": 1.0,
     # WL driver at VVDD
     "wl_n_up": 6.0,     # an nfet with a 1.8 V gate lifts WL far faster than a 0.85 V pfet
     "wl_p_up": 4.0,     # completes the swing to VVDD
     "wl_n_down": 3.0,
-    "wl_n_stop": 1.0,   # a 1.8 V gate pulls WL down while WLG and WLG_B are still turning
+    "wl_n_stop": 0.42,  # a 1.8 V gate starts the WL fall while WLG and WLG_B are still turning
 }
+
+# The replica row rises in every read and every write. As a full copy of a row it drew about
+# 0.35 pJ a cycle at tt, so it is a quarter of a row, and apurel_ctrl gives RWL and REN a
+# quarter of a row's loads.
+REPLICA_SCALE = 0.25
+MIN_WIDTH = 0.42
+
+
+def scaled(size):
+    """A row's device scaled for the replica row, no narrower than the kit allows."""
+    if isinstance(size, tuple):
+        return (scaled(size[0]), size[1])
+    return max(MIN_WIDTH, round(size * REPLICA_SCALE, 2))
+
+
+REPLICA_SIZES = {name: scaled(size) for name, size in SIZES.items()}
+REPLICA_SIZES.update({
+    # longer where the smallest width would outrun a row's stage into a quarter of its load
+    "nand_n": (0.42, 0.35),
+    "nand_p": (0.42, 0.35),
+    "srd_p": (0.42, 0.35),
+    "wlg_p_srd": (0.42, 0.33),
+    "wlg_p_en": (0.42, 0.33),
+    # ratioed against the series pfets at the smallest width, as in a row
+    "wlg_n_wr": 1.0,
+    "wlg_n_en": 1.0,
+    # RWL rises in every write, so the sense keeps a row's ratio at half a row's static current
+    "wll_p": (0.42, 0.5),
+    "wll_n": 1.0,
+    # RWLG_B also carries the detector pfet's gate in apurel_ctrl
+    "wlgb_n": 1.0,
+    "wlgb_p": 1.0,
+})
 
 
 # VDDL-side devices are 0.25 um long: at ff, 70 C and 1.89 V an off pfet_01v8 of 0.15 um
@@ -53,6 +88,8 @@ VDDL_LENGTH = 0.25
 
 def mos(name, drain, gate, source, bulk, kind, width, length=None):
     """One kit MOS line with junction areas and perimeters of a single finger."""
+    if isinstance(width, tuple):
+        width, length = width
     model = {"n": "sky130_fd_pr__nfet_01v8", "p": "sky130_fd_pr__pfet_01v8"}[kind]
     if length is None:
         length = VDDL_LENGTH if "VDDL" in (drain, source, bulk) or name.startswith(VDDL_GROUPS) else 0.15
@@ -92,14 +129,13 @@ def mode_lines():
     return lines
 
 
-def row_lines(r, pa=None, pb=None, wl=None, en=None, wll=None, wlg_b=None):
-    """One row; the replica row passes its own selects and port names."""
+def row_lines(r, pa=None, pb=None, wl=None, en=None, wll=None, wlg_b=None, s=SIZES):
+    """One row; the replica row passes its own selects, port names and sizes."""
     pa = pa or f"PA{r % 4}"
     pb = pb or f"PB{r // 4}"
     srd_b, srd, swr_b = f"srd_b{r}", f"srd{r}", f"swr_b{r}"
     wlg, wlg_b = f"wlg{r}", wlg_b or f"wlg_b{r}"
     en, wl, wll = en or f"EN{r}", wl or f"WL{r}", wll or f"wll{r}"
-    s = SIZES
     lines = [f"* row {r}: {pa} and {pb}"]
 
     # select the row for a read or a write
@@ -169,7 +205,8 @@ def main():
     # Copy a row for the replica, so that RWL rises with the addressed WL
     print("make_rowdec: replica row")
     text += ["* replica row, selected by the mode alone"]
-    text += row_lines("_replica", pa="VDDL", pb="VDDL", wl="RWL", en="REN", wll="RWLL", wlg_b="RWLG_B")
+    text += row_lines("_replica", pa="VDDL", pb="VDDL", wl="RWL", en="REN", wll="RWLL", wlg_b="RWLG_B",
+                      s=REPLICA_SIZES)
     text += [".ends apurel_rowdec", ""]
     out.write_text("\n".join(text))
     print(f"make_rowdec: wrote {out} ({ROWS} rows)")
