@@ -11,7 +11,7 @@ KIT_SPICE := $(SC_HD)/spice/sky130_fd_sc_hd.spice
 LOGIC_SOURCES := rtl/apurel_seq.sv rtl/apurel_logic.sv
 LOGIC_BUILD := build/logic
 
-.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings clamp-vref supply-split rail-scan
+.PHONY: all setup logic logic-bench logic-bench-gates netlists demo test flow crossings clamp-vref supply-split rail-scan data-hold
 
 all: logic netlists
 
@@ -36,7 +36,7 @@ logic-bench-gates: logic
 	scripts/logic_bench.sh --gates
 
 # Copy the kit cells that drive and load the macro in the benches
-# signoff simulates every kit cell from its layout, by the cell list of signoff/apurel.toml.
+# signoff simulates every kit cell from its layout, by the cell list of signoff/kit_cells.toml.
 $(LOGIC_BUILD)/bench_cells.spice: $(LOGIC_BUILD)/apurel_logic.spice scripts/bench_cells.py
 	$(PYTHON) scripts/bench_cells.py --kit $(KIT_SPICE) --exclude $< --output $@ \
 		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2
@@ -77,6 +77,11 @@ crossings: logic
 # Place and route the logic with the stock flow
 flow:
 	scripts/flow.sh
+
+# Sweep the hold and setup of D against the column latches
+data-hold: logic
+	$(PYTHON) scripts/data_timing.py benches/blocks/data_hold.sp
+	signoff sim benches/blocks/periphery.toml data_hold --corner ss,sf,fs,ff
 
 # Search the VREF range that keeps the clamp level within 0.6 to 0.7 V
 # Two whole-macro runs, one after the other, at the corners that set the lowest and highest level.

@@ -155,6 +155,28 @@ netlists. No single change that was measured moved the figure by more than 1.9 u
 on ``signoff/pending`` with 96.79 uW. Meeting it needs a control block and row decoder with far
 fewer 1.8 V nodes, which is a change to the plan.
 
+That change was made next, with two more cuts, on copies of the cells of e6c645d. Each was
+measured alone with ``signoff sim`` of power at tt (schematic):
+
+1. The write data left the logic. Each column holds its bit in a static latch at VDDL of
+   near-minimum devices, whose storage node is the complement that the write driver needs. The
+   latches close at the rising edge of a write and reopen once WDE has fallen, through a NOR of
+   the logic's write clock (WCLK), WDE and ISO in the control block. The 16 dfrtp_1 flops and
+   the and2_2 of the write clock gate are gone. 85.79 uW, and a gear split of the change put
+   the logic at 0.694 pJ a cycle (1.475 before) and the columns' VDDL at 0.170 pJ (0.039).
+2. The replica row became a quarter of a row, with a quarter of a row's RWL and REN loads in
+   the control block, and STOP's pull-downs in each row became 0.5 and 0.42 um. 91.26 uW.
+3. The sense amplifier's tail went from 8 to 2 um, its output resets from 2 to 1 um, its
+   equalisers to 0.42 um and its inverter pfets from 4 to 2 um, with the SAE driver halved. The
+   completion entries are minimum lvt devices above a foot on SAE, because without the foot
+   each DONE precharge fought its entries from the fall of SAE until the resets had lifted the
+   latch (15.7 fC a read on each node at tt). 92.98 uW.
+
+Together they give 76.65 uW (``signoff sim signoff/apurel.toml power --corner tt`` on the
+merged cells, schematic), and the row is met. The latch moves a timing of the interface: D must
+now be set up 0.3 ns before the rising edge of CLK and held 0.3 ns after it, which
+``benches/blocks/data_hold.sp`` sweeps at ss, sf, fs and ff.
+
 Noise sources in the SNM bench
 ------------------------------
 

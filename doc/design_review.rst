@@ -522,5 +522,40 @@ Seventh review, power on the kit cells' layouts
      - Kit cells from their layouts, logic wires and inv_2 with 20 fF on each output take tt
        power to 96.8 uW.
      - blocks
-     - The benches include all three. Three attempts missed the row.
-     - ``active_power`` on ``signoff/pending``
+     - The benches include all three. Write data is held in latches in the columns, the
+       replica row is a quarter of a row, and the sense amplifiers are smaller.
+     - ``active_power``
+
+
+Eighth review, write data in the columns
+----------------------------------------
+
+The plan was changed so that each column holds its bit of write data in a VDDL latch, which the
+logic's write clock, WDE and ISO keep closed, in place of 16 flops in the logic. The change was
+reviewed on paper against the specification and the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - D changing 0.3 ns after the edge at ss, while HOLD_B has fallen and HOLD has not risen,
+       could pass the new value through the input pfets.
+     - interface
+     - The hold time is measured from the CLK pin in both directions at ss, sf, fs and ff. A
+       rising D 0.2 ns after the edge is latched at ss and sf, and every step from 0.3 ns holds,
+       so D has a hold time of 0.3 ns. The same sweep gives a setup time of 0.3 ns (sf).
+     - ``data_hold`` in ``benches/blocks/periphery.toml``
+   * - L2
+     - WDE was read as a VVDD signal driving a VDDL NOR, whose pfet would stay on and reopen the
+       latches while WL is still high.
+     - none
+     - None needed. WDE swings to VDDL, as ACT, RD and WR do, so the NOR's pfet is off while
+       WDE is high.
+     - ``func`` at every corner
+

@@ -15,14 +15,14 @@ keeps EN high, and the cell works as a 6T latch with stacked pull-downs.
 
 ```
  VDDL domain (1.8 V)                           |  VVDD domain (0.6 to 0.95 V, behind the header)
- CLK RST_N CS WE A[3:0] D[15:0] RET            |
+ CLK RST_N CS WE A[3:0] RET                    |
    |                                           |
- [apurel_logic: clock gates, registers,  ]--ACC, WEL-->[apurel_ctrl: VDDL control, read replica, completion]
+ [apurel_logic: clock gates, registers,  ]--ACC, WEL, WCLK-->[apurel_ctrl: VDDL control, read replica, completion]
  [ predecode, power-mode sequencer (SV)  ]--PA PB---->[apurel_rowdec: VDDL select, VVDD WL and EN, replica row]
    |                                           |          ^ ACT RD WR STOP    |
    |  RDY ISO CLAMP_EN HDR_OFF                 |          |                  | WL[15:0] EN[15:0]
    |                                           |          v                  v
-   |                     DL[15:0] -------------+-->[apurel_col x16]---[apurel_array 16x16]
+   |                     D[15:0] pins ---------+-->[apurel_col x16: data latch]---[apurel_array 16x16]
    |                                           |   [apurel_sa x16]<--BL/BLB[15:0], DONE[7:0] to ctrl
  Q[15:0] <--[apurel_ls x16: Wilson LS, ISO]<---+------- DO/DOB[15:0]
                                                |
@@ -64,12 +64,15 @@ and the entry discharge does not have to empty it.
 | CS | input | VDDL | access request, sampled at the rising edge of CLK |
 | WE | input | VDDL | 1 writes D, 0 reads |
 | A[3:0] | input | VDDL | row address |
-| D[15:0] | input | VDDL | write data |
+| D[15:0] | input | VDDL | write data, held in a latch in each column from the rising edge of a write until the write ends |
 | Q[15:0] | output | VDDL | read data, held until the next read, 0 while ISO is high. The documented figures hold with each Q driving one sky130_fd_sc_hd__inv_2 input and 20 fF of wire |
 | RET | input | VDDL | retention request, synchronous to CLK |
 | RDY | output | VDDL | 1 while accesses are accepted. The documented figures hold with RDY driving one sky130_fd_sc_hd__inv_2 input and 20 fF of wire |
 
-CS, WE, A, D and RET must be stable around the rising edge of CLK. A write holds its row open
+CS, WE, A, D and RET must be stable around the rising edge of CLK. D goes straight to a latch in
+its column, which closes at the rising edge of a write, so D must be set up 0.3 ns before that
+edge and held 0.3 ns after it (`make data-hold` sweeps both at ss, sf, fs and ff, schematic).
+Between writes the latches follow D, and ISO keeps them closed in retention. A write holds its row open
 while CLK is high, so CLK must stay high for at least 20 ns in a write, and then low for at
 least 16.4 ns, so that the precharge is done and VVDD is back within 5 mV of VDDA before the next
 edge. A read ends on its own completion and sets no limit on either phase beyond the access
@@ -111,7 +114,7 @@ with their figure.
 | wake_time | at most 300 ns | 210.4 ns | ss | met |
 | wake_data_intact | 0 errors | 0 | ss | met |
 | wake_from_settled_retention | at most 10 mV | 0.0005 mV | ss | met |
-| active_power | at most 80 uW | 96.79 uW, every bit of DL and Q toggling in each access | tt | open (on `signoff/pending`) |
+| active_power | at most 80 uW | 76.65 uW, every bit of D, DL and Q toggling in each access (`signoff sim` of power on the cells of bb9b4f3) | tt | met |
 | clamp_startup_level | at least 0.6 V | 0.628 V worst (fs, 70 C) | all, 0 and 70 C | met |
 | clamp_startup_settled | at most 1000 us | 15.6 us worst (fs, 0 C) | all, 0 and 70 C | met |
 | clamp_level_max | at most 0.7 V | 0.675 V worst (sf, 70 C) | all, 0 and 70 C | met |
