@@ -2,24 +2,25 @@ Active energy
 =============
 
 The macro draws its active energy from two supplies. VDDL (1.8 V) feeds the logic, the access
-control, the row select, the write enables and the output level shifters, so a node swung to
-1.8 V costs four times the energy of the same capacitance swung to VVDD. VDDA (0.9 V at tt)
-feeds VVDD through the header, and carries the bitlines, the wordlines and EN, the sense
-amplifiers and the VVDD-swing PCH_B and SAE wires. The specification holds the macro to 80 uW
-at tt, 25 C, with reads and writes alternating at 20 MHz, which is 4.0 pJ a cycle.
+control, the row select, the write enables, the write data latches and the output level
+shifters, so a node swung to 1.8 V costs four times the energy of the same capacitance swung to
+VVDD. VDDA (0.9 V at tt) feeds VVDD through the header, and carries the bitlines, the wordlines
+and EN, the sense amplifiers and the VVDD-swing PCH_B and SAE wires. The specification holds the
+macro to 80 uW at tt, 25 C, with reads and writes alternating at 20 MHz, which is 4.0 pJ a
+cycle.
 
 Measured energy at tt
 ---------------------
 
 ``benches/power.sp`` alternates writes and reads at 20 MHz and alternates the written word
-between 0xAAAA and 0x5555, so every bit of DL toggles in each write and every bit of DO, DOB
-and Q in each read. Each Q and RDY drives the load that the ports table names, a kit inv_2 input
-and 20 fF. The logic's kit cells are simulated from the kit's layouts with their junctions and
-in-cell capacitance, and its nets carry a routed wire estimate. The tables give the charge that
-each block draws from each supply in one read cycle and in one write cycle, the mean of the
-bench's four reads and four writes (cycles starting at 170 to 520 ns), and the energy per cycle
-(charge times supply, averaged over a read and a write). All figures are from the schematic with
-estimated wire loads.
+between 0xAAAA and 0x5555. D returns to 0 in the read cycles, so every bit of D and DL toggles
+in every cycle, and every bit of DO, DOB and Q in each read. Each Q and RDY drives the load that
+the ports table names, a kit inv_2 input and 20 fF. The logic's kit cells are simulated from the
+kit's layouts with their junctions and in-cell capacitance, and its nets carry a routed wire
+estimate. The tables give the charge that each block draws from each supply in one read cycle
+and in one write cycle, the mean of the bench's four reads and four writes (cycles starting at
+170 to 520 ns), and the energy per cycle (charge times supply, averaged over a read and a
+write). All figures are from the schematic with estimated wire loads.
 
 You make the split with ``make supply-split`` (``SPLIT_BENCH=power SPLIT_CORNER=tt``, the
 defaults). ``scripts/supply_split.py`` writes a copy of the macro top into ``build/split`` with a
@@ -40,17 +41,20 @@ copy integrates with gear, because the trapezoidal rule rings through the suppli
      - ``make supply-split SPLIT_DEVICES=ctrl``, tt, schematic
      - cells of 2dc7a82
      - 96.51
-   * - G
+   * - H
+     - ``make supply-split SPLIT_DEVICES=ctrl``, tt, schematic
+     - cells of bb9b4f3
+     - 75.62
+   * - J
      - ``make supply-split SPLIT_DEVICES=logic``, tt, schematic
-     - cells of 2dc7a82
-     - 96.60
+     - the write data latch change alone
+     - 85.58
 
 The locked row is judged on the bench itself, which integrates with the trapezoidal rule.
-``signoff sim signoff/apurel.toml power --corner tt -j 1`` on the cells of 2dc7a82 gives
-96.79 uW with no errors (schematic), against 80 uW. The row is open, and the design failure notes
-(section "Active power with the kit cells' layouts") give the attempts to meet it.
+``signoff sim signoff/apurel.toml power --corner tt -j 1`` on the cells of bb9b4f3 gives
+76.65 uW with no errors (schematic), against 80 uW.
 
-.. list-table:: Charge per cycle (fC) and energy per cycle (pJ) at tt, run F, schematic
+.. list-table:: Charge per cycle (fC) and energy per cycle (pJ) at tt, run H, schematic
    :header-rows: 1
    :widths: 16 8 40 12 12 12
 
@@ -63,33 +67,33 @@ The locked row is judged on the bench itself, which integrates with the trapezoi
    * - logic
      - VDDL
      - registers, clock gates, clock input, sequencer
-     - 352
-     - 1287
-     - 1.475
+     - 306
+     - 465
+     - 0.694
    * - ctrl
      - VDDL
-     - three lines, see the control block table
-     - 699
-     - 355
-     - 0.949
+     - four lines, see the control block table
+     - 552
+     - 461
+     - 0.912
    * - ctrl
      - VVDD
      - three lines, see the control block table
-     - 415
+     - 269
      - 169
-     - 0.263
+     - 0.197
    * - rowdec
      - VDDL
      - WL, EN, row gates, ctrl and replica bitline
-     - 292
-     - 240
-     - 0.478
+     - 231
+     - 189
+     - 0.378
    * - rowdec
      - VVDD
      - WL, EN, row gates, ctrl and replica bitline
-     - 403
-     - 266
-     - 0.301
+     - 232
+     - 172
+     - 0.181
    * - array
      - VVDD
      - bitlines
@@ -98,49 +102,51 @@ The locked row is judged on the bench itself, which integrates with the trapezoi
      - 0.126
    * - col x16
      - VDDL
-     - bitlines
-     - 0
-     - 43
-     - 0.039
+     - registers (the write data latches and DL)
+     - 66
+     - 124
+     - 0.170
    * - col x16
      - VVDD
      - bitlines
-     - 202
-     - 691
-     - 0.402
+     - 198
+     - 688
+     - 0.399
    * - sa x16
      - VVDD
      - sense amplifiers and SR latches
-     - 702
-     - 16
-     - 0.323
+     - 559
+     - 9
+     - 0.255
    * - ls x16
      - VDDL
      - level shifters and Q loads
      - 513
-     - 2
-     - 0.464
+     - 1
+     - 0.462
    * - pwr, decap switch
      - VVDD
      - none (the VVDD decap switch)
-     - 7
-     - 7
-     - 0.006
+     - 8
+     - 3
+     - 0.005
    * - pwr, header
      - VDDA
      - none (VVDD's whole charge, drawn through the header)
-     - 1797
-     - 1362
-     - 1.422
+     - 1333
+     - 1254
+     - 1.164
 
 The header's VDDA charge is the whole VVDD charge of the blocks above it, so it is left out of
 the sums.
 
 The logic's cells are grouped by what they do. The CLK pin loads three latches and three AND
 gates, and that charge comes from the driver outside the macro, so the clock input draws nothing
-from VDDL. Each group's latch clock buffers are counted with its gate.
+from VDDL. Each group's latch clock buffers are counted with its gate. Run J splits the logic of
+the write data latch change alone, and its logic draws the same charge as in run H to 0.1 fC,
+because the sense amplifier and replica changes do not reach the logic.
 
-.. list-table:: Logic by group (fC, read and write; pJ a cycle), run G, schematic
+.. list-table:: Logic by group (fC, read and write; pJ a cycle), run J, schematic
    :header-rows: 1
    :widths: 52 16 16 16
 
@@ -148,43 +154,35 @@ from VDDL. Each group's latch clock buffers are counted with its gate.
      - Read
      - Write
      - pJ
-   * - data registers, 16 dfrtp_1 on the write clock
-     - 46
-     - 737
-     - 0.704
    * - address, WE and row-enable registers, 6 dfrtp_1 on ACC
      - 178
-     - 251
-     - 0.385
-   * - write clock gate (latch and and2_2)
-     - 30
-     - 141
-     - 0.153
+     - 252
+     - 0.387
    * - access clock gate (latch and and2_1)
      - 75
      - 75
      - 0.134
+   * - write clock gate (latch and and2_1), driving WCLK
+     - 29
+     - 55
+     - 0.076
+   * - predecode
+     - 7
+     - 68
+     - 0.068
    * - sequencer clock gate
      - 16
      - 16
-     - 0.028
-   * - predecode
-     - -1
-     - 60
-     - 0.054
-   * - gate enables and sequencer logic
-     - 8
-     - 8
-     - 0.015
-   * - sequencer registers
+     - 0.029
+   * - gate enables, sequencer logic and registers
      - 1
      - -1
      - 0.000
 
-The control block holds parts of three budget lines, so its devices are grouped below. Each
+The control block holds parts of four budget lines, so its devices are grouped below. Each
 group is the sum of the 0 V sources of its devices.
 
-.. list-table:: Control block groups (fC, read and write), run F, schematic
+.. list-table:: Control block groups (fC, read and write), run H, schematic
    :header-rows: 1
    :widths: 40 30 15 15
 
@@ -199,64 +197,69 @@ group is the sum of the 0 V sources of its devices.
    * - busy, ACT and the done and fired latches
      - rows, ctrl, replica
      - 136
-     - 109
+     - 110
    * - RD and WEL drivers
      - rows, ctrl, replica
-     - 53
+     - 52
      - -3
    * - replica row loads and replica bitline
      - rows, ctrl, replica
-     - 43 (VVDD)
+     - 33 (VVDD)
      - 47 (VVDD)
    * - replica detector and STOP driver
      - rows, ctrl, replica
-     - 205
+     - 146
      - -3
    * - write completion
      - rows, ctrl, replica
-     - 9
+     - 7
      - 17
    * - WDE and WR
      - bitlines
      - 3
-     - 127
+     - 130
    * - PCH_B logic and driver
      - bitlines
      - 28 and 121 (VVDD)
      - 28 and 123 (VVDD)
    * - SAE logic and driver
      - sense amplifiers and SR latches
-     - 53 and 251 (VVDD)
+     - 35 and 114 (VVDD)
      - 5
    * - read completion (DONE nodes)
      - sense amplifiers and SR latches
-     - 140
-     - 1
+     - 68
+     - 0
+   * - write data latch enable (the NOR of WCLK, WDE and ISO, and its two wires)
+     - registers
+     - 4
+     - 102
 
 Per budget line, with the control block's groups placed as above, the energy per cycle is:
 
-.. list-table:: Energy per cycle against the plan's budget (pJ), run F, schematic
+.. list-table:: Energy per cycle against the plan's budget (pJ), run H, schematic
    :header-rows: 1
    :widths: 60 20 20
 
    * - Budget line
      - Budget
-     - F
+     - H
    * - bitlines (precharge, write drivers and WDE, PCH_B, the array's own supply)
      - 0.3
-     - 0.845
+     - 0.805
    * - WL, EN, row gates, ctrl and replica bitline
      - 0.5
-     - 1.421
+     - 1.143
    * - sense amplifiers and SR latches (with SAE and read completion)
      - 0.2
-     - 0.612
+     - 0.404
    * - level shifters and Q loads
      - 0.6
-     - 0.464
-   * - registers, clock gates, clock input, sequencer
+     - 0.462
+   * - registers (the logic, the write data latches and their enable), clock gates, clock
+       input, sequencer
      - 1.7
-     - 1.475
+     - 0.959
    * - input pins toggling (drawn from the bench's own supply)
      - 0.3
      - not counted
@@ -265,19 +268,21 @@ Per budget line, with the control block's groups placed as above, the energy per
      - 
    * - total (the sum of the block shares)
      - 4.0
-     - 4.823
+     - 3.779
 
-The logic and the level shifters are within their lines. The bitlines, the rows and the sense
-amplifiers are each over theirs by about three times, and the total is 0.82 pJ over the plan's
-4.0 pJ.
+The write data latches took the registers' line to about half of the plan's. The bitlines, the
+rows and the sense amplifiers are still over theirs, by two to three times, and the total is
+0.22 pJ under the plan's 4.0 pJ.
 
 How the energy was cut
 ----------------------
 
-Each cut removed a measured charge at its cause, on the kit netlists of the logic cells and with
-one inv_1 input on each output. The first rows were measured in two earlier runs of a scratch
-copy of the split, and the last three in split runs on the cells of fe2f157 and 77d7e0b (the
-design failure notes give each run).
+Each cut removed a measured charge at its cause. Up to the control block's pfets, the cuts were
+measured on the kit netlists of the logic cells and with one inv_1 input on each output, the
+first rows in two earlier runs of a scratch copy of the split and the next three in split runs on
+the cells of fe2f157 and 77d7e0b (the design failure notes give each run). The last three were
+measured with the kit cells from their layouts and inv_2 loads, between run F on the cells of
+2dc7a82 and run H.
 
 .. list-table::
    :header-rows: 1
@@ -330,11 +335,21 @@ design failure notes give each run).
    * - control block pfets of 1 to 1.5 um on nodes that drive a few minimum gates
      - 0.42 um pfets there and in the latches' NOR stacks
      - control block VDDL 720 to 633 fC a read and 517 to 460 fC a write
+   * - 16 dfrtp_1 data registers and their and2_2 clock gate at 1.8 V, from the kit's layouts
+     - a VDDL latch of near-minimum devices in each column, closed by WCLK, WDE and ISO
+     - logic 1.475 to 0.694 pJ a cycle, for 0.170 pJ in the columns and 0.095 pJ in the enable
+   * - a full-size replica row with a whole row's RWL and REN loads, in every access
+     - a quarter of a row with a quarter of its loads, and STOP pull-downs of 0.5 and 0.42 um
+     - row decoder 0.779 to 0.559 pJ a cycle, STOP's group 204 to 146 fC a read
+   * - an 8 um lvt tail and 2 um resets on SAE, and DONE precharges that fought each completion
+       entry after SAE fell
+     - a 2 um tail, 1 um resets, 0.42 um equalisers, and minimum lvt entries above a foot on SAE
+     - amplifiers 702 to 559 fC a read, SAE driver 251 to 114 fC, DONE nodes 140 to 68 fC
 
 Read bitline swing
 ------------------
 
 A read discharges one bitline of each column by the swing, and the precharge refills it from
 VVDD, with the fall that the amplifier's kickback leaves on the other bitline. The column's VVDD
-charge in a read carries it: 202 fC (0.18 pJ) in run F. The replica bounds the swing, and
+charge in a read carries it: 198 fC (0.18 pJ) in run H. The replica bounds the swing, and
 ``read_swing_tt`` holds the lowest bitline at tt to 0.45 V.

@@ -192,7 +192,9 @@ budget.
 
 The same run prints the bench's own figures: ``i_ret_ua`` 0.6094 (VDDA 0.6015, VDDL 0.0079) with
 a settling ratio of 0.0003 %, and 2.83 uA with the clock running in retention. The
-``retention_current`` row (1.5 uA) is met. The stretch row (0.6 uA) is missed by 9 nA.
+``retention_current`` row (1.5 uA) is met. The stretch row (0.6 uA) was missed there by 9 nA.
+Since the sense amplifier's inverter pfets went from 4 to 2 um, the whole sign-off run of
+871d600 gives ``i_ret_ua`` 0.523 uA at ff, 70 C, and the stretch row is met.
 
 Two lines are over their budget. The sense amplifiers' outputs leave one of DO and DOB low and
 both inverted latch nodes low, so two 4 um inverter pfets, one 5 um output pfet and a 0.42 um
