@@ -39,7 +39,7 @@ logic-bench-gates: logic
 # signoff simulates every kit cell from its layout, by the cell list of signoff/kit_cells.toml.
 $(LOGIC_BUILD)/bench_cells.spice: $(LOGIC_BUILD)/apurel_logic.spice scripts/bench_cells.py
 	$(PYTHON) scripts/bench_cells.py --kit $(KIT_SPICE) --exclude $< --output $@ \
-		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__inv_2
+		sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__inv_2
 
 # Install the Python packages that the scripts and tests import
 setup:

@@ -1,13 +1,13 @@
 Sign-off run time
 =================
 
-A whole ``signoff run signoff/apurel.toml`` simulates the macro 31 times as transistors (func,
-march and edge at every corner and func at fs, 70 C, the clamp at every corner at 0 and 70 C,
-retention, wake, power, and the reset deck at tt and sf) and runs about 600 small decks of one
-cell or one column with mismatch. Each ngspice run uses one thread. A whole-macro run holds about
-3.9 GB, so at most five run at once on 23 GB, and ``make test`` takes its job count from
-``scripts/jobs.py``: one run a core, one for every 4.6 GB of free memory, and five at the most.
-Under ``taskset -c 0,1`` it runs two.
+A whole ``signoff run signoff/apurel.toml`` simulates the macro 32 times as transistors (func,
+march and edge at every corner, func at fs, 70 C, the march with inputs 2 ns after the edge at
+ss, the clamp at every corner at 0 and 70 C, retention, wake, power, and the reset deck at tt
+and sf) and runs about 600 small decks of one cell, one column or the control block. Each
+ngspice run uses one thread. A whole-macro run holds about 3.9 GB, so at most five run at once
+on 23 GB, and ``make test`` takes its job count from ``scripts/jobs.py``: one run a core, one
+for every 4.6 GB of free memory, and five at the most. Under ``taskset -c 0,1`` it runs two.
 
 The run must end within 100 minutes on a machine of two cores, which leaves 20 minutes under
 CI's 120, and it must also make room for the drawn array's configuration and the model bench.

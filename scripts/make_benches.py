@@ -39,6 +39,7 @@ class Sequence:
     resets: list = field(default_factory=list)  # (fall, rise) of RST_N in ns after start-up
     high_ns: float = HIGH_NS
     low_ns: float = LOW_NS
+    launch_ns: float | None = None  # inputs change this long after the edge before; None: mid low phase
 
     @property
     def period_ns(self):
@@ -50,6 +51,12 @@ class Sequence:
 
     def fall_time(self, k):
         return self.edge_time(k) + self.high_ns
+
+    def input_time(self, k):
+        """When the inputs of cycle k change: mid low phase, or launch_ns after the edge before."""
+        if self.launch_ns is None:
+            return self.edge_time(k) - self.low_ns / 2
+        return max(self.edge_time(k - 1) + self.launch_ns, 0.0)
 
     def idle(self, count=1, **keys):
         self.cycles += [Cycle(**keys) for _ in range(count)]
@@ -86,14 +93,14 @@ def pwl(points):
 
 
 def input_waves(seq):
-    """Input steps: inputs change halfway through the low phase before their edge, CLK at its edges."""
+    """Input steps at the input time of each cycle, CLK at its edges."""
     waves = {name: [] for name in ["CLK", "RST_N", "CS", "WE", "RET"]
              + [f"A{i}" for i in range(4)] + [f"D{i}" for i in range(BITS)]}
-    waves["RST_N"].append((seq.edge_time(seq.reset_cycles) - seq.low_ns / 2, 1))
+    waves["RST_N"].append((seq.input_time(seq.reset_cycles), 1))
     for fall, rise in seq.resets:
         waves["RST_N"] += [(fall, 0), (rise, 1)]
     for k, c in enumerate(seq.cycles):
-        setup = seq.edge_time(k) - seq.low_ns / 2
+        setup = seq.input_time(k)
         waves["CS"].append((setup, c.cs))
         waves["WE"].append((setup, c.we))
         waves["RET"].append((setup, c.ret))
@@ -155,7 +162,7 @@ def start_state_lines(words):
 
 
 def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns=STEP_NS,
-         options=(), start_words=None, guard=(), guard_hz=GUARD_HZ):
+         options=(), start_words=None, guard=(), guard_hz=GUARD_HZ, clock_buffer="sky130_fd_sc_hd__buf_2"):
     stop = stop or seq.edge_time(len(seq.cycles) + settle_cycles)
     waves = input_waves(seq)
     pins = (["VDDA", "VDDL", "0", "VREF", "CLK", "RST_N", "CS", "WE"] + [f"A{i}" for i in range(4)]
@@ -185,9 +192,9 @@ def deck(seq, tail_lines, extra_save=(), settle_cycles=1, stop=None, max_step_ns
         lines += ["* hold the step inside every access"] + step_guard(guard, guard_hz) + [""]
     lines += ["* inputs from PWL sources through kit buffers"]
     for name, steps in waves.items():
+        buffer = clock_buffer if name == "CLK" else "sky130_fd_sc_hd__buf_2"
         lines.append(f"V{name.lower()} {name.lower()}_source 0 pwl({pwl(steps)})")
-        lines.append(f"Xbuffer_{name.lower()} {name.lower()}_source 0 0 vbench vbench {name} "
-                     "sky130_fd_sc_hd__buf_2")
+        lines.append(f"Xbuffer_{name.lower()} {name.lower()}_source 0 0 vbench vbench {name} {buffer}")
     lines += ["", "* outputs into a kit inverter input and its wire"]
     for name in [f"Q{i}" for i in range(BITS)] + ["RDY"]:
         lines.append(f"Xload_{name.lower()} {name} 0 0 vbench vbench {name.lower()}_load sky130_fd_sc_hd__inv_2")
@@ -489,8 +496,15 @@ def checkerboard(row, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
-def march():
-    seq = Sequence("Apurel checkerboard and inverse on all rows")
+# Inputs of march_late change this long after each rising edge, as a flop on CLK launches them,
+# and CLK comes from a clock tree's buf_4
+LAUNCH_NS = 2.0
+LATE_CLOCK_BUFFER = "sky130_fd_sc_hd__buf_4"
+
+
+def march(title="Apurel checkerboard and inverse on all rows", launch_ns=None,
+          clock_buffer="sky130_fd_sc_hd__buf_2"):
+    seq = Sequence(title, launch_ns=launch_ns)
     startup(seq)
     for inverse in (False, True):
         for row in range(16):
@@ -498,7 +512,12 @@ def march():
         for row in range(16):
             seq.read(row, checkerboard(row, inverse))
     return deck(seq, check_lines(seq) + [ECHO_ERRORS], max_step_ns=OUTER_STEP_NS,
-                guard=guard_windows(seq))
+                guard=guard_windows(seq), clock_buffer=clock_buffer)
+
+
+def march_late():
+    return march(f"Apurel checkerboard and inverse on all rows, inputs {number(LAUNCH_NS)} ns after each edge",
+                 launch_ns=LAUNCH_NS, clock_buffer=LATE_CLOCK_BUFFER)
 
 
 def edge():
@@ -722,7 +741,8 @@ def wake():
 
 def main():
     folder = Path(sys.argv[1] if len(sys.argv) > 1 else "benches")
-    for name, build in [("func", func), ("func_phases", func_phases), ("march", march), ("edge", edge),
+    for name, build in [("func", func), ("func_phases", func_phases), ("march", march),
+                        ("march_late", march_late), ("edge", edge),
                         ("power", power), ("retention", retention), ("clamp", clamp), ("wake", wake),
                         ("reset", reset)]:
         text = build()
