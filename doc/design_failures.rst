@@ -277,6 +277,71 @@ pulse, four short stages wide, pulled done low, but done_b had not risen through
 series pfets before the pulse ended, and done came back. The start pulse now also pulls done_b
 and fired_b high directly.
 
+Write completion held into the next access
+------------------------------------------
+
+A write ends when wset (fired, WEL and the replica WL low) sets the done latch, and wset stays
+high until the start pulse of the next access has cleared fired. In a write after a write WEL
+stays high, so wset fell only near the end of the start pulse, and done_b then had to rise
+through its three series pfets. Where the pulse ended first, done came back, busy never rose,
+and neither WDE nor WL followed. Simulated at ss, 0 C, with CLK from a buf_4 and every other
+input changing 2 ns after the edge, the whole macro lost every second write of a run of writes
+in this way, and read 224 of the 512 bits of the checkerboard wrong.
+``benches/blocks/ctrl_start.sp`` (five accesses after a reset: write, write, read, read, write)
+shows the race at every corner: done_b reached 90 % of VDDL 0.2 to 58 ps after the start pulse
+had ended, and busy rose up to 84 ps later in a write after a write than in a read after a read.
+
+A write's completion now reaches done_b only while ACC is low: an nfet on accb in series with
+the wset nfet, and a pfet on accb beside the wset pfet. accb falls one gate after ACC rises,
+before the start pulse rises, so nothing left from the access before acts on the done latch.
+With the series pair at 0.42 um, busy fell 48 ps (sf) and 112 ps (ss) later after ACC at the
+end of a write than with the single nfet. At 0.84 um it falls 22 ps and 13 ps later, and done_b
+carries 0.42 um more drain, which cut the start margin at fs from 0.144 to 0.129 ns.
+
+.. list-table:: ``signoff sim signoff/apurel.toml ctrl_start`` (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - done_b up before the pulse ends, before (ns)
+     - after (ns)
+     - spread of busy after ACC, before (ps)
+     - after (ps)
+   * - tt
+     - -0.009
+     - 0.149
+     - 18
+     - 7
+   * - ss
+     - -0.056
+     - 0.162
+     - 84
+     - 7
+   * - ff
+     - -0.0002
+     - 0.173
+     - 20
+     - 16
+   * - sf
+     - -0.058
+     - 0.154
+     - 54
+     - 14
+   * - fs
+     - -0.025
+     - 0.129
+     - 21
+     - 12
+
+The whole-macro row ``march_inputs_after_edge`` runs the checkerboard of the march at ss with
+CLK from a buf_4 and every other input changing 2 ns after the edge (``benches/march_late.sp``).
+On the cells before this change it read every bit correctly (``signoff sim``, schematic), so
+the loss above was not reproduced and the row does not show the race by itself. Scratch copies
+of its first 16 accesses on those cells, with a 1 ns maximum step or the step guard and with
+the buf_4 on the bench supply or on VDDL, read correctly as well, with busy 1.81 ns after the
+CLK source edge in the first write and 1.84 to 1.87 ns in each write after a write.
+``access_start_margin`` is the row that fails on the earlier cells, at every corner. With the
+change, ``march_late`` at ss reads every bit correctly.
+
 Write at sf with a floating high bitline
 ----------------------------------------
 

@@ -472,6 +472,12 @@ and sf) and in the plan's third review (V1 to V5). Each names the row or run tha
      - minor
      - R1 and T7 are brought up to date.
      - this page
+   * - W8
+     - A write's completion still held the done latch when the next start pulse ended, at
+       every corner, so the next write could fail to start.
+     - function
+     - A write's completion acts only while ACC is low.
+     - ``access_start_margin``; ``march_inputs_after_edge``
    * - V1
      - The first CI budget of 10,000 CPU-seconds could not be reached by the levers then known.
      - blocks (CI on two cores)

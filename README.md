@@ -47,7 +47,10 @@ A read is self-timed by `apurel_ctrl` and ends by itself, and a write ends when 
 
 The fall of ACC cannot start anything. It ends a write, while a read runs to its own completion
 whatever CLK does, because the control block holds the access in a latch that only the
-completion clears. The access charge comes from about 85 pF of decap on VVDD itself, refilled between edges by
+completion clears. Nor can the end of one access hold back the next: a write's completion acts
+on that latch only while ACC is low, so the latch is free 0.13 ns or more before the start pulse
+ends at every corner, and the access starts at the same time after ACC whatever came before it
+(within 16 ps; `ctrl_start`, schematic). The access charge comes from about 85 pF of decap on VVDD itself, refilled between edges by
 a 2000 um header. In retention the decap's channel side is switched off, so it floats off VVDD
 and the entry discharge does not have to empty it.
 
@@ -104,6 +107,8 @@ with their figure.
 | function | 0 errors | 0 at every corner | all | met |
 | function_fs_hot | 0 errors | 0 | fs, 70 C | met |
 | march_all_rows | 0 errors | 0 at every corner | all | met |
+| march_inputs_after_edge | 0 errors | 0, CLK from a buf_4 and every other input 2 ns after the edge | ss | met |
+| access_start_margin | at least 0.1 ns | 0.129 ns worst (fs), done_b up before the start pulse ends after a write, a read and a reset | all | met |
 | march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
 | access_extracted | at most 20 ns | 10.93 ns worst (ss), 4.71 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
 | access_extracted_stretch | at most 12 ns | 10.93 ns worst (schematic) | all | stretch, met |
