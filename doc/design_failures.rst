@@ -284,9 +284,9 @@ A write ends when wset (fired, WEL and the replica WL low) sets the done latch, 
 high until the start pulse of the next access has cleared fired. In a write after a write WEL
 stays high, so wset fell only near the end of the start pulse, and done_b then had to rise
 through its three series pfets. Where the pulse ended first, done came back, busy never rose,
-and neither WDE nor WL followed. Simulated at ss, 0 C, with CLK from a buf_4 and every other
-input changing 2 ns after the edge, the whole macro lost every second write of a run of writes
-in this way, and read 224 of the 512 bits of the checkerboard wrong.
+and neither WDE nor WL followed. One whole-macro run at ss, 0 C, with CLK from a buf_4 and every
+other input changing 2 ns after the edge, lost every second write of a run of writes in this
+way and read 224 of the 512 bits of the checkerboard wrong; the same run here did not (below).
 ``benches/blocks/ctrl_start.sp`` (five accesses after a reset: write, write, read, read, write)
 shows the race at every corner: done_b reached 90 % of VDDL 0.2 to 58 ps after the start pulse
 had ended, and busy rose up to 84 ps later in a write after a write than in a read after a read.
@@ -340,7 +340,55 @@ of its first 16 accesses on those cells, with a 1 ns maximum step or the step gu
 the buf_4 on the bench supply or on VDDL, read correctly as well, with busy 1.81 ns after the
 CLK source edge in the first write and 1.84 to 1.87 ns in each write after a write.
 ``access_start_margin`` is the row that fails on the earlier cells, at every corner. With the
-change, ``march_late`` at ss reads every bit correctly.
+change, ``march_late`` reads every bit correctly at tt, ss, ff, sf and fs.
+
+The row holds the margin without mismatch. ``ctrl_start`` was also run with ``signoff sim`` in a
+scratch configuration that adds the eight corners of ``benches/crossings.toml`` (schematic).
+Without mismatch the margin at the crossings is 0.111 to 0.188 ns, least at
+``sf_cold_vddl_high``. With 30 mismatch samples at each of four corners every access started
+in every sample, and the least sample was 0.068 ns:
+
+.. list-table:: ``ctrl_start`` start margin with 30 mismatch samples (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Mean (ns)
+     - Sigma (ns)
+     - Mean minus 3 sigma (ns)
+   * - fs
+     - 0.123
+     - 0.016
+     - 0.074
+   * - sf
+     - 0.151
+     - 0.017
+     - 0.100
+   * - ss_cold_vddl_high
+     - 0.121
+     - 0.020
+     - 0.060
+   * - sf_cold_vddl_high
+     - 0.109
+     - 0.013
+     - 0.071
+
+The one-column slice runs the control block through a write after a write with 30 mismatch
+samples at fs, ss and sf, and its rows hold every sample to zero errors.
+
+The two added devices give every seeded mismatch run of a bench that holds the control block a
+new set of samples. At sf, the slice's ``write_high_pct`` without mismatch is 99.723 % on both
+netlists, while its 30 samples before and after the change correlate at -0.18, and the least
+moved from 91.6 % (sample 23) to 90.3 % (sample 11), against the 90 % of
+``write_restore_sf_cold`` (``signoff sim signoff/apurel.toml slice --corner sf``, schematic).
+
+The split figures of func moved as well (least at tt 246.4 mV, against 273.2 mV), but with
+func's own step and not through the change: busy rose within 2 ps of its old time in every
+read, while WL and SAE moved by up to 0.1 ns. Scratch copies of func at tt run to 430 ns with a
+0.05 ns maximum step give WL, RWL and SAE of reads 7 and 8 within 5 ps of each other on the two
+netlists, and the bit 0 split within 1 mV (320.3 and 326.0 mV, against 246.6 and 280.3 mV with
+func's step). The whole deck with that step, on these cells, gives a least split of 320.1 mV
+and a lowest bitline of 0.561 V at tt, and a least split of 80.8 mV at fs, where func's step
+gives 74.8 mV (schematic). ``signoff/pending`` holds this as ``func_split_step``.
 
 Write at sf with a floating high bitline
 ----------------------------------------

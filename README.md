@@ -81,7 +81,7 @@ least 16.4 ns, so that the precharge is done and VVDD is back within 5 mV of VDD
 edge. A read ends on its own completion and sets no limit on either phase beyond the access
 time. The low phase comes from `write_recovery_ns` in func, the longest time from the fall of CLK
 after a write until VVDD is within 5 mV of VDDA and every bitline within 10 mV of VVDD: 15.4 ns
-at sf and 13.2 ns at ss, 0 C (the whole sign-off run of 871d600, schematic), rounded up to
+at sf and 13.4 ns at ss, 0 C (the whole sign-off run of a86e07e, schematic), rounded up to
 16 ns, plus the clock's two 0.2 ns edges. `make crossings` runs func with these
 shortest phases at the two slow-PMOS crossings at 0 C. RST_N asserted during an access ends it
 without opening any other row: the predecoded lines stay low from reset until the next access
@@ -93,7 +93,7 @@ sampled high, and the wake takes four edges after RET is sampled low before the 
 ## Results
 
 The table gives every row of `signoff/apurel.toml` as the whole sign-off run printed it
-(`bash .ci/run` on a clean clone of 871d600, which runs `signoff run -j 5 signoff/apurel.toml`
+(`bash .ci/run` on a clean clone of a86e07e, which runs `signoff run -j 5 signoff/apurel.toml`
 after `make all`). Every
 figure comes from the schematic netlist with estimated wire loads, with the logic's and the
 benches' kit cells simulated from the kit's layouts, and with each Q and RDY driving one inv_2
@@ -110,34 +110,34 @@ with their figure.
 | march_inputs_after_edge | 0 errors | 0, CLK from a buf_4 and every other input 2 ns after the edge | ss | met |
 | access_start_margin | at least 0.1 ns | 0.129 ns worst (fs), done_b up before the start pulse ends after a write, a read and a reset | all | met |
 | march_rows_0_15_extracted | 0 errors | 0 at every corner (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted | at most 20 ns | 10.93 ns worst (ss), 4.71 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
-| access_extracted_stretch | at most 12 ns | 10.93 ns worst (schematic) | all | stretch, met |
+| access_extracted | at most 20 ns | 10.85 ns worst (ss), 4.72 ns best (ff) (schematic, the array is not drawn) | all | met on the schematic |
+| access_extracted_stretch | at most 12 ns | 10.85 ns worst (schematic) | all | stretch, met |
 | read_snm | at least 100 mV, mean minus 3 sigma | 281.8 mV worst (fs), the transient margin of a whole read | all, 0.85 V | met |
 | hold_snm_retention | at least 50 mV, mean minus 3 sigma | 100.5 mV worst (fs, 70 C) | all, 0.6 V, 0 and 70 C | met |
 | write_margin_fs_hot | at least 50 mV, mean minus 3 sigma | 81.9 mV | fs, 70 C | met |
 | retention_current | at most 1.5 uA | 0.523 uA | ff, 70 C | met |
 | retention_current_stretch | at most 0.6 uA | 0.523 uA | ff, 70 C | stretch, met |
-| wake_time | at most 300 ns | 210.7 ns | ss | met |
+| wake_time | at most 300 ns | 210.8 ns | ss | met |
 | wake_data_intact | 0 errors | 0 | ss | met |
 | wake_from_settled_retention | at most 10 mV | 0.001 mV | ss | met |
-| active_power | at most 80 uW | 76.65 uW, every bit of D, DL and Q toggling in each access | tt | met |
+| active_power | at most 80 uW | 75.99 uW, every bit of D, DL and Q toggling in each access | tt | met |
 | clamp_startup_level | at least 0.6 V | 0.632 V worst (fs, 0 C) | all, 0 and 70 C | met |
 | clamp_startup_settled | at most 1000 us | 15.2 us worst (fs, 0 C) | all, 0 and 70 C | met |
 | clamp_level_max | at most 0.7 V | 0.676 V worst (sf, 70 C) | all, 0 and 70 C | met |
 | sa_offset_sigma | at most 10 mV sigma | 6.6 mV at tt, 6.1 mV at fs, with floating bitlines | tt and fs | met |
-| sense_split | at least 39 mV | 74.4 mV, the smallest over every bit of every read in func | fs | met |
+| sense_split | at least 39 mV | 74.8 mV, the smallest over every bit of every read in func | fs | met |
 | reset_opens_no_other_row | 0 WL pulses | 0 | tt and sf | met |
-| vvdd_droop | at most 30 mV | 11.5 mV worst (ss), 5.2 mV best (fs) | all | met |
-| vvdd_recovery | at most 5 mV | 1.22 mV worst (sf) | all | met |
+| vvdd_droop | at most 30 mV | 12.4 mV worst (ss), 5.1 mV best (fs) | all | met |
+| vvdd_recovery | at most 5 mV | 1.24 mV worst (sf) | all | met |
 | write_restore | at least 90 % | 99.72 % worst (sf) | all | met |
-| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 81.2 mV | fs, 70 C, 30 seeds | met |
+| read_split_fs_hot | at least 60 mV, mean minus 3 sigma | 87.6 mV | fs, 70 C, 30 seeds | met |
 | read_split_ss_cold | at least 60 mV, mean minus 3 sigma | 97.0 mV | ss, 30 seeds | met |
 | slice_writes_fs_hot | 0 errors in every sample | 0 | fs, 70 C, 30 seeds | met |
 | slice_writes_ss_cold | 0 errors in every sample | 0 | ss, 30 seeds | met |
 | slice_writes_sf_cold | 0 errors in every sample | 0 | sf, 30 seeds | met |
-| write_slack_sf_cold | at least 5 ns, mean minus 3 sigma | 10.8 ns | sf, 30 seeds | met |
-| write_restore_sf_cold | at least 90 % in every sample | 91.6 % lowest | sf, 30 seeds | met |
-| read_swing_tt | lowest bitline at least 0.45 V | 0.537 V | tt | met |
+| write_slack_sf_cold | at least 5 ns, mean minus 3 sigma | 10.2 ns | sf, 30 seeds | met |
+| write_restore_sf_cold | at least 90 % in every sample | 90.3 % lowest | sf, 30 seeds | met |
+| read_swing_tt | lowest bitline at least 0.45 V | 0.549 V | tt | met |
 | model_access_agreement | at most 15 % | no model bench in the configuration | all | open |
 | logic_bench | 0 failures | 0 | RTL | met |
 | logic_reset_unknowns | 0 | 0 unknown outputs | RTL | met |
@@ -157,12 +157,12 @@ func prints the read figures of every corner. In the same run:
 
 | Corner | Smallest split (mV) | Largest split (mV) | Lowest bitline (V) | Write recovery (ns) |
 |---|---|---|---|---|
-| tt | 273.2 | 357.6 | 0.537 | 5.5 |
-| ss | 120.9 | 156.7 | 0.658 | 13.2 |
-| sf | 317.3 | 386.9 | 0.447 | 15.4 |
-| fs | 74.4 | 79.0 | 0.739 | 5.6 |
-| fs, 70 C | 100.6 | 124.2 | 0.696 | 4.6 |
-| ff | 442.4 | 558.9 | 0.398 | 3.8 |
+| tt | 246.4 | 344.3 | 0.549 | 5.5 |
+| ss | 111.3 | 127.7 | 0.686 | 13.4 |
+| sf | 367.3 | 387.8 | 0.446 | 15.4 |
+| fs | 74.8 | 79.7 | 0.737 | 5.5 |
+| fs, 70 C | 104.7 | 126.1 | 0.700 | 4.6 |
+| ff | 456.6 | 564.6 | 0.397 | 3.8 |
 
 The energy per block and supply at tt is on the user guide page "Active energy" (`doc/energy.rst`),
 the retention level, the VREF range and the retention budget on "Retention" (`doc/retention.rst`),
@@ -201,7 +201,10 @@ minutes against the 45 minute limit, and five whole-macro runs are the most that
 The kit cells simulated from their layouts cost more: power at tt took 237.7 s of ngspice
 analysis on 2dc7a82 against 206.8 s on af8e0af, both run at once on one machine, and the whole
 `signoff run -j 5` of 2dc7a82 took 71.5 minutes on an 8-core machine here. The whole
-`bash .ci/run` of 871d600, with five jobs on the same machine, took 67 minutes.
+`bash .ci/run` of 871d600, with five jobs on the same machine, took 67 minutes, and that of
+a86e07e, which adds march_late and ctrl_start, 84.3 minutes: march_late at ss started 56
+minutes in and took 1426 s of ngspice analysis, and the run's decks took 21942 s of one core
+in all (`scripts/run_times.py`).
 While you work, run one bench at one corner, for example
 `signoff sim signoff/apurel.toml func --corner ss`.
 
